@@ -5,6 +5,7 @@ First integrator loop gain in p1, p2 and reset, differential and common mode
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
 .include ../spice/int1.spice
+.include ../spice/bias.spice
 
 * phase levels, 1 = asserted; alterparam sets each configuration
 .param on1=1 on2=0 onr=0
@@ -12,17 +13,14 @@ First integrator loop gain in p1, p2 and reset, differential and common mode
 * supplies and references
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
-vcmi vcmi 0 0.77
 vrefp refp 0 1.3
 vrefn refn 0 0.5
 vinp inp 0 0.9
 vinn inn 0 0.9
 
-* Bias stand-ins: ideal currents from vdd, 10 uA as at tt. The bias block gives about 0.6 of
-* that at ss_cold, which ibias can mimic.
-.param ibias=10u
-iota vdd ib_ota {ibias}
-isre vdd ib_sre {ibias}
+* bias block, also giving vcmi; ib_ota2 into a diode like ota2's
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phases held as DC levels
 vp1 p1 0 {on1*vdd}

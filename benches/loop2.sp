@@ -1,6 +1,7 @@
 int2 loop gain in p1, p2 and reset, differential and common mode, by Tian's probe
 .include ../spice/int2.spice
 .include ../spice/quant.spice
+.include ../spice/bias.spice
 
 vdd vdd 0 {vdd}
 
@@ -18,9 +19,6 @@ crefn refn 0 200p
 vcm cm_src 0 0.9
 rcm cm_src vcm 10
 ccm vcm 0 200p
-vcmi cmi_src 0 0.77
-rcmi cmi_src vcmi 100
-ccmi vcmi 0 10p
 
 * phases held at DC
 vp1 p1_src 0 {ph1*vdd}
@@ -40,8 +38,10 @@ rrn rn_src rn 100
 vrnb rnb_src 0 {vdd}
 rrnb rnb_src rnb 100
 
-* bench stand-in for the bias block: an ideal 10 uA into the OTA diode
-iib vdd ib 10u
+* bias block of its own, also giving vcmi; the ota1 and sre1 outputs into diodes like theirs
+xbias vdd 0 vcm vcmi ib_ota1 ib_sre1 ib bias
+xdiode1 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xdiodes ib_sre1 ib_sre1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.6 as=4.6 pd=33 ps=33
 
 * v1 from int1: its OTA output behind 300 ohm
 rinp vcm inp 300

@@ -5,21 +5,22 @@ First integrator noise estimate: OTA input noise from .noise, p2 loop crossover
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
 .include ../spice/int1.spice
+.include ../spice/bias.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
-vcmi vcmi 0 0.77
 vrefp refp 0 1.3
 vrefn refn 0 0.5
 vinp inp 0 0.9
 vinn inn 0 0.9
 
-* bias stand-ins: ideal 10 uA currents, so the bias block's own noise is left out
-iota vdd ib_ota 10u
-isre vdd ib_sre 10u
-iotan vdd nib_ota 10u
-isren vdd nib_sre 10u
+* a bias block for the loop and one for the open-loop copy, with their own noise;
+* each ib_ota2 output into a diode like ota2's
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbias vdd 0 vcm nvcmi nib_ota nib_sre nib_ota2 bias
+xndiode2 nib_ota2 nib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phases held in p2
 vp1 p1 0 0

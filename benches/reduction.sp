@@ -5,8 +5,8 @@ Settling time reduction by the slew-rate enhancer
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
 .include ../spice/int1.spice
+.include ../spice/bias.spice
 
-.param k=30 cb=0.5
 .param half=244.14n
 
 * supplies and references; each integrator has its own source resistors
@@ -14,9 +14,6 @@ vdd vdd 0 {vdd}
 vcms vcms 0 0.9
 rcm vcms vcm 10
 rbcm vcms bvcm 10
-vcmis vcmis 0 0.77
-rcmi vcmis vcmi 50
-rbcmi vcmis bvcmi 50
 * The reference pins carry VCM +- 0.8 V here, so that the integrating phase moves each bottom plate by 1.6 V.
 vrps vrps 0 1.7
 rrp vrps refp 10
@@ -25,13 +22,11 @@ vrns vrns 0 0.1
 rrn vrns refn 10
 rbrn vrns brefn 10
 
-* Bias stand-ins: ideal currents from vdd, 10 uA as at tt. The bias block gives about 0.6 of
-* that at ss_cold, which ibias can mimic.
-.param ibias=10u
-iota vdd ib_ota {ibias}
-isre vdd ib_sre {ibias}
-ibota vdd bib_ota {ibias}
-ibsre vdd bib_sre {ibias}
+* a bias block for each integrator; ib_ota2 into a diode like ota2's
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbbias vdd 0 bvcm bvcmi bib_ota bib_sre bib_ota2 bias
+xbdiode2 bib_ota2 bib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input: VCM in the first cycle, then VCM +- 0.8 V
 vinps vinps 0 pwl(0 0.9 300n 0.9 301n 1.7)
@@ -87,7 +82,7 @@ rbrns rns brn 20
 rrnb rnbs rnb 20
 rbrnb rnbs brnb 20
 
-xdut vdd 0 inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre int1 k={k} cb={cb}
+xdut vdd 0 inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre int1
 xbare vdd 0 binp binn boutp boutn brefp brefn bvcm bvcmi bp1 bp1b bp1d bp1db bp2 bp2b bp2d bp2db brp brpb brn brnb rst rstb bib_ota bib_sre int1_bare
 
 * next stage: Cs2 of the second integrator, sampling in p1

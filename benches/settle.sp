@@ -5,29 +5,27 @@ First integrator settling with the slew-rate enhancer
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
 .include ../spice/int1.spice
+.include ../spice/bias.spice
 
-.param k=30 cb=0.5
 .param half=244.14n
 
 * supplies and references
 vdd vdd 0 {vdd}
 vcms vcms 0 0.9
 rcm vcms vcm 10
-* With incm, a running integrator holds the OTA inputs at VCMI - incm, and two cycles alone move
-* them only a third of the way there (Ci is 4 Cs). vcmi is shifted at the operating point to start there.
-vcmis vcmis 0 pwl(0 {0.77-incm} 1n 0.77)
-rcmi vcmis vcmi 50
 * The reference pins carry VCM +- 0.8 V here, so that the integrating phase moves each bottom plate by 1.6 V.
 vrps vrps 0 1.7
 rrp vrps refp 10
 vrns vrns 0 0.1
 rrn vrns refn 10
 
-* Bias stand-ins: ideal currents from vdd, 10 uA as at tt. The bias block gives about 0.6 of
-* that at ss_cold, which ibias can mimic.
-.param ibias=10u
-iota vdd ib_ota {ibias}
-isre vdd ib_sre {ibias}
+* bias block: OTA and enhancer currents and VCMI; ib_ota2 into a diode like ota2's
+xbias vdd 0 vcm vcmib ib_ota ib_sre ib_ota2 bias
+xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* With incm, a running integrator holds the OTA inputs at VCMI - incm, and two cycles alone move
+* them only a third of the way there (Ci is 4 Cs). vcmi is shifted at the operating point to start there.
+vshift vcmi vcmib pwl(0 {-incm} 1n 0)
 
 * input: VCM + incm in the first cycle, then +- 0.8 V around it
 .param incm=0
@@ -70,7 +68,7 @@ rrpb rpbs rpb 20
 rrns rns rn 20
 rrnb rnbs rnb 20
 
-xdut vdd 0 inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre int1 k={k} cb={cb}
+xdut vdd 0 inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre int1
 
 * next stage: Cs2 of the second integrator, sampling in p1
 xlcp lbp ltp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -47,13 +47,13 @@ cwib ib_ota vss 10f
 .ends int1_core
 
 * Zero-volt sources are ammeters for the benches: OTA supply, enhancer supply and enhancer output.
-.subckt int1 vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre k=30 cb=0.5
+.subckt int1 vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre
 xcore vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota gp gn vdd_ota outp outn cmfb int1_core
 vota vdd vdd_ota 0
 vsre vdd vdd_sre 0
 vsrep sre_outp outp 0
 vsren sre_outn outn 0
-xsre vdd_sre vss gp gn sre_outp sre_outn ib_sre sre1 k={k} cb={cb}
+xsre vdd_sre vss gp gn sre_outp sre_outn ib_sre sre1
 cwis ib_sre vss 10f
 .ends int1
 

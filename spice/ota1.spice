@@ -30,8 +30,8 @@ xm9p sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd
 xm9n sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ matched to xm9p
 
 * load compensation for the hold phase, where the feedback factor is 0.95
-xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF: margin in p1 at ss_cold
-xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ as xccp
+xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ 0.8 pF: 64 deg in p1 at ss, 1.7 V, -40 C with passives low (0.5 pF gave 58)
+xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ as xccp
 
 * wiring
 cwib ib vss 2f
