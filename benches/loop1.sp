@@ -1,6 +1,6 @@
 First integrator loop gain in p1, p2 and reset, differential and common mode
 .include ../spice/tgate.spice
-.include ../spice/tswitch.spice
+.include ../spice/rswitch.spice
 .include ../spice/ota1.spice
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
@@ -48,14 +48,18 @@ vprn yn xn dc 0 ac 0
 iinp 0 xp dc 0 ac 0
 iinn 0 xn dc 0 ac 0
 
-* The OTA inputs and the CMFB node float at DC in most configurations. Huge inductors close
-* the loops at DC alone, so that the operating point is that of the running integrator.
-vlvl yp lsp dc {0.13*(1-onr)}
-vlvn yn lsn dc {0.13*(1-onr)}
-lgn lsp gn 1e9
-lgp lsn gp 1e9
+* The OTA inputs and the CMFB node float at DC in p1 and p2. Huge inductors close the loops
+* at DC alone, so that the operating point is that of the running integrator. In reset the
+* switches tie these nodes themselves, and the inductor paths are cut.
+vlvl yp lsp dc 0.13
+vlvn yn lsn dc 0.13
+lgn lsp lgn 1e9
+lgp lsn lgp 1e9
+rgn lgn gn {1m + onr*1e15}
+rgp lgp gp {1m + onr*1e15}
 bcm bcm 0 v = v(ib_ota) + (v(yp) + v(yn))/2 - 0.9
-lcm bcm cmfb 1e9
+lcm bcm lcm 1e9
+rcm lcm cmfb {1m + onr*1e15}
 
 * keeps the operating point off a dead state with the bias diodes reversed
 .nodeset v(ib_ota)=0.7 v(ib_sre)=0.7 v(cmfb)=0.7
@@ -96,6 +100,15 @@ foreach config 1 2 3
     set name = rst
   end
   reset
+
+  * When Newton, gmin and source stepping all fail, ngspice takes a transient operating point,
+  * which leaves voltage across the 1 GH inductors and gives false margins. Stop the run then.
+  op
+  let across = abs(v(lsp) - v(lgn)) + abs(v(lsn) - v(lgp)) + abs(v(bcm) - v(lcm))
+  if across > 1e-6
+    echo "Error: the operating point of $name is not at DC ($&across V across the inductors)"
+  end
+  setplot const
 
   * differential, then common mode; the n-side probes are turned round for the former
   foreach sign -1 1

@@ -60,12 +60,13 @@ cqb qb 0 5f
 
 * The charge on the switched capacitors has no DC solution. These set it to the
 * steady state of the clocked circuit (cmfb = vbref + output common mode - vcm, summing
-* nodes at the outputs less vcm - vcmi) and are open above a few hertz. The summing-node
-* path is cut in reset, where the T-switches close the DC loop themselves. The floor on
+* nodes at the outputs less vcm - vcmi) and are open above a few hertz. Both paths are
+* cut in reset, where the reset switches tie these nodes themselves. The floor on
 * v(ib) keeps the solver out of a dead state (found at sf, -40 C) in which cmfb and ib sit
 * near -0.8 V and the CMFB switches, turned on by the negative nodes, carry ib into ecmfb.
 ecmfb cmfb_dc 0 value={max(v(ib), 0.4) + (v(yp)+v(yn))/2 - v(vcm)}
-lcmfb cmfb_dc cmfb 1g
+lcmfb cmfb_dc cmfb_l 1g
+rcmfb cmfb_l cmfb {1m + rstlevel*1e15}
 esump sump_dc 0 value={v(yp) - v(vcm) + v(vcmi)}
 lsump sump_dc sump_l 1g
 rsump sump_l sump {1m + rstlevel*1e15}
@@ -99,7 +100,36 @@ xrscmi vdd loop_copy ph1=1 rstlevel=1 polarity=1 iac=0.5
 .nodeset v(xrscmv.xquant.outa)=0 v(xrscmv.xquant.outb)={vdd}
 .nodeset v(xrscmi.xquant.outa)=0 v(xrscmi.xquant.outb)={vdd}
 
+* Start every copy near its running state. Without this the joint operating point failed
+* at some corners and fell back to a transient one (see the check below).
+.nodeset v(xp1dmv.ib)=0.7 v(xp1dmv.cmfb)=0.7 v(xp1dmv.yp)=0.9 v(xp1dmv.yn)=0.9
+.nodeset v(xp1dmi.ib)=0.7 v(xp1dmi.cmfb)=0.7 v(xp1dmi.yp)=0.9 v(xp1dmi.yn)=0.9
+.nodeset v(xp2dmv.ib)=0.7 v(xp2dmv.cmfb)=0.7 v(xp2dmv.yp)=0.9 v(xp2dmv.yn)=0.9
+.nodeset v(xp2dmi.ib)=0.7 v(xp2dmi.cmfb)=0.7 v(xp2dmi.yp)=0.9 v(xp2dmi.yn)=0.9
+.nodeset v(xrsdmv.ib)=0.7 v(xrsdmv.cmfb)=0.7 v(xrsdmv.yp)=0.9 v(xrsdmv.yn)=0.9
+.nodeset v(xrsdmi.ib)=0.7 v(xrsdmi.cmfb)=0.7 v(xrsdmi.yp)=0.9 v(xrsdmi.yn)=0.9
+.nodeset v(xp1cmv.ib)=0.7 v(xp1cmv.cmfb)=0.7 v(xp1cmv.yp)=0.9 v(xp1cmv.yn)=0.9
+.nodeset v(xp1cmi.ib)=0.7 v(xp1cmi.cmfb)=0.7 v(xp1cmi.yp)=0.9 v(xp1cmi.yn)=0.9
+.nodeset v(xp2cmv.ib)=0.7 v(xp2cmv.cmfb)=0.7 v(xp2cmv.yp)=0.9 v(xp2cmv.yn)=0.9
+.nodeset v(xp2cmi.ib)=0.7 v(xp2cmi.cmfb)=0.7 v(xp2cmi.yp)=0.9 v(xp2cmi.yn)=0.9
+.nodeset v(xrscmv.ib)=0.7 v(xrscmv.cmfb)=0.7 v(xrscmv.yp)=0.9 v(xrscmv.yn)=0.9
+.nodeset v(xrscmi.ib)=0.7 v(xrscmi.cmfb)=0.7 v(xrscmi.yp)=0.9 v(xrscmi.yn)=0.9
+
 .control
+* When Newton, gmin and source stepping all fail, ngspice takes a transient operating point,
+* which leaves voltage across the 1 GH inductors and gives false margins. Stop the run then.
+op
+let worst = 0
+foreach copy xp1dmv xp1dmi xp2dmv xp2dmi xrsdmv xrsdmi xp1cmv xp1cmi xp2cmv xp2cmi xrscmv xrscmi
+  let across = abs(v({$copy}.cmfb_dc) - v({$copy}.cmfb_l)) + abs(v({$copy}.sump_dc) - v({$copy}.sump_l)) + abs(v({$copy}.sumn_dc) - v({$copy}.sumn_l))
+  if across > worst
+    let worst = across
+  end
+end
+if worst > 1e-6
+  echo "Error: the operating point is not at DC ($&worst V across the inductors)"
+end
+
 ac dec 50 1k 10g
 
 * differential: v(x) and v(y) of the voltage run, probe current of the current run

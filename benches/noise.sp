@@ -1,6 +1,6 @@
 First integrator noise estimate: OTA input noise from .noise, p2 loop crossover
 .include ../spice/tgate.spice
-.include ../spice/tswitch.spice
+.include ../spice/rswitch.spice
 .include ../spice/ota1.spice
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
@@ -76,6 +76,10 @@ bncm bncm 0 v = v(nib_ota) + (v(nop) + v(non))/2 - 0.9
 lncm bncm ncm 1e9
 xnlp nop 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xnln non 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* keeps the operating point off a dead state in which the CMFB node sits below ground and
+* the reset switch on it carries ib away
+.nodeset v(ib_ota)=0.7 v(ib_sre)=0.7 v(cmfb)=0.7 v(nib_ota)=0.7 v(nib_sre)=0.7 v(ncm)=0.7
 
 .control
 * input-referred noise of the OTA with its enhancer

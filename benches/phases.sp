@@ -14,7 +14,7 @@ vrst rstsrc 0 pwl(0 0 {2.3*period} 0 {2.3*period+1n} {vdd} {7.7*period} {vdd} {7
 + {8.6*period} 0 {8.6*period+1n} {vdd})
 rrst rstsrc rst_n 1k
 
-xlogic vdd 0 clk rst_n q p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb dout logic
+xlogic vdd 0 clk rst_n q p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb rstq dout logic
 
 * Switch gates on each line: the heaviest line of the modulator (p2b) carries about 0.1 pF of
 * gates and wiring, so 0.2 pF leaves a factor of two.
@@ -32,10 +32,11 @@ crn rn 0 0.2p
 crnb rnb 0 0.2p
 crst rst 0 0.2p
 crstb rstb 0 0.2p
+crstq rstq 0 20f
 cdout dout 0 20f
 
 .save v(vdd) v(clk) v(q) v(rst_n) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
-+ v(rp) v(rpb) v(rn) v(rnb) v(rst) v(rstb) v(dout) i(vsup)
++ v(rp) v(rpb) v(rn) v(rnb) v(rst) v(rstb) v(rstq) v(dout) i(vsup)
 
 .control
 * Keep the maximum step at 0.2 ns: with 1 ns the flip-flops lost their first edges after reset at ff_hot.
@@ -107,6 +108,13 @@ meas tran first1_1 when v(p1)=$&half rise=1 td=$&rel1
 meas tran first2_2 when v(p2)=$&half rise=1 td=$&rel2
 meas tran first1_2 when v(p1)=$&half rise=1 td=$&rel2
 let first_p2 = (first2_1 gt rel1) * (first2_1 lt first1_1) * (first2_2 lt first1_2)
+
+* quantizer reset: released after p1 has fallen and before the first p1 after release, twice
+meas tran p1_end_1 when v(p1)=$&half fall=1 td=$&rel1
+meas tran rstq_rel_1 when v(rstq)=$&half fall=1 td=$&rel1
+meas tran p1_end_2 when v(p1)=$&half fall=1 td=$&rel2
+meas tran rstq_rel_2 when v(rstq)=$&half fall=1 td=$&rel2
+let quant_release = (rstq_rel_1 gt p1_end_1) * (rstq_rel_1 lt first1_1) * (rstq_rel_2 gt p1_end_2) * (rstq_rel_2 lt first1_2)
 meas tran assert_at when v(rst_n)=$&half fall=1
 meas tran rst_at when v(rst)=$&half rise=1 td=$&assert_at
 let rst_assert_ns = (rst_at - assert_at)*1e9
@@ -139,6 +147,7 @@ print lag_p2_ns
 print edge_ns
 print skew_ns
 print first_p2
+print quant_release
 print rst_assert_ns
 print hold_ok
 print dout_ok

@@ -29,8 +29,10 @@ def phase_margin(freq, loop_gain):
     """(phase margin in degrees, unity-gain frequency in Hz) of a return ratio.
 
     T is positive at low frequency for negative feedback. The margin is 180 degrees
-    plus the phase of T, unwrapped from the lowest frequency, where |T| first falls
-    through 1.
+    less the size of the phase of T, unwrapped from the lowest frequency, where |T|
+    first falls through 1. A band-pass loop, below 1 at the lowest frequency, is
+    judged at its peak for the sign, and its margin is the lower of those at the
+    crossing where |T| rises through 1 and the one where it falls again.
     """
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -39,21 +41,40 @@ def phase_margin(freq, loop_gain):
     if np.any(np.diff(freq) <= 0):
         raise ValueError("frequency is not rising")
     magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise ValueError("the loop gain is below 1 at the lowest frequency")
-    if abs(np.angle(loop_gain[0], deg=True)) > 90:
-        raise ValueError("the loop gain is not positive at low frequency: probe turned round or positive feedback")
-    below = np.flatnonzero(magnitude <= 1)
-    if below.size == 0:
-        raise ValueError("the loop gain never falls to 1")
-    k = below[0]
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
 
-    # log-log interpolation between the points around the crossing
-    fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    unity = np.exp(np.log(freq[k - 1]) + fraction * (np.log(freq[k]) - np.log(freq[k - 1])))
-    phase_at_unity = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    return 180.0 + phase_at_unity, unity
+    # the sign is read where the loop gain is largest
+    if magnitude[0] > 1:
+        reference = 0
+    else:
+        reference = int(np.argmax(magnitude))
+        if magnitude[reference] <= 1:
+            raise ValueError("the loop gain never reaches 1")
+    phase -= 360.0 * np.round(phase[reference] / 360.0)
+    if abs(phase[reference]) > 90:
+        raise ValueError("the loop gain is not positive where it is largest: probe turned round or positive feedback")
+
+    crossings = []
+    if reference > 0:
+        crossings.append(np.flatnonzero(magnitude[:reference + 1] <= 1)[-1] + 1)
+    below = np.flatnonzero(magnitude[reference:] <= 1)
+    if below.size == 0:
+        raise ValueError("the loop gain never falls to 1")
+    crossings.append(reference + below[0])
+
+    margins = []
+    for k in crossings:
+        # log-log interpolation between the points around the crossing
+        fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+        unity = np.exp(np.log(freq[k - 1]) + fraction * (np.log(freq[k]) - np.log(freq[k - 1])))
+        phase_at_unity = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+        margins.append((180.0 - abs(phase_at_unity), unity))
+    return min(margins)
+
+
+def peak_db(loop_gain):
+    """Largest |T| in dB."""
+    return 20 * np.log10(np.max(np.abs(np.asarray(loop_gain, dtype=complex))))
 
 
 def main(argv=None):
@@ -65,6 +86,7 @@ def main(argv=None):
     parser.add_argument("--injected", type=float, default=1.0, help="AC current of the current run")
     args = parser.parse_args(argv)
 
+    base = args.name.removesuffix("_deg")
     margins = []
     for run in args.runs:
         label, _, path = run.partition("=")
@@ -77,10 +99,18 @@ def main(argv=None):
         else:
             freq, parts = wrdata.read(path, 3, complex_values=True)
             loop_gain = tian(*parts, injected=args.injected)
+
+        # A loop that stays below 1 has no margin, so only its peak is printed.
+        peak = peak_db(loop_gain)
+        if peak < 0:
+            print(f"{base}_{label}_peak_db = {peak:.3f}")
+            continue
         margin, unity = phase_margin(freq, loop_gain)
-        print(f"{args.name.removesuffix('_deg')}_{label}_deg = {margin:.3f}")
-        print(f"{args.name.removesuffix('_deg')}_{label}_unity_mhz = {unity / 1e6:.4f}")
+        print(f"{base}_{label}_deg = {margin:.3f}")
+        print(f"{base}_{label}_unity_mhz = {unity / 1e6:.4f}")
         margins.append(margin)
+    if not margins:
+        raise ValueError("no configuration crosses unity, so there is no margin to report")
     print(f"{args.name} = {min(margins):.3f}")
     return 0
 

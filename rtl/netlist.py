@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 PORTS = ("vdd vss clk rst_n q p1 p1b p1d p1db p2 p2b p2d p2db "
-         "rp rpb rn rnb rst rstb dout").split()
+         "rp rpb rn rnb rst rstb rstq dout").split()
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 # estimated wire load: a base per net and a little per pin it reaches

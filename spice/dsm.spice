@@ -9,8 +9,8 @@
 xbias vdd vss vcm vcmi ib_ota1 ib_sre1 ib_ota2 bias
 xint1 vdd vss vinp vinn v1p v1n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota1 ib_sre1 int1
 xint2 vdd vss v1p v1n v2p v2n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota2 int2
-xquant vdd vss v2p v2n p1 rst q qb quant
-xlogic vdd vss clk rst_n q p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb dout logic
+xquant vdd vss v2p v2n p1 rstq q qb quant
+xlogic vdd vss clk rst_n q p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb rstq dout logic
 
 * phase and select lines run past both integrators
 cw_p1 p1 vss 20f
@@ -27,6 +27,7 @@ cw_rn rn vss 20f
 cw_rnb rnb vss 20f
 cw_rst rst vss 20f
 cw_rstb rstb vss 20f
+cw_rstq rstq vss 5f
 
 * signal, reference and bias nets between blocks
 cw_v1p v1p vss 10f

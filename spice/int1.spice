@@ -1,5 +1,5 @@
 * First integrator: bottom-plate sampling, ota1 with sre1 and cmfb1
-* Parents only; the bench includes ota1, sre1, cmfb1, tgate and tswitch itself.
+* Parents only; the bench includes ota1, sre1, cmfb1, tgate and rswitch itself.
 
 * Integrator without the enhancer, shared by int1, int1_bare and the loop testbench. The parents
 * pass outp twice, so ota_outp is outp; the loop testbench keeps them apart to break the loop.
@@ -25,9 +25,8 @@ xstn tsn vcmi p1 p1b vdd vss tgate wn=2 wp=4
 xsop tsp gn p2 p2b vdd vss tgate wn=4 wp=8
 xson tsn gp p2 p2b vdd vss tgate wn=4 wp=8
 
-* reset across Ci1
-xrstp gn outp vcm rst rstb vdd vss tswitch
-xrstn gp outn vcm rst rstb vdd vss tswitch
+* reset at the operating point: OTA inputs to vcmi, outputs to vcm, CMFB node to its reference
+xrst gn gp outp outn cmfb vcmi vcm ib_ota rst rstb vdd vss rswitch wsum=48 nfsum=4 wout=40 nfout=4 wcm=4 $ summing nfets about 500 ohm at ss_cold keep the reset loop below -18 dB, outputs hold the 3.7 uA common-mode current of ota1 within 13 mV, CMFB nfet brings 1 pF of sink gates back from vdd in a third of a cycle
 
 * amplifier and common-mode feedback
 xota vdd_ota vss gp gn ota_outp ota_outn cmfb ib_ota ota1

@@ -2,7 +2,7 @@
 .include ota2.spice
 .include cmfb2.spice
 .include tgate.spice
-.include tswitch.spice
+.include rswitch.spice
 
 .subckt int2 vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota
 xota vdd vss sumn sump outp outn cmfb ib_ota ota2
@@ -27,9 +27,8 @@ xci2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ unit
 xci3n sumn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ unit
 xci4n sumn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ unit
 
-* reset across Ci2
-xrsp sump outp vcm rst rstb vdd vss tswitch
-xrsn sumn outn vcm rst rstb vdd vss tswitch
+* reset at the operating point: OTA inputs to vcmi, outputs to vcm, CMFB node to its reference
+xrst sump sumn outp outn cmfb vcmi vcm ib_ota rst rstb vdd vss rswitch wsum=8 nfsum=1 wout=10 nfout=1 wcm=1 $ summing nfets well below 1/gm of ota2 (5 kohm) at ss_cold, outputs hold the 1.3 uA common-mode current of ota2 within 18 mV, CMFB node only about 0.1 pF
 
 * sampling capacitors, two units a side
 xcs1p topp botsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ unit, Cs2 = 2 units

@@ -81,3 +81,56 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("1e3 2.0 0.0\n1e4 oops 0.0\n")
     with pytest.raises(ValueError):
         loop.main(["--name", "pm_deg", f"p2={path}"])
+
+
+def band_pass(gain, low=1e5, high=1e8, third=1e12):
+    s = 1j * FREQ
+    return gain * (s / low) / ((1 + s / low) * (1 + s / high) * (1 + s / third))
+
+
+def test_loop_below_one_prints_peak(tmp_path, capsys):
+    write(tmp_path / "p2.txt", FREQ, two_pole())
+    write(tmp_path / "rst.txt", FREQ, band_pass(0.3))
+    loop.main(["--name", "pm_dm_deg", f"p2={tmp_path / 'p2.txt'}", f"rst={tmp_path / 'rst.txt'}"])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(lines["pm_dm_rst_peak_db"]) == pytest.approx(20 * math.log10(0.3), abs=0.05)
+    assert "pm_dm_rst_deg" not in lines
+    assert float(lines["pm_dm_deg"]) == pytest.approx(loop.phase_margin(FREQ, two_pole())[0], abs=1e-3)
+
+
+def test_band_pass_crossing_takes_lower_margin():
+    # crossings of 10 s/w1 / ((1 + s/w1)(1 + s/w2)(1 + s/w3)), found on a fine grid
+    f = np.logspace(2, 10, 2000001)
+    poles = (1e5, 1e8, 5e8)
+    magnitude = 10 * (f / poles[0]) / np.prod([np.sqrt(1 + (f / p) ** 2) for p in poles], axis=0)
+    edges = np.flatnonzero(np.diff(np.sign(magnitude - 1)))
+    margins = [180 - abs(90 - sum(math.degrees(math.atan(f[k] / p)) for p in poles)) for k in edges]
+    margin, unity = loop.phase_margin(FREQ, band_pass(10, *poles))
+    assert len(edges) == 2 and margins[1] < margins[0]
+    assert margin == pytest.approx(margins[1], abs=0.3)
+    assert unity == pytest.approx(f[edges[1]], rel=0.01)
+
+
+def test_band_pass_positive_feedback_fails():
+    with pytest.raises(ValueError):
+        loop.phase_margin(FREQ, -band_pass(10))
+
+
+def test_above_one_everywhere_fails(tmp_path):
+    write(tmp_path / "rst.txt", FREQ, np.full(FREQ.size, 2.0 + 0j))
+    with pytest.raises(ValueError):
+        loop.main(["--name", "pm_deg", f"rst={tmp_path / 'rst.txt'}"])
+
+
+def test_no_configuration_crosses_fails(tmp_path):
+    write(tmp_path / "rst.txt", FREQ, band_pass(0.3))
+    with pytest.raises(ValueError):
+        loop.main(["--name", "pm_deg", f"rst={tmp_path / 'rst.txt'}"])
+
+
+def test_garbled_file_among_good_fails(tmp_path):
+    write(tmp_path / "p2.txt", FREQ, two_pole())
+    garbled = tmp_path / "rst.txt"
+    garbled.write_text("1e3 0.1 0.0\n1e4 0.2\n1e5 0.1 0.0\n")
+    with pytest.raises(ValueError):
+        loop.main(["--name", "pm_deg", f"p2={tmp_path / 'p2.txt'}", f"rst={garbled}"])
