@@ -33,18 +33,4 @@ xm9n sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd
 xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ 0.8 pF: 64 deg in p1 at ss, 1.7 V, -40 C with passives low (0.5 pF gave 58)
 xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ as xccp
 
-* wiring
-cwib ib vss 2f
-cwbp bp vss 2f
-cwbpc bpc vss 2f
-cwbnc bnc vss 2f
-cwbt bt vss 2f
-cwtail tail vss 3f
-cwfp foldp vss 3f
-cwfn foldn vss 3f
-cwsp sinkp vss 2f
-cwsn sinkn vss 2f
-cwop outp vss 3f
-cwon outn vss 3f
-cwcm cmfb vss 2f
 .ends ota1

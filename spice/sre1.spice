@@ -1,5 +1,5 @@
 * Capacitive-boosted Nagaraj slew-rate enhancer for ota1
-.subckt sre1 vdd vss inp inn outp outn ib k=30 cb=0.5
+.subckt sre1 vdd vss inp inn outp outn ib
 
 * bias: 10 uA into an 8-unit diode, unit 1.25 uA
 xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.6 as=4.6 pd=33 ps=33 $ 8 units for 10 uA, weak inversion
@@ -19,27 +19,16 @@ xmpp dp1 inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xmpn dp2 inn sp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmpp
 
 * boosting capacitor between the pair sources
-xcb sn sp sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb*500)-0.15} l={sqrt(cb*500)-0.15} $ CB, charge burst k*CB*dV at the kick
+xcb sn sp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ CB 0.5 pF, charge burst k*CB*dV at the kick
 
 * output mirrors, 1:k
 xmdp1 dn1 dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast diode; standard Vt and l 0.25 keep the off mirror below 1 nA at ff_hot
-xmop1 outp dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m={k} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ k copies of the diode
+xmop1 outp dn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ k = 30 copies of the diode
 xmdp2 dn2 dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmdp1
-xmop2 outn dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m={k} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmop1
+xmop2 outn dn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmop1
 xmdn1 dp1 dp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ fast diode, standard Vt for low leakage
-xmon1 outp dp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={k} ad=0.15 as=0.15 pd=1.58 ps=1.58 $ k copies of the diode
+xmon1 outp dp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=30 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ k = 30 copies of the diode
 xmdn2 dp2 dp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ as xmdn1
-xmon2 outn dp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={k} ad=0.15 as=0.15 pd=1.58 ps=1.58 $ as xmon1
+xmon2 outn dp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=30 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ as xmon1
 
-* wiring
-cwib ib vss 2f
-cwpb pb vss 2f
-cwsn sn vss 2f
-cwsp sp vss 2f
-cwdn1 dn1 vss 2f
-cwdn2 dn2 vss 2f
-cwdp1 dp1 vss 2f
-cwdp2 dp2 vss 2f
-cwop outp vss 2f
-cwon outn vss 2f
 .ends sre1

@@ -1,0 +1,93 @@
+# Drawn core of the first integrator
+
+ota1, sre1 and cmfb1 are drawn as three leaf cells by one Magic Tcl script, `layout/core.tcl`.
+`make layout` runs it and writes `build/gds/ota1.gds`, `build/gds/sre1.gds` and
+`build/gds/cmfb1.gds`. Every transistor and MIM capacitor is a cell from the kit's own device
+generators (the `sky130::*_draw` procedures, called through `magic::gencell_makecell`). The
+wiring, taps and wells are plain `paint` commands in the script. The rest of int1 and the bias
+block stay schematics.
+
+![ota1, sre1 and cmfb1 from the left](../plots/core.png)
+
+The picture is made from the built GDS by `python3 doc/plot_layout.py`.
+
+## Floorplan
+
+Each cell is a stack of device rows. A row holds generator cells side by side, each with a gate
+contact on top of every finger and no guard ring, and a 0.41 um tap strip at both ends. Between
+two rows lies a channel with one metal2 track per net, 0.6 um apart. Source and drain strips drop
+on metal1 into the channel below their row. The gate contacts of a run of fingers on one net are
+joined by a metal1 bar, which rises on metal3 into the channel above. A net that uses more than
+one channel is joined on a metal3 spine to the right of the rows. The MIM capacitors stand in a
+column right of the spines. Their top plates are strapped on metal4 to a spine, and their bottom
+plates through a metal3 tab and a via3.
+
+One n-well covers the PMOS rows and the channels between them. A PMOS row longer than about
+30 um also has an n-tap in the middle, because Magic's LU.3 wants every p-diffusion within 15 um
+of one. Every port is labelled on its spine (metal3), or on its track (metal2) where the net uses
+one channel only.
+
+| Cell | Rows, top to bottom | Capacitors |
+|---|---|---|
+| ota1 | PMOS sources (two rows), PMOS cascodes and xmb6, NMOS cascodes with the tail and xmb8, input pair, sinks with xmb0 to xmb3 | xccp, xccn (19.9 um square) |
+| sre1 | PMOS bias with the PMOS pair, PMOS output mirrors, NMOS output mirrors, NMOS bias with the NMOS pair | CB (15.66 um square) |
+| cmfb1 | the PMOS halves of the eight transmission gates, then the NMOS halves | xccp, xccn, xcsp, xcsn (6.9 um square) |
+
+The load capacitor side of ota1 is the script's `cload`. It follows the schematic's xccp and xccn.
+
+## Matching
+
+- **ota1 input pair.** One diffusion holds xm1p, xm1n and xm1p with 5, 10 and 5 fingers of
+  10 um, sharing their tail strips, so both devices have their centroid in the middle. The ends
+  are foldn drains, so the pair has no dummies: a dummy there would load the folding node.
+- **PMOS sources.** xm3p and xm3n alternate by drain strip (two fingers to a drain) in two rows.
+  The bias diodes xmb4, xmb5 and xmb7 are in the middle of the rows. Each row is split by an
+  n-tap, and each half has a dummy finger at both ends with gate, source and drain on vdd.
+- **Cascodes.** The PMOS cascodes are xm5p, xm5n, tap, xm5n, xm5p in halves of six fingers, and
+  the NMOS cascodes xm7p, xm7n, xm7p with two, four and two fingers.
+- **Sinks.** xm9p and xm9n are drawn as ABBA by drain strip, followed by xmb0, which has the
+  sinks' finger. A dummy closes each end (on vss at one end and on ib at the other).
+- **Enhancer mirrors.** Each mirror row has two halves. A half interleaves pairs of output
+  fingers of both sides (eight of one side, seven of the other) and ends in the diode finger on
+  the inner side. The two diodes therefore sit at the centre of the row with a tap between them.
+  There is a dummy at both ends of each half. The inner dummy is tied to its diode's net, so it
+  adds one unit's gate to that node. The NMOS units (l = 0.15 um) are drawn at a finger pitch of
+  0.54 um, so that every finger has its own gate contact.
+- **Enhancer bias.** xmbn1, xmd, xmtn and xmbn2 share one diffusion of 2 um units, with the
+  3-finger devices at its ends, and the PMOS bias likewise. Each complementary pair shares its
+  source strip.
+- **cmfb1.** Switches that share a plate net share a diffusion (tp, vcm, tn for the first
+  switches and bp, vbref, bn for the second, bp, cmfb, bn for the fourth). The third switches
+  stand alone.
+
+## Sizes
+
+Sizes are the GDS bounding boxes. Wiring is the capacitance that signoff's extraction adds (its
+pex check).
+
+| Cell | Width (um) | Height (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|
+| ota1 | 102.4 | 61.4 | 6286 | 666 |
+| sre1 | 74.5 | 29.9 | 2226 | 333 |
+| cmfb1 | 31.9 | 35.2 | 1121 | 100 |
+
+The largest wiring loads on signal nodes are about 110 fF on each folding node of ota1 and
+about 45 fF on each mirror node of sre1 (dn1, dn2, dp1, dp2).
+
+## Results
+
+The extracted figures come from `signoff run -j 2 signoff/core.toml` (SIGNOFF PASS), and the
+schematic figures from `signoff sim -j 2 signoff/core.toml loop1 residual --schematic`. Both ran
+on the same working tree, with ota1's load capacitors at 0.8 pF. The worst corner is over tt,
+ss_hot, ss_cold, ff_cold and ff_hot, and over 16 samples for the residual.
+
+| Row | Specification | Schematic tt | Extracted tt | Schematic worst | Extracted worst |
+|---|---|---|---|---|---|
+| pm_int1_dm | ≥ 60° | 73.4° | 71.7° | 70.5° (ff_cold) | 68.8° (ff_cold) |
+| pm_int1_cm | ≥ 50° | 90.8° | 90.8° | 89.0° (ss_cold) | 88.5° (ss_cold) |
+| sre_residual | ≤ 200 nA | 0.051 nA | 0.043 nA | 11.1 nA (ff_hot) | 6.8 nA (ff_hot) |
+
+The residual is lower extracted because each of the 30 output units has its own mismatch draw
+there, while the schematic's m = 30 copies share one. DRC (KLayout and Magic) and LVS are clean
+on all three cells. The planted fault `pair_finger_swapped` (one xm1p finger drained into foldp)
+is caught by lvs on ota1.
