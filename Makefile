@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 PYTHON  ?= python3
 
-.PHONY: all logic setup test main sweep-sre plots clean
+.PHONY: all logic setup test main sweep-sre crossings plots layout clean
 
-all: logic
+all: logic layout
 
 # logic netlist from SystemVerilog (kit cells)
 logic: build/logic/logic.spice
@@ -36,6 +36,18 @@ test: all
 # enhancer k and CB sweep at tt and ss_cold, recorded in doc/sweep_sre.md
 sweep-sre:
 	$(PYTHON) benches/sweep_sre.py
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+crossings: all
+	$(PYTHON) benches/crossings.py
+
+# drawn core of the first integrator (ota1, sre1, cmfb1) from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/gds build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+		|| { tail -5 magic.log; exit 1; }
 
 # datasheet plots from the last whole sign-off run (needs matplotlib)
 plots:

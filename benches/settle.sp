@@ -1,6 +1,6 @@
 First integrator settling with the slew-rate enhancer
 .include ../spice/tgate.spice
-.include ../spice/tswitch.spice
+.include ../spice/rswitch.spice
 .include ../spice/ota1.spice
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
@@ -83,14 +83,12 @@ xlgp ltp vcmi p2 p2b vdd 0 tgate wn=1 wp=2
 xlgn ltn vcmi p2 p2b vdd 0 tgate wn=1 wp=2
 
 .control
-save v(outp) v(outn) i(v.xdut.vota) i(v.xdut.vsre) i(v.xdut.vsrep) i(v.xdut.vsren) @m.xdut.xsre.xmtn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsre.xmtp.msky130_fd_pr__pfet_01v8[id]
+save v(outp) v(outn) i(v.xdut.vota) i(v.xdut.vsre) i(v.xdut.vsrep) i(v.xdut.vsren)
 tran 0.1n 972n
 
 * idle currents in the first p1, before any step
 meas tran ota_idle avg i(v.xdut.vota) from=100n to=230n
 meas tran sre_idle avg i(v.xdut.vsre) from=100n to=230n
-meas tran tail_n avg @m.xdut.xsre.xmtn.msky130_fd_pr__nfet_01v8[id] from=100n to=230n
-meas tran tail_p avg @m.xdut.xsre.xmtp.msky130_fd_pr__pfet_01v8[id] from=100n to=230n
 
 * enhancer output current over the last 4 ns of the measured p2
 meas tran res_p avg i(v.xdut.vsrep) from=965n to=969n
@@ -99,10 +97,8 @@ meas tran res_n avg i(v.xdut.vsren) from=965n to=969n
 let ota_idle_ua = 1e6*ota_idle
 let sre_idle_ua = 1e6*sre_idle
 let sre_static_pct = 100*sre_idle/ota_idle
-let sre_tail_n_ua = 1e6*tail_n
-let sre_tail_p_ua = 1e6*tail_p
 let sre_residual_na = 1e9*max(abs(res_p), abs(res_n))
-print ota_idle_ua sre_idle_ua sre_static_pct sre_tail_n_ua sre_tail_p_ua sre_residual_na
+print ota_idle_ua sre_idle_ua sre_static_pct sre_residual_na
 
 let vod = v(outp) - v(outn)
 meas tran vod_before find vod at=730n

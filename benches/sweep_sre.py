@@ -1,45 +1,60 @@
 #!/usr/bin/env python3
 """Sweep the enhancer's mirror ratio k and boosting capacitor CB through the reduction testbench.
 
-Runs at tt and at ss_cold, where the bias stand-in is set to 0.6 of its tt current as the
-constant-gm bias gives there, and writes the table, misses included, to doc/sweep_sre.md.
+Each point is a copy of the sre1 schematic with its output mirrors and CB resized, run at tt and
+ss_cold with the bias block; the table, misses included, goes to doc/sweep_sre.md.
 """
 
 import argparse
+import concurrent.futures
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from crossings import load, write_config
+
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = {"tt": "10u", "ss_cold": "6u"}
-LINE = re.compile(r"^reduction (\S+) (.*): (.*)$")
+LINE = re.compile(r"^reduction (\S+): (.*)$")
+MIRROR = re.compile(r"^(xmo[pn][12] .* )m=30( .*)$", re.MULTILINE)
+CAP = re.compile(r"^(xcb .* )w=15\.66 l=15\.66( .*)$", re.MULTILINE)
 
 
-def run(corner, ibias, ks, cbs, out, cores):
-    command = ["signoff", "sim", "signoff/dsm.toml", "reduction", "--corner", corner, "--samples", "0",
-               "-j", str(cores), "--out", out, "--at", "k=" + ",".join(ks), "--at", "cb=" + ",".join(cbs)]
-    if ibias != "10u":
-        command += ["--at", f"ibias={ibias}"]
+def variant(k, cb, folder):
+    """sre1 with k output units a side and a square CB of cb pF (about 2 fF/um2)."""
+    text = (ROOT / "spice/sre1.spice").read_text()
+    text, mirrors = MIRROR.subn(rf"\g<1>m={k:g}\g<2>", text)
+    side = math.sqrt(cb * 500) - 0.15
+    text, caps = CAP.subn(rf"\g<1>w={side:.2f} l={side:.2f}\g<2>", text)
+    if mirrors != 4 or caps != 1:
+        sys.exit("spice/sre1.spice no longer has four m=30 output mirrors and one 0.5 pF CB")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sre1.spice").write_text(text)
+    return folder / "sre1.spice"
+
+
+def run(k, cb, out):
+    folder = out / f"k{k:g}_cb{cb:g}"
+    netlist = variant(k, cb, folder)
+    corners = [corner for corner in load("signoff/dsm.toml")["corner"] if corner["name"] in ("tt", "ss_cold")]
+    config = folder / "sweep.toml"
+    write_config("signoff/dsm.toml", ["reduction"], corners, config, {"sre1": str(netlist.relative_to(ROOT))})
+    command = ["signoff", "sim", str(config), "reduction", "--corner", "tt,ss_cold", "--samples", "0",
+               "--out", str(folder / "runs")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     rows = []
     for line in result.stdout.splitlines():
         match = LINE.match(line)
-        if not match:
-            continue
-        point = dict(item.split("=") for item in match.group(2).split())
-        figures = dict(item.split("=") for item in match.group(3).split(", ") if "=" in item)
-        rows.append({
-            "corner": match.group(1),
-            "k": float(point["k"]),
-            "cb": float(point["cb"]),
-            "with": figures.get("settle_with_ns", "failed"),
-            "without": figures.get("settle_without_ns", "failed"),
-            "reduction": figures.get("reduction_pct", "failed"),
-        })
+        if match:
+            figures = dict(item.split("=") for item in match.group(2).split(", ") if "=" in item)
+            rows.append({"corner": match.group(1), "k": k, "cb": cb,
+                         "with": figures.get("settle_with_ns", "failed"),
+                         "without": figures.get("settle_without_ns", "failed"),
+                         "reduction": figures.get("reduction_pct", "failed")})
     if not rows:
         sys.exit(f"no results from: {' '.join(command)}\n{result.stdout}\n{result.stderr}")
-    return sorted(rows, key=lambda row: (row["k"], row["cb"]))
+    return rows
 
 
 def main(argv=None):
@@ -51,23 +66,24 @@ def main(argv=None):
     parser.add_argument("--record", default="doc/sweep_sre.md")
     args = parser.parse_args(argv)
 
-    ks, cbs = args.k.split(","), args.cb.split(",")
+    points = [(float(k), float(cb)) for k in args.k.split(",") for cb in args.cb.split(",")]
+    with concurrent.futures.ThreadPoolExecutor(args.cores) as pool:
+        results = [row for rows in pool.map(lambda point: run(*point, ROOT / args.out), points) for row in rows]
+
     lines = [
         "# Enhancer sweep",
         "",
         "Settling to 100 ppm of the 0.8 V differential step with and without the enhancer, from the",
-        "reduction testbench, for each mirror ratio k and boosting capacitor CB. At ss_cold the bias",
-        "stand-in carries 6 uA instead of 10 uA, as the constant-gm bias block gives there. The",
-        "settling row allows 150 ns and the reduction row asks for 35% at tt (45% stretch).",
+        "reduction testbench on the schematic with the bias block, for each mirror ratio k and boosting",
+        "capacitor CB. The settling row allows 150 ns and the reduction row asks for 35% at tt (45% stretch).",
         "",
         "Made by `" + " ".join(["python3 benches/sweep_sre.py", *(argv if argv is not None else sys.argv[1:])]) + "`.",
         "",
         "| Corner | k | CB (pF) | With (ns) | Without (ns) | Reduction (%) |",
         "|---|---|---|---|---|---|",
     ]
-    for corner, ibias in CORNERS.items():
-        for row in run(corner, ibias, ks, cbs, args.out, args.cores):
-            lines.append(f"| {corner} | {row['k']:g} | {row['cb']:g} | {row['with']} | {row['without']} | {row['reduction']} |")
+    for row in sorted(results, key=lambda row: (row["corner"] != "tt", row["k"], row["cb"])):
+        lines.append(f"| {row['corner']} | {row['k']:g} | {row['cb']:g} | {row['with']} | {row['without']} | {row['reduction']} |")
     text = "\n".join(lines) + "\n"
     (ROOT / args.record).write_text(text)
     print(text)

@@ -62,11 +62,14 @@ exercises it. A row whose check does not exist yet says so.
        125 C, which costs about 7 dB of SQNR in the ideal loop while the
        DC density does not move.
      - can block sndr at ss_hot, ff_hot
-     - Reset T-switches of standard-Vt devices with L = 0.5 um, middle
-       node held at VCM while open, across Ci1 and Ci2. Their off current
-       becomes a model parameter.
-     - Not yet: the model that takes the leakage is not built. The switch
-       itself is in the chain at every corner.
+     - First answered with T-switches across Ci1 and Ci2. Since DR12 no
+       switch sits across an integrating capacitor: reset ties the
+       summing nodes to VCMI, and an open summing-node switch has only
+       the millivolts of the virtual ground across it. Its drain junction
+       leaks about 0.5 nA at 125 C, the same on both sides and
+       independent of v1.
+     - Not yet: the model that takes the leakage is not built. The
+       switches are in the chain and the reset bench at every corner.
    * - DR6
      - The OTA output range was stated at 1.8 V. At 1.7 V an OTA built to
        that budget clips v1 at 0.75 FS, which gives 67 to 83 dB.
@@ -82,10 +85,10 @@ exercises it. A row whose check does not exist yet says so.
      - blocks logic_bench, weakens model_match
      - RST_N sets q = 0 and clears DOUT, and release enters p2 first, so
        the first decision sees v2 = -b2·y.
-     - chain from reset at every corner, phases bench (first phase after
-       release). The Icarus reset test is not built yet. At tt the chain's
-       first decision after release still reads 0, which is on the
-       pending list.
+     - chain and reset bench from reset at every corner, phases bench
+       (first phase after release, quantizer release). The Icarus reset
+       test is not built yet. The first decision's fault at tt was
+       DR12.
    * - DR8
      - Integrating .noise over the band catches 0.7 uV of the OTA's white
        noise while sampling folds about 7 uV into the band, so the
@@ -108,11 +111,13 @@ exercises it. A row whose check does not exist yet says so.
        at the folding nodes could move settling from 120 to 170 ns at
        ss_cold unseen, and nothing asks for DRC or LVS of the core.
      - blocks settling, sre_residual, pm_int1_dm, pm_int1_cm once drawn
-     - A second configuration of kind analog for ota1, sre1 and cmfb1 will
-       judge these four rows on the extracted cells at the same limits,
-       with DRC and LVS.
-     - Not yet: the core is not drawn. The configuration is on the
-       pending list.
+     - ota1, sre1 and cmfb1 are drawn. The core's configuration judges
+       DRC, LVS, pm_int1_dm, pm_int1_cm and sre_residual on the extracted
+       cells, and the modulator's configuration simulates the same
+       extracted cells in every bench that holds them.
+     - core configuration (DRC, LVS, loop1, residual at every corner and
+       16 samples); settle, loop1, noise, reset and chain in the
+       modulator's configuration
    * - DR11
      - No input common-mode range was given, and the OTA inputs follow it
        one for one (VCMI + VCM - VINcm). A signal centred on half of a
@@ -123,3 +128,62 @@ exercises it. A row whose check does not exist yet says so.
        shifts the input common mode by incm.
      - settling_input_cm: settle at incm = -0.1 V and +0.1 V at every
        corner
+   * - DR12
+     - During reset the phases are held in p1, the switched-capacitor
+       CMFB has no DC path, and both integrators rail (v1 and v2 at about
+       0.12 V at tt). The comparator then sees a common mode of 0.2 V in
+       the first p1 after release and does not decide, and the common
+       mode takes about four cycles to recover.
+     - blocks model_match's common start
+     - Reset now pins each integrator at its operating point: the
+       summing nodes to VCMI, the outputs to VCM and the CMFB node to its
+       reference, by standard-Vt switches (one rswitch cell per
+       integrator) that replace the T-switches across Ci. The
+       summing-node switch is wide enough to keep the reset loop gain
+       below 1 (peak -18 dB at ss_cold). A stale decision of the
+       comparator reached q at release, so the logic gives the quantizer
+       its own reset, which falls only after p1 has ended.
+     - reset bench at every corner from both rails of the CMFB nodes
+       (reset_cm_int1, reset_cm_int2, reset_q_held, first_decision);
+       phases (quant_release); loop1 and loop2 print the reset peak loop
+       gain
+   * - DR13
+     - settle, reduction, loop1, loop2 and noise fed the OTAs from ideal
+       10 uA sources at every corner, while the bias block gives 7.4 uA
+       at ss_cold and 14.4 uA at ff_hot.
+     - margin of settling and margins at every corner
+     - Each of these benches instantiates the bias block, which also
+       makes VCMI. The gain and residual benches do the same.
+     - settle, reduction, loop1, loop2, noise, gain, residual
+   * - DR14
+     - At ss, 1.7 V, -40 C with resistors and capacitors low,
+       pm_int1_dm was 58.1 degrees with the bias block's current (hold
+       phase, crossover 182 MHz).
+     - misses pm_int1_dm at a crossing
+     - ota1's load capacitors went from 0.5 to 0.8 pF (64.6 degrees there
+       on the schematic). Every block's shortest bench ran at the five
+       crossings (``make crossings``, recorded in the crossing runs). The
+       case is a row of the crossings configuration, which CI runs, with
+       the crossings where ota1's gain budget is missed.
+     - crossings configuration (pm_int1_dm at ss cold with passives low,
+       extracted ota1); ``make crossings``
+   * - DR15
+     - One chain run took about 28 min of CPU, so CI was near its
+       30 minutes before the extracted core and the reset bench were
+       added.
+     - CI time
+     - The chain's steps were measured and cut without moving its
+       figures (see the chain's run-time notes).
+     - CI wall time; the chain's CPU time before and after, with the
+       same bits
+   * - DR16
+     - ota1's DC gain at the edge of its output range is about 61 dB at
+       ss_hot against the 66 dB budget, and no row held it.
+     - margin of sndr
+     - A gain bench and a project row hold the lowest gain over each
+       output from VCM - 0.35 V to VCM + 0.35 V at every corner. Four
+       attempts to raise it are recorded in the first integrator's
+       attempts; none holds the margin, so the row stays open with its
+       figure and the model will take the measured curve.
+     - gain at every corner (ota1_gain, open); crossings configuration
+

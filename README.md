@@ -58,7 +58,8 @@ transistors) takes about 28 minutes of CPU time at tt, and the whole of CI about
 
 ## Tools and commands
 
-The project needs these tools on the PATH: ngspice, Yosys (with read_slang built in), Python 3
+The project needs these tools on the PATH: ngspice, Yosys (with read_slang built in), Magic
+(with the PDK's sky130A set-up under `$PDK_ROOT`), Netgen and KLayout for the drawn core, Python 3
 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. signoff runs
 every bench at every corner and holds each figure to the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -68,8 +69,11 @@ on the list of open items in `signoff/pending`, which the test command prints.
 |---|---|
 | `make main` | installs the Python packages, builds the logic netlist and simulates the whole modulator at tt (about 30 minutes) |
 | `bash .ci/run` | installs what the checks use, builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` (the test command is `make test`) |
+| `make layout` | draws ota1, sre1 and cmfb1 with Magic into `build/gds/` (GDS is never committed) |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges into `doc/crossings.md` (about 7 minutes on 5 cores) |
 | `make sweep-sre` | sweeps the enhancer's k and CB at tt and ss_cold into `doc/sweep_sre.md` |
 | `make plots` | redraws the plots in `doc/plots/` from the last whole sign-off run (needs matplotlib) |
+| `python3 doc/plot_layout.py` | redraws `doc/plots/core.png` from the built GDS (KLayout's Python module) |
 
 `signoff sim signoff/dsm.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -78,11 +82,12 @@ on the list of open items in `signoff/pending`, which the test command prints.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, with the reason for each device size beside it |
+| `layout/` | the Magic script that draws the first integrator's core from the kit's device generators |
 | `rtl/` | the logic in SystemVerilog and the script that turns Yosys's kit-cell netlist into SPICE |
 | `benches/` | ngspice testbenches, one per figure group |
 | `measure/` | Python measurements that the benches call (settling, loop gain, density, noise) |
 | `tests/` | unit tests of the measurements, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (modulator, drawn core, crossings), their shared cells and benches in `signoff/parts/`, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes per block and failure notes |
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md), and the block notes are in `doc/notes/`.

@@ -33,3 +33,17 @@ The row was met in attempt 1. The later attempts came from the corner runs of se
 - After attempt 1 the loop testbench gave no value at ss_cold. Its reset configuration found a dead operating point with ib at -0.71 V, the state described in "First integrator: failures met and fixed" (dead operating point in the loop testbench). The longer ib diode sat at 0.80 V at ss_cold, well above the testbench's nodeset of 0.7 V. Wider sinks (attempt 2) bring ib to 0.76 V at ss_cold, and the operating point is found again.
 - After attempt 2 every row held, but the differential margin at ss_cold was 60.7 degrees, against 64.3 before. The l = 1.5 um PMOS sources load the folding node. With l = 1 um (attempt 3) the margin at ss_cold is back to 64.4 degrees, at the cost of 0.5 uV of noise.
 - Attempt 3 left the tail at 72 uA and the input pair at gm = 0.85 mS at tt and 27 C, below the budget's 0.9 mS. Attempt 4 gives the tail its 18 copies again (82 uA, gm = 0.95 mS) and adds four fingers to the PMOS sources so that the sinks still carry their 40 uA. The differential margin at ss_cold drops from 64.4 to 62.8 degrees with the higher gm.
+
+## ota1 gain over the output range
+
+The architecture budgets at least 66 dB of DC gain for each output anywhere from VCM - 0.35 V to VCM + 0.35 V at 1.7 V. The gain bench (ota1 with sre1 on its outputs, the bias block, the loop closed at DC only) gives the lowest gain over 15 output levels; the project row ota1_gain holds it at every corner. Each attempt below is a change to a copy of ota1, run through the gain bench at ss_hot and tt, and through loop1 at ss, 1.7 V, -40 C with passives low (the crossing that sets the load capacitors) and at ff_cold. All figures are schematic figures with the bias block, with the 0.8 pF load capacitors in place.
+
+| Attempt | Change to ota1 | gain ss_hot (dB) | gain tt (dB) | pm_dm crossing (deg) | pm_dm ff_cold (deg) |
+|---|---|---|---|---|---|
+| start | as committed | 58.1 | 67.0 | 64.6 | 68.9 |
+| 1 | NMOS cascode bias diode xmb3 w = 1 um (lower bnc, more drain voltage for the cascodes) | 51.8 | | | |
+| 2 | xmb3 w = 0.55 um | 57.9 | 65.4 | | |
+| 3 | PMOS cascodes xm5p/xm5n w = 72 um (18 fingers) | 59.5 | 69.4 | 61.7 | 66.6 |
+| 4 | PMOS cascodes w = 96 um (24 fingers) | 59.6 | 70.4 | 59.0 | 64.2 |
+
+At ss_hot with the outputs at VCM -0.36 V and +0.36 V the NMOS side has margin (the sink sits 0.16 V above its saturation voltage), while both PMOS devices of the high output sit only 50 mV above theirs. Attempts 1 and 2 only take the sinks out of saturation. Wider PMOS cascodes lower their saturation voltage and buy 1.5 dB, but the extra folding-node capacitance costs 3 to 5.6 degrees at the crossing, where attempt 4 misses 60 degrees. The 0.45 V that 1.7 V leaves above VCM + 0.35 V holds two devices at about 0.17 V of saturation voltage each at 125 C, so the budget is out of reach without a different output stage. ota1 stays as committed. The best figure is 58.1 dB at ss_hot (schematic), and the row stays open with it; the real-number model takes the measured gain curve. A wider source (w = 140 um) was also run and is not an attempt at the gain: it breaks the 1:19 mirror of the PMOS bias and moves the folding currents.

@@ -1,6 +1,6 @@
 # First integrator
 
-The first integrator is a fully differential switched-capacitor integrator with bottom-plate sampling. Its amplifier is ota1, a folded cascode with an NMOS LVT input pair, and in parallel with it sits sre1, a Nagaraj slew-rate enhancer with a boosting capacitor CB between the sources of its complementary input pairs (the enhancer paper, Section 3.4). cmfb1 is a switched-capacitor common-mode feedback whose sense capacitors Cc are fixed and whose refresh capacitors Cs are charged between VCM and the reference in p1. All capacitors are kit MIM capacitors and all switches are the project's tgate and tswitch cells.
+The first integrator is a fully differential switched-capacitor integrator with bottom-plate sampling. Its amplifier is ota1, a folded cascode with an NMOS LVT input pair, and in parallel with it sits sre1, a Nagaraj slew-rate enhancer with a boosting capacitor CB between the sources of its complementary input pairs (the enhancer paper, Section 3.4). cmfb1 is a switched-capacitor common-mode feedback whose sense capacitors Cc are fixed and whose refresh capacitors Cs are charged between VCM and the reference in p1. All capacitors are kit MIM capacitors, and the switches are the project's tgate cells and, for reset, its rswitch cell, which pins the OTA inputs at VCMI, the outputs at VCM and the CMFB node at its reference.
 
 In p1 the top plate of Cs1 sits at VCMI and its bottom plate follows the input. In p2 the top plate joins the OTA input and the bottom plate goes to refp or refn by rp or rn. The p-side sampling capacitor feeds the OTA's inverting input, whose Ci1 goes to outp, so a positive input gives a positive v1 step, as the difference equations ask.
 
@@ -44,9 +44,9 @@ cmfb1 uses Cc = Cs = 100 fF per side, so a common-mode error halves each p2. The
 
 ## Testbenches
 
-The settle testbench drives int1 with its own switches from ideal phase sources through 20 Ohm with 1 ns edges, and loads the outputs with the second integrator's Cs2 (0.2 pF per side, sampled in p1). The bias stand-ins are ideal currents (`ibias`, 10 uA). The reference pins carry VCM +- 0.8 V, so the first p2 (rp) moves v1 from 0 to -0.4 V and the second (rn), after sampling VCM +- 0.8 V, moves it by 0.8 V to +0.4 V. Settling to 80 uV is measured from the start of the second p2 up to 969 ns, just before p2 falls, and the enhancer's output current is averaged over the last 4 ns before that. Idle currents come from the first p1 (100 to 230 ns).
+The settle testbench drives int1 with its own switches from ideal phase sources through 20 Ohm with 1 ns edges, and loads the outputs with the second integrator's Cs2 (0.2 pF per side, sampled in p1). The bias block feeds ota1 and sre1 and makes VCMI, so each corner runs at that corner's own current. The reference pins carry VCM +- 0.8 V, so the first p2 (rp) moves v1 from 0 to -0.4 V and the second (rn), after sampling VCM +- 0.8 V, moves it by 0.8 V to +0.4 V. Settling to 80 uV is measured from the start of the second p2 up to 969 ns, just before p2 falls, and the enhancer's output current is averaged over the last 4 ns before that. Idle currents come from the first p1 (100 to 230 ns).
 
-The parameter `incm` (default 0) moves the common mode of both input pins by incm while the references stay centred on VCM. A running integrator then holds the OTA inputs at VCMI - incm, but with Ci = 4 Cs two cycles would move them only about a third of the way there. For this reason VCMI is shifted by -incm at the operating point and returns to 0.77 V in the first nanosecond, so the testbench starts in the running state.
+The parameter `incm` (default 0) moves the common mode of both input pins by incm while the references stay centred on VCM. A running integrator then holds the OTA inputs at VCMI - incm, but with Ci = 4 Cs two cycles would move them only about a third of the way there. For this reason a source in series with the bias block's VCMI output shifts VCMI by -incm at the operating point and returns to 0.77 V in the first nanosecond, so the testbench starts in the running state.
 
 The operating point holds p2 together with p1 and releases it in the first nanosecond. The CMFB node and the OTA inputs have no DC path in a single phase, and this start ties them to their running values.
 

@@ -4,7 +4,7 @@ The second integrator (int2) takes v1 from the first integrator and the DAC deci
 
 ## Switched capacitors
 
-Each side has Cs2 = 0.2 pF, Ci2 = 0.4 pF and Cd2 = 0.1 pF, built from one 100 fF MIM unit (6.92 um square) repeated two, four and one times. Cs2 and Cd2 share a top plate, which goes to vcmi on p1 and to the summing node on p2. The bottom plate of Cs2 samples int2's input on p1d and returns to vcm on p2d. The bottom plate of Cd2 sits at vcm on p1d and goes to refp or refn on p2d through rp or rn. Every switch is a tgate, and a tswitch is placed across each Ci2.
+Each side has Cs2 = 0.2 pF, Ci2 = 0.4 pF and Cd2 = 0.1 pF, built from one 100 fF MIM unit (6.92 um square) repeated two, four and one times. Cs2 and Cd2 share a top plate, which goes to vcmi on p1 and to the summing node on p2. The bottom plate of Cs2 samples int2's input on p1d and returns to vcm on p2d. The bottom plate of Cd2 sits at vcm on p1d and goes to refp or refn on p2d through rp or rn. Every switch is a tgate, and an rswitch cell pins the summing nodes, outputs and CMFB node in reset.
 
 The p side of Cs2 and Cd2 feeds sump, the OTA's inverting input, whose Ci2 returns from outp. So a positive v1 moves outp up, and rp (y = +0.8 V) moves it down. A scratch transient at tt (not one of the testbenches), with v1 = ±0.2 V and y alternating, gave steps of −0.0998, +0.2997, −0.0999 and +0.2996 V against −0.1, +0.3, −0.1 and +0.3 V ideal, so the gain error is about −0.1% and the signs follow the difference equation. The output holds within 0.3 mV through p1.
 
@@ -37,11 +37,11 @@ DC gain with an ideal common-mode loop, over ±0.31 V per output around VCM, fro
 
 cmfb2 has a fixed Cc = 40 fF from each output to cmfb and a Cs = 20 fF per side that is charged to vcm − vbref on p1 and laid across Cc on p2. Its ports are outp, outn, cmfb, vcm, vbref, p1, p1b, p2, p2b, vdd and vss. vbref is ota2's own ib node, so the sinks carry their share of current when cmfb equals the diode voltage. The output common mode then sits off VCM by the mismatch between the two, which is −3 mV at tt and −32 mV at ss_cold with 6 uA of bias. Each cycle removes about a third of a common-mode error, so a start from a wrong charge on Cc takes about 15 cycles to settle to 1 mV.
 
-During reset, p1 is held high and the tswitches close. Each summing node is then tied to its own output, the OTA sits in unity gain at VCM, and Cc holds the common-mode loop alone.
+During reset, p1 is held high and the reset switches tie each summing node to VCMI, each output to VCM and the CMFB node to ota2's ib node, so Ci2 and Cc hold their operating charge and nothing floats (see the reset notes).
 
 ## Stability
 
-The loop2 testbench (`signoff sim signoff/dsm.toml loop2 --corner CORNER --out build/int2`, about 12 s a corner) opens the loop at the OTA outputs with Tian's probe in the p1, p2 and reset configurations, with the switches held by DC levels, the quantizer on the outputs, and v1 driven through 300 ohm. The charge on the capacitors has no DC solution, so the testbench sets the CMFB node and the summing nodes to the steady state of the clocked circuit through 1 GH inductors. Each configuration is a separate copy with its own references, and ib is an ideal 10 uA at every corner.
+The loop2 testbench (`signoff sim signoff/dsm.toml loop2 --corner CORNER --out build/int2`, about 12 s a corner) opens the loop at the OTA outputs with Tian's probe in the p1, p2 and reset configurations, with the switches held by DC levels, the quantizer on the outputs, and v1 driven through 300 ohm. The charge on the capacitors has no DC solution, so the testbench sets the CMFB node and the summing nodes to the steady state of the clocked circuit through 1 GH inductors. Each configuration is a separate copy with its own references, and ib comes from a bias block of its own in each copy.
 
 | Corner | DM p1 | DM p2 | DM reset | CM p1 | CM p2 | CM reset |
 |---|---|---|---|---|---|---|

@@ -6,7 +6,7 @@
 
 **Probe copies coupled through the references.** The first loop testbench fed all twelve probe copies from one set of reference nodes (10 ohm and 200 pF). The injections of the voltage-run copies reached the current-run copies through vcm and refp in p2, and Tian's combination gave a notch near 30 MHz and margins of 106° and 423°. One copy run twice with `alter` gave 97° for the same configuration. Each copy now has its own references, and the two methods agree.
 
-**No DC operating point.** The summing nodes float in p1, the CMFB node floats in every phase, and a plain operating point leaves them where leakage puts them. The loop testbench sets them through 1 GH inductors to the steady state of the running circuit (cmfb at vbref plus the output common-mode error, summing nodes at the outputs less VCM − VCMI). The summing-node path is cut in reset, where the tswitches already close the loop. A transient that starts from an operating point needs `.ic` on cmfb for the same reason.
+**No DC operating point.** The summing nodes float in p1, the CMFB node floats in every phase, and a plain operating point leaves them where leakage puts them. The loop testbench sets them through 1 GH inductors to the steady state of the running circuit (cmfb at vbref plus the output common-mode error, summing nodes at the outputs less VCM − VCMI). The summing-node path is cut in reset, where the reset switches tie the summing nodes to VCMI. A transient that starts from an operating point needs `.ic` on cmfb for the same reason.
 
 **Dead operating point at sf and −40 C.** With the CMFB setter written as v(ib) plus the output error, the solver found a state with ib and cmfb near −0.8 V. The CMFB switches, whose gates sat far above those nodes, conducted and carried the 10 uA of ib into the setter, and the loop gain was below 1 in every configuration. A `.nodeset` on ib and cmfb did not move it. The setter now uses max(v(ib), 0.4 V). The floor never acts in the normal state, where ib sits between 0.64 and 0.75 V. Seen in a scratch run of the loop deck at sf, −40 C and 1.7 V.
 

@@ -1,0 +1,84 @@
+# Crossing runs
+
+Each block's shortest testbench, run once at the crossings of the specification's supply,
+temperature and process ranges, with the netlists of the sign-off configuration (ota1, sre1 and
+cmfb1 extracted from their layouts, the other blocks schematic) and its rows that hold at every
+corner. Misses are kept. Made by `python3 benches/crossings.py -j 5`.
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| sf_cold | sf | 1.7 | -40 | typical |
+| fs_cold | fs | 1.7 | -40 | typical |
+| ff_hot_lv | ff | 1.7 | 125 | typical |
+| ss_cold_rclow | ss | 1.7 | -40 | low |
+| ff_hot_rchigh | ff | 1.9 | 125 | high |
+
+## settle (int1 (ota1, sre1, cmfb1))
+
+| Corner | Rows | Figures |
+|---|---|---|
+| sf_cold | settling_input_cm: met on the schematic: 84.7381 ns (at most 150) at sf_cold incm=0.1; 2 values from 76.873 to 84.738<br>settling: met on the schematic: 76.2865 ns (at most 150) at sf_cold<br>sre_static: met on the schematic: 5.708656 % (at most 10) at sf_cold | settle_ns = 76.29, ota_idle_ua = 134.6, sre_idle_ua = 7.683, sre_static_pct = 5.709, sre_residual_na = 0.01368, vod_before = -0.4002, vod_after = 0.3998<br>incm_-0.1: settle_ns = 76.87, ota_idle_ua = 134.7, sre_idle_ua = 6.539, sre_static_pct = 4.854, sre_residual_na = 0.01466, vod_before = -0.4002, vod_after = 0.3998<br>incm_0.1: settle_ns = 84.74, ota_idle_ua = 134.4, sre_idle_ua = 7.969, sre_static_pct = 5.929, sre_residual_na = 0.01599, vod_before = -0.4002, vod_after = 0.3998 |
+| fs_cold | settling_input_cm: met on the schematic: 59.5701 ns (at most 150) at fs_cold incm=0.1; 2 values from 55.414 to 59.57<br>settling: met on the schematic: 54.6454 ns (at most 150) at fs_cold<br>sre_static: met on the schematic: 6.193722 % (at most 10) at fs_cold | settle_ns = 54.65, ota_idle_ua = 141.7, sre_idle_ua = 8.779, sre_static_pct = 6.194, sre_residual_na = 0.01485, vod_before = -0.4007, vod_after = 0.3998<br>incm_-0.1: settle_ns = 55.41, ota_idle_ua = 142, sre_idle_ua = 9.056, sre_static_pct = 6.378, sre_residual_na = 0.01495, vod_before = -0.4006, vod_after = 0.3998<br>incm_0.1: settle_ns = 59.57, ota_idle_ua = 141.1, sre_idle_ua = 7.66, sre_static_pct = 5.428, sre_residual_na = 0.01332, vod_before = -0.4007, vod_after = 0.3997 |
+| ff_hot_lv | settling_input_cm: met on the schematic: 47.4124 ns (at most 150) at ff_hot_lv incm=0.1; 2 values from 46.368 to 47.412<br>settling: met on the schematic: 46.3511 ns (at most 150) at ff_hot_lv<br>sre_static: met on the schematic: 5.977408 % (at most 10) at ff_hot_lv | settle_ns = 46.35, ota_idle_ua = 202.1, sre_idle_ua = 12.08, sre_static_pct = 5.977, sre_residual_na = 1.276, vod_before = -0.4, vod_after = 0.3975<br>incm_-0.1: settle_ns = 46.37, ota_idle_ua = 202.2, sre_idle_ua = 12.17, sre_static_pct = 6.017, sre_residual_na = 1.517, vod_before = -0.3999, vod_after = 0.3986<br>incm_0.1: settle_ns = 47.41, ota_idle_ua = 202, sre_idle_ua = 11.86, sre_static_pct = 5.871, sre_residual_na = 0.9112, vod_before = -0.4002, vod_after = 0.3937 |
+| ss_cold_rclow | settling_input_cm: met on the schematic: 50.4633 ns (at most 150) at ss_cold_rclow incm=-0.1; 2 values from 48.867 to 50.463<br>settling: met on the schematic: 42.939 ns (at most 150) at ss_cold_rclow<br>sre_static: met on the schematic: 5.697795 % (at most 10) at ss_cold_rclow | settle_ns = 42.94, ota_idle_ua = 186.8, sre_idle_ua = 10.64, sre_static_pct = 5.698, sre_residual_na = 0.01224, vod_before = -0.4001, vod_after = 0.3998<br>incm_-0.1: settle_ns = 50.46, ota_idle_ua = 187, sre_idle_ua = 9.878, sre_static_pct = 5.282, sre_residual_na = 0.01226, vod_before = -0.4001, vod_after = 0.3998<br>incm_0.1: settle_ns = 48.87, ota_idle_ua = 186.2, sre_idle_ua = 9.558, sre_static_pct = 5.132, sre_residual_na = 0.01417, vod_before = -0.4002, vod_after = 0.3998 |
+| ff_hot_rchigh | settling_input_cm: met on the schematic: 56.0368 ns (at most 150) at ff_hot_rchigh incm=0.1; 2 values from 53.8 to 56.037<br>settling: met on the schematic: 54.5308 ns (at most 150) at ff_hot_rchigh<br>sre_static: met on the schematic: 6.059381 % (at most 10) at ff_hot_rchigh | settle_ns = 54.53, ota_idle_ua = 170.3, sre_idle_ua = 10.32, sre_static_pct = 6.059, sre_residual_na = 1.276, vod_before = -0.4008, vod_after = 0.3997<br>incm_-0.1: settle_ns = 53.8, ota_idle_ua = 170.4, sre_idle_ua = 10.4, sre_static_pct = 6.1, sre_residual_na = 1.46, vod_before = -0.4008, vod_after = 0.3997<br>incm_0.1: settle_ns = 56.04, ota_idle_ua = 170.2, sre_idle_ua = 10.18, sre_static_pct = 5.978, sre_residual_na = 0.975, vod_before = -0.4008, vod_after = 0.3994 |
+
+## loop1 (int1 (ota1, sre1, cmfb1))
+
+| Corner | Rows | Figures |
+|---|---|---|
+| sf_cold | pm_int1_dm: met on the schematic: 72.424 deg (at least 60) at sf_cold<br>pm_int1_cm: met on the schematic: 90.155 deg (at least 50) at sf_cold | pm_dm_p1_deg = 72.42, pm_dm_p1_unity_mhz = 71.95, pm_dm_p2_deg = 89.43, pm_dm_p2_unity_mhz = 37.24, pm_dm_rst_peak_db = -26.82, pm_dm_deg = 72.42, pm_cm_p1_deg = 91.81, pm_cm_p1_unity_mhz = 12.22, pm_cm_p2_deg = 90.16, pm_cm_p2_unity_mhz = 11.14, pm_cm_rst_peak_db = -26.58, pm_cm_deg = 90.16 |
+| fs_cold | pm_int1_dm: met on the schematic: 71.412 deg (at least 60) at fs_cold<br>pm_int1_cm: met on the schematic: 89.599 deg (at least 50) at fs_cold | pm_dm_p1_deg = 71.41, pm_dm_p1_unity_mhz = 78.78, pm_dm_p2_deg = 90.4, pm_dm_p2_unity_mhz = 40.64, pm_dm_rst_peak_db = -16.83, pm_dm_deg = 71.41, pm_cm_p1_deg = 92.83, pm_cm_p1_unity_mhz = 13.6, pm_cm_p2_deg = 89.6, pm_cm_p2_unity_mhz = 11.78, pm_cm_rst_peak_db = -18.93, pm_cm_deg = 89.6 |
+| ff_hot_lv | pm_int1_dm: met on the schematic: 73.569 deg (at least 60) at ff_hot_lv<br>pm_int1_cm: met on the schematic: 90.982 deg (at least 50) at ff_hot_lv | pm_dm_p1_deg = 73.57, pm_dm_p1_unity_mhz = 70.98, pm_dm_p2_deg = 90.52, pm_dm_p2_unity_mhz = 36.82, pm_dm_rst_peak_db = -30.89, pm_dm_deg = 73.57, pm_cm_p1_deg = 92.34, pm_cm_p1_unity_mhz = 12.41, pm_cm_p2_deg = 90.98, pm_cm_p2_unity_mhz = 10.91, pm_cm_rst_peak_db = -37.78, pm_cm_deg = 90.98 |
+| ss_cold_rclow | pm_int1_dm: met on the schematic: 67.243 deg (at least 60) at ss_cold_rclow<br>pm_int1_cm: met on the schematic: 88.219 deg (at least 50) at ss_cold_rclow | pm_dm_p1_deg = 67.24, pm_dm_p1_unity_mhz = 111.6, pm_dm_p2_deg = 92.69, pm_dm_p2_unity_mhz = 63.52, pm_dm_rst_peak_db = -15.19, pm_dm_deg = 67.24, pm_cm_p1_deg = 94.21, pm_cm_p1_unity_mhz = 17.19, pm_cm_p2_deg = 88.22, pm_cm_p2_unity_mhz = 14.9, pm_cm_rst_peak_db = -16.79, pm_cm_deg = 88.22 |
+| ff_hot_rchigh | pm_int1_dm: met on the schematic: 74.523 deg (at least 60) at ff_hot_rchigh<br>pm_int1_cm: met on the schematic: 90.74 deg (at least 50) at ff_hot_rchigh | pm_dm_p1_deg = 74.52, pm_dm_p1_unity_mhz = 56.28, pm_dm_p2_deg = 88.9, pm_dm_p2_unity_mhz = 28.24, pm_dm_rst_peak_db = -41.05, pm_dm_deg = 74.52, pm_cm_p1_deg = 91.72, pm_cm_p1_unity_mhz = 10.92, pm_cm_p2_deg = 90.74, pm_cm_p2_unity_mhz = 9.396, pm_cm_rst_peak_db = -45.32, pm_cm_deg = 90.74 |
+
+## gain (ota1)
+
+| Corner | Rows | Figures |
+|---|---|---|
+| sf_cold | ota1_gain: missed on the schematic: 64.9399 dB (at least 66) at sf_cold | gain_db = 64.94 |
+| fs_cold | ota1_gain: met on the schematic: 66.1829 dB (at least 66) at fs_cold | gain_db = 66.18 |
+| ff_hot_lv | ota1_gain: missed on the schematic: 55.0336 dB (at least 66) at ff_hot_lv | gain_db = 55.03 |
+| ss_cold_rclow | ota1_gain: met on the schematic: 66.6252 dB (at least 66) at ss_cold_rclow | gain_db = 66.63 |
+| ff_hot_rchigh | ota1_gain: missed on the schematic: 64.5866 dB (at least 66) at ff_hot_rchigh | gain_db = 64.59 |
+
+## loop2 (int2 (ota2, cmfb2))
+
+| Corner | Rows | Figures |
+|---|---|---|
+| sf_cold | pm_int2_cm: met on the schematic: 87.006 deg (at least 50) at sf_cold<br>pm_int2_dm: met on the schematic: 76.409 deg (at least 60) at sf_cold | pm_dm_p1_deg = 76.41, pm_dm_p1_unity_mhz = 99.01, pm_dm_p2_deg = 95.46, pm_dm_p2_unity_mhz = 30.48, pm_dm_reset_peak_db = -29.88, pm_dm_deg = 76.41, pm_cm_p1_deg = 87.01, pm_cm_p1_unity_mhz = 44.31, pm_cm_p2_deg = 91.19, pm_cm_p2_unity_mhz = 22.32, pm_cm_reset_peak_db = -24.23, pm_cm_deg = 87.01 |
+| fs_cold | pm_int2_cm: met on the schematic: 85.079 deg (at least 50) at fs_cold<br>pm_int2_dm: met on the schematic: 76.443 deg (at least 60) at fs_cold | pm_dm_p1_deg = 76.44, pm_dm_p1_unity_mhz = 90.94, pm_dm_p2_deg = 98.37, pm_dm_p2_unity_mhz = 28.41, pm_dm_reset_peak_db = -20.26, pm_dm_deg = 76.44, pm_cm_p1_deg = 85.08, pm_cm_p1_unity_mhz = 47.3, pm_cm_p2_deg = 91.96, pm_cm_p2_unity_mhz = 21.97, pm_cm_reset_peak_db = -14.89, pm_cm_deg = 85.08 |
+| ff_hot_lv | pm_int2_cm: met on the schematic: 87.976 deg (at least 50) at ff_hot_lv<br>pm_int2_dm: met on the schematic: 78.564 deg (at least 60) at ff_hot_lv | pm_dm_p1_deg = 78.56, pm_dm_p1_unity_mhz = 101.1, pm_dm_p2_deg = 94.9, pm_dm_p2_unity_mhz = 30, pm_dm_reset_peak_db = -34.34, pm_dm_deg = 78.56, pm_cm_p1_deg = 87.98, pm_cm_p1_unity_mhz = 48.76, pm_cm_p2_deg = 91.2, pm_cm_p2_unity_mhz = 22.96, pm_cm_reset_peak_db = -34.2, pm_cm_deg = 87.98 |
+| ss_cold_rclow | pm_int2_cm: met on the schematic: 85.378 deg (at least 50) at ss_cold_rclow<br>pm_int2_dm: met on the schematic: 76.559 deg (at least 60) at ss_cold_rclow | pm_dm_p1_deg = 76.56, pm_dm_p1_unity_mhz = 122.5, pm_dm_p2_deg = 108.4, pm_dm_p2_unity_mhz = 48.21, pm_dm_reset_peak_db = -18.96, pm_dm_deg = 76.56, pm_cm_p1_deg = 85.38, pm_cm_p1_unity_mhz = 68.76, pm_cm_p2_deg = 96.41, pm_cm_p2_unity_mhz = 36.51, pm_cm_reset_peak_db = -13.79, pm_cm_deg = 85.38 |
+| ff_hot_rchigh | pm_int2_cm: met on the schematic: 87.7 deg (at least 50) at ff_hot_rchigh<br>pm_int2_dm: met on the schematic: 79.555 deg (at least 60) at ff_hot_rchigh | pm_dm_p1_deg = 79.56, pm_dm_p1_unity_mhz = 82.28, pm_dm_p2_deg = 92.32, pm_dm_p2_unity_mhz = 23.14, pm_dm_reset_peak_db = -44.52, pm_dm_deg = 79.56, pm_cm_p1_deg = 87.7, pm_cm_p1_unity_mhz = 42.05, pm_cm_p2_deg = 90.39, pm_cm_p2_unity_mhz = 18.96, pm_cm_reset_peak_db = -41.72, pm_cm_deg = 87.7 |
+
+## quant (quant)
+
+| Corner | Rows | Figures |
+|---|---|---|
+| sf_cold | quant_decision: met on the schematic: 1.846 ns (at most 20) at sf_cold | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 5.147e-07, qh9 = 1.7, ql11 = 5.148e-07, qr1 = -8.06e-06, qr2 = 6.715e-06, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.000241, trip_down = -0.0002421, t_decide_ns = 1.846, q_high = 1.7, q_low = 5.148e-07, q_rst = 6.715e-06, qb_rst = 1.7, iq_ua = 0.162, kick_dm_mv = 3.748, kick_cm_mv = 29.81, trip_up_mv = 0.241, trip_down_mv = -0.2421, offset_mv = -0.000512, hysteresis_mv = 0.4831 |
+| fs_cold | quant_decision: met on the schematic: 2.04 ns (at most 20) at fs_cold | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.966e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 5.98e-07, qh9 = 1.7, ql11 = 5.982e-07, qr1 = -6.111e-06, qr2 = 1.89e-05, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002402, trip_down = -0.0002415, t_decide_ns = 2.04, q_high = 1.7, q_low = 5.982e-07, q_rst = 1.89e-05, qb_rst = 1.7, iq_ua = 0.1644, kick_dm_mv = 4.937, kick_cm_mv = 22.72, trip_up_mv = 0.2402, trip_down_mv = -0.2415, offset_mv = -0.0006473, hysteresis_mv = 0.4818 |
+| ff_hot_lv | quant_decision: met on the schematic: 1.557 ns (at most 20) at ff_hot_lv | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.918e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 9.77e-05, qh9 = 1.7, ql11 = 9.77e-05, qr1 = 0.0002465, qr2 = 0.0002218, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002389, trip_down = -0.0002402, t_decide_ns = 1.557, q_high = 1.7, q_low = 9.77e-05, q_rst = 0.0002465, qb_rst = 1.7, iq_ua = 0.2804, kick_dm_mv = 6.58, kick_cm_mv = 31.1, trip_up_mv = 0.2389, trip_down_mv = -0.2402, offset_mv = -0.0006465, hysteresis_mv = 0.4791 |
+| ss_cold_rclow | quant_decision: met on the schematic: 2.246 ns (at most 20) at ss_cold_rclow | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.966e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.896e-06, qh5 = 1.7, ql7 = 6.918e-07, qh9 = 1.7, ql11 = 6.92e-07, qr1 = 8.263e-06, qr2 = 1.892e-06, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.201e-05, trip_up = 0.0002399, trip_down = -0.0002419, t_decide_ns = 2.246, q_high = 1.7, q_low = 6.92e-07, q_rst = 8.263e-06, qb_rst = 1.7, iq_ua = 0.1642, kick_dm_mv = 4.168, kick_cm_mv = 24.33, trip_up_mv = 0.2399, trip_down_mv = -0.2419, offset_mv = -0.00102, hysteresis_mv = 0.4818 |
+| ff_hot_rchigh | quant_decision: met on the schematic: 1.342 ns (at most 20) at ff_hot_rchigh | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.918e-06, tq10 = 4.895e-06, qh5 = 1.9, ql7 = 0.000105, qh9 = 1.9, ql11 = 0.000105, qr1 = 0.0002796, qr2 = 0.0003016, qbr1 = 1.9, qbr2 = 1.9, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002384, trip_down = -0.0002394, t_decide_ns = 1.342, q_high = 1.9, q_low = 0.000105, q_rst = 0.0003016, qb_rst = 1.9, iq_ua = 0.3259, kick_dm_mv = 11.59, kick_cm_mv = 33.12, trip_up_mv = 0.2384, trip_down_mv = -0.2394, offset_mv = -0.000508, hysteresis_mv = 0.4778 |
+
+## startup (bias)
+
+| Corner | Rows | Figures |
+|---|---|---|
+| sf_cold | bias_startup: met on the schematic: 1.9125 us (at most 10) at sf_cold | f1 = 8.006e-06, f2 = 8.006e-06, f3 = 8.006e-06, fv = 0.7718, fdd = -4.168e-05, fst = 0.001364, vbase = 0.7718, v100 = 0.7736, vend = 0.7718, start_us = 1.913, ib_ota1_ua = 8.006, ib_sre1_ua = 8.006, ib_ota2_ua = 8.006, vcmi_v = 0.7718, idd_ua = 41.68, vst_v = 0.001364, kick_mv = 16.8, kick_100ns_mv = 1.812, vcmi_p1_end_v = 0.7718 |
+| fs_cold | bias_startup: met on the schematic: 2.0375 us (at most 10) at fs_cold | f1 = 8.709e-06, f2 = 8.709e-06, f3 = 8.709e-06, fv = 0.7767, fdd = -4.707e-05, fst = 0.004193, vbase = 0.7767, v100 = 0.7775, vend = 0.7767, start_us = 2.038, ib_ota1_ua = 8.709, ib_sre1_ua = 8.709, ib_ota2_ua = 8.709, vcmi_v = 0.7767, idd_ua = 47.07, vst_v = 0.004193, kick_mv = 14.34, kick_100ns_mv = 0.8395, vcmi_p1_end_v = 0.7767 |
+| ff_hot_lv | bias_startup: met on the schematic: 2.1375 us (at most 10) at ff_hot_lv | f1 = 1.098e-05, f2 = 1.098e-05, f3 = 1.098e-05, fv = 0.7786, fdd = -6.098e-05, fst = 0.007569, vbase = 0.7786, v100 = 0.7792, vend = 0.7786, start_us = 2.138, ib_ota1_ua = 10.98, ib_sre1_ua = 10.98, ib_ota2_ua = 10.98, vcmi_v = 0.7786, idd_ua = 60.98, vst_v = 0.007569, kick_mv = 13.98, kick_100ns_mv = 0.6405, vcmi_p1_end_v = 0.7786 |
+| ss_cold_rclow | bias_startup: met on the schematic: 1.8075 us (at most 10) at ss_cold_rclow | f1 = 1.137e-05, f2 = 1.137e-05, f3 = 1.137e-05, fv = 0.7725, fdd = -5.932e-05, fst = 0.0008248, vbase = 0.7725, v100 = 0.773, vend = 0.7725, start_us = 1.808, ib_ota1_ua = 11.37, ib_sre1_ua = 11.37, ib_ota2_ua = 11.37, vcmi_v = 0.7725, idd_ua = 59.32, vst_v = 0.0008248, kick_mv = 15.24, kick_100ns_mv = 0.4926, vcmi_p1_end_v = 0.7725 |
+| ff_hot_rchigh | bias_startup: met on the schematic: 2.2075 us (at most 10) at ff_hot_rchigh | f1 = 9.177e-06, f2 = 9.177e-06, f3 = 9.177e-06, fv = 0.7842, fdd = -5.168e-05, fst = 0.01574, vbase = 0.7842, v100 = 0.7852, vend = 0.7842, start_us = 2.208, ib_ota1_ua = 9.177, ib_sre1_ua = 9.177, ib_ota2_ua = 9.177, vcmi_v = 0.7842, idd_ua = 51.68, vst_v = 0.01574, kick_mv = 12.56, kick_100ns_mv = 1.078, vcmi_p1_end_v = 0.7842 |
+
+## phases (logic)
+
+| Corner | Rows | Figures |
+|---|---|---|
+| sf_cold | dead_time: met on the schematic: 5.158 ns (at least 2) at sf_cold<br>lag_p1: met on the schematic: 2.855 ns (at least 1) at sf_cold<br>lag_p2: met on the schematic: 2.933 ns (at least 1) at sf_cold<br>phase_edges: met on the schematic: 0.8352136 ns (at most 1) at sf_cold<br>reset_release: met on the schematic: 1 (at least 1) at sf_cold<br>quant_release: met on the schematic: 1 (at least 1) at sf_cold | off1 = 2.705e-06, off1b = 2.705e-06, on2 = 2.71e-06, on2b = 2.71e-06, off2 = 2.948e-06, off2b = 2.949e-06, offrn = 2.949e-06, offrnb = 2.949e-06, on1 = 2.954e-06, on1b = 2.954e-06, off2c = 3.437e-06, off2bc = 3.437e-06, offrp = 3.437e-06, offrpb = 3.437e-06, on1c = 3.442e-06, on1bc = 3.442e-06, fall1 = 2.702e-06, fall1b = 2.702e-06, fall2 = 2.945e-06, fall2b = 2.945e-06, fall2d = 2.948e-06, fall2db = 2.949e-06, rel1 = 1.721e-06, rel2 = 5.139e-06, first2_1 = 1.734e-06, first1_1 = 1.978e-06, first2_2 = 5.152e-06, first1_2 = 5.395e-06, p1_end_1 = 1.726e-06, rstq_rel_1 = 1.726e-06, p1_end_2 = 5.143e-06, rstq_rel_2 = 5.144e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = -3.684e-06, dout6 = 1.7, dead_p1_p2_ns = 5.347, dead_p2_p1_ns = 5.158, dead_ns = 5.158, lag_p1_ns = 2.855, lag_p2_ns = 2.933, edge_ns = 0.8352, skew_ns = 0.251, first_p2 = 1, quant_release = 1, rst_assert_ns = 1.043, hold_ok = 1, dout_ok = 1, idd_ua = 9.48 |
+| fs_cold | dead_time: met on the schematic: 4.157 ns (at least 2) at fs_cold<br>lag_p1: met on the schematic: 2.241 ns (at least 1) at fs_cold<br>lag_p2: met on the schematic: 2.321 ns (at least 1) at fs_cold<br>phase_edges: met on the schematic: 0.6442376 ns (at most 1) at fs_cold<br>reset_release: met on the schematic: 1 (at least 1) at fs_cold<br>quant_release: met on the schematic: 1 (at least 1) at fs_cold | off1 = 2.703e-06, off1b = 2.703e-06, on2 = 2.707e-06, on2b = 2.707e-06, off2 = 2.947e-06, off2b = 2.947e-06, offrn = 2.947e-06, offrnb = 2.947e-06, on1 = 2.951e-06, on1b = 2.951e-06, off2c = 3.435e-06, off2bc = 3.435e-06, offrp = 3.435e-06, offrpb = 3.435e-06, on1c = 3.44e-06, on1bc = 3.44e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.945e-06, fall2b = 2.945e-06, fall2d = 2.947e-06, fall2db = 2.947e-06, rel1 = 1.721e-06, rel2 = 5.138e-06, first2_1 = 1.731e-06, first1_1 = 1.975e-06, first2_2 = 5.149e-06, first1_2 = 5.393e-06, p1_end_1 = 1.724e-06, rstq_rel_1 = 1.725e-06, p1_end_2 = 5.142e-06, rstq_rel_2 = 5.143e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = -2.056e-06, dout6 = 1.7, dead_p1_p2_ns = 4.334, dead_p2_p1_ns = 4.157, dead_ns = 4.157, lag_p1_ns = 2.241, lag_p2_ns = 2.321, edge_ns = 0.6442, skew_ns = 0.089, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.73, hold_ok = 1, dout_ok = 1, idd_ua = 9.565 |
+| ff_hot_lv | dead_time: met on the schematic: 3.724 ns (at least 2) at ff_hot_lv<br>lag_p1: met on the schematic: 2.226 ns (at least 1) at ff_hot_lv<br>lag_p2: met on the schematic: 2.396 ns (at least 1) at ff_hot_lv<br>phase_edges: met on the schematic: 0.597033 ns (at most 1) at ff_hot_lv<br>reset_release: met on the schematic: 1 (at least 1) at ff_hot_lv<br>quant_release: met on the schematic: 1 (at least 1) at ff_hot_lv | off1 = 2.702e-06, off1b = 2.702e-06, on2 = 2.706e-06, on2b = 2.706e-06, off2 = 2.947e-06, off2b = 2.947e-06, offrn = 2.947e-06, offrnb = 2.947e-06, on1 = 2.95e-06, on1b = 2.95e-06, off2c = 3.435e-06, off2bc = 3.435e-06, offrp = 3.435e-06, offrpb = 3.435e-06, on1c = 3.439e-06, on1bc = 3.439e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.947e-06, fall2db = 2.947e-06, rel1 = 1.72e-06, rel2 = 5.138e-06, first2_1 = 1.73e-06, first1_1 = 1.974e-06, first2_2 = 5.148e-06, first1_2 = 5.392e-06, p1_end_1 = 1.724e-06, rstq_rel_1 = 1.724e-06, p1_end_2 = 5.142e-06, rstq_rel_2 = 5.142e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = 1.185e-06, dout6 = 1.7, dead_p1_p2_ns = 3.787, dead_p2_p1_ns = 3.724, dead_ns = 3.724, lag_p1_ns = 2.226, lag_p2_ns = 2.396, edge_ns = 0.597, skew_ns = 0.04, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.641, hold_ok = 1, dout_ok = 1, idd_ua = 10.11 |
+| ss_cold_rclow | dead_time: met on the schematic: 3.46 ns (at least 2) at ss_cold_rclow<br>lag_p1: met on the schematic: 2.137 ns (at least 1) at ss_cold_rclow<br>lag_p2: met on the schematic: 2.243 ns (at least 1) at ss_cold_rclow<br>phase_edges: met on the schematic: 0.8156688 ns (at most 1) at ss_cold_rclow<br>reset_release: met on the schematic: 1 (at least 1) at ss_cold_rclow<br>quant_release: met on the schematic: 1 (at least 1) at ss_cold_rclow | off1 = 2.702e-06, off1b = 2.702e-06, on2 = 2.706e-06, on2b = 2.706e-06, off2 = 2.946e-06, off2b = 2.946e-06, offrn = 2.946e-06, offrnb = 2.946e-06, on1 = 2.95e-06, on1b = 2.95e-06, off2c = 3.434e-06, off2bc = 3.434e-06, offrp = 3.435e-06, offrpb = 3.435e-06, on1c = 3.438e-06, on1bc = 3.438e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.946e-06, fall2db = 2.946e-06, rel1 = 1.721e-06, rel2 = 5.139e-06, first2_1 = 1.731e-06, first1_1 = 1.973e-06, first2_2 = 5.148e-06, first1_2 = 5.391e-06, p1_end_1 = 1.724e-06, rstq_rel_1 = 1.725e-06, p1_end_2 = 5.142e-06, rstq_rel_2 = 5.143e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = -5.922e-06, dout6 = 1.7, dead_p1_p2_ns = 3.797, dead_p2_p1_ns = 3.46, dead_ns = 3.46, lag_p1_ns = 2.137, lag_p2_ns = 2.243, edge_ns = 0.8157, skew_ns = 0.137, first_p2 = 1, quant_release = 1, rst_assert_ns = 1.033, hold_ok = 1, dout_ok = 1, idd_ua = 10.7 |
+| ff_hot_rchigh | dead_time: met on the schematic: 2.986 ns (at least 2) at ff_hot_rchigh<br>lag_p1: met on the schematic: 1.879 ns (at least 1) at ff_hot_rchigh<br>lag_p2: met on the schematic: 1.889 ns (at least 1) at ff_hot_rchigh<br>phase_edges: met on the schematic: 0.5454969 ns (at most 1) at ff_hot_rchigh<br>reset_release: met on the schematic: 1 (at least 1) at ff_hot_rchigh<br>quant_release: met on the schematic: 1 (at least 1) at ff_hot_rchigh | off1 = 2.701e-06, off1b = 2.701e-06, on2 = 2.704e-06, on2b = 2.704e-06, off2 = 2.945e-06, off2b = 2.945e-06, offrn = 2.946e-06, offrnb = 2.946e-06, on1 = 2.949e-06, on1b = 2.949e-06, off2c = 3.434e-06, off2bc = 3.434e-06, offrp = 3.434e-06, offrpb = 3.434e-06, on1c = 3.437e-06, on1bc = 3.437e-06, fall1 = 2.699e-06, fall1b = 2.699e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.945e-06, fall2db = 2.945e-06, rel1 = 1.72e-06, rel2 = 5.138e-06, first2_1 = 1.728e-06, first1_1 = 1.972e-06, first2_2 = 5.146e-06, first1_2 = 5.39e-06, p1_end_1 = 1.723e-06, rstq_rel_1 = 1.723e-06, p1_end_2 = 5.141e-06, rstq_rel_2 = 5.141e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = 1.288e-06, dout6 = 1.9, dead_p1_p2_ns = 3.095, dead_p2_p1_ns = 2.986, dead_ns = 2.986, lag_p1_ns = 1.879, lag_p2_ns = 1.889, edge_ns = 0.5455, skew_ns = 0.054, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.589, hold_ok = 1, dout_ok = 1, idd_ua = 11.59 |
