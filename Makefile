@@ -25,13 +25,21 @@ setup:
 main: setup all
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --out build/main
 
-# unit tests, then every sign-off configuration whole; the pending list is printed before the verdicts
+# unit tests, then every sign-off configuration whole; the pending list is printed before the verdicts.
+# The configurations run side by side, because the modulator's whole-circuit runs set the wall time
+# and the others would otherwise wait for them; each report is printed once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/reports; pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/reports/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/reports/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # enhancer k and CB sweep at tt and ss_cold, recorded in doc/sweep_sre.md
 sweep-sre:

@@ -33,17 +33,21 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {2.25*period} 0 {2.25*period+1n} {vdd})
 rrst rst_src rst_n 50
 
-* Breakpoints every 0.1 ns for 3 ns from each falling clock edge. Without them ngspice steps
-* over the flip-flops' captures with a step of nanoseconds and keeps the old state, which held
-* the modulator in reset at ff_hot. The source drives nothing but its own load.
-vpace pace 0 pwl(0 0 244.141n 0 244.241n 0.001 244.341n 0 244.441n 0.001 244.541n 0
-+ 244.641n 0.001 244.741n 0 244.841n 0.001 244.941n 0 245.041n 0.001 245.141n 0 245.241n 0.001
-+ 245.341n 0 245.441n 0.001 245.541n 0 245.641n 0.001 245.741n 0 245.841n 0.001 245.941n 0
-+ 246.041n 0.001 246.141n 0 246.241n 0.001 246.341n 0 246.441n 0.001 246.541n 0 246.641n 0.001
-+ 246.741n 0 246.841n 0.001 246.941n 0 247.041n 0.001 247.141n 0 488.28125n 0) r=0
+* Breakpoints every 0.2 ns for 1.6 ns from each falling clock edge. Without them ngspice steps
+* over the flip-flops' captures with a step of a few tenths of a nanosecond and keeps the old
+* state, which held the modulator in reset at ff_hot and released it a cycle late at ff_cold. The
+* flip-flops switch 0.6 to 1.3 ns after the edge starts at every corner. The source drives
+* nothing but its own load.
+vpace pace 0 pwl(0 0 244.140625n 0 244.340625n 0.001 244.540625n 0 244.740625n 0.001 244.940625n 0
++ 245.140625n 0.001 245.340625n 0 245.540625n 0.001 245.740625n 0 488.28125n 0) r=0
 rpace pace 0 1meg
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n dout dsm
+
+* Device bypass skips the evaluation of devices whose terminal voltages have not moved, which is
+* most of the logic at any time point. It takes about a third off the run and keeps v2 within a few
+* millivolts of the run without it, about the run's own error.
+.options bypass=1
 
 * A 5 ns print step lets the step control pick the step; 1 ns capped it at 1 ns (four times slower).
 .tran 5n {292*period}

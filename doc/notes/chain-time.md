@@ -1,0 +1,180 @@
+# Run time of the whole-modulator testbench
+
+The chain testbench (benches/chain.sp) runs the whole modulator on transistors for 292 clock
+periods at +0.3 FS DC: reset, 32 cycles of warm-up and 256 counted cycles. The circuit has 4286
+equations, and ngspice runs it on one thread. This note records where the run spends its time,
+what we changed in the deck, and what we tried and dropped.
+
+Every figure here is from the schematic, with the blocks of commit b1757ec as the committed
+deck's tt run simulated them. The scratch runs used a copy of those blocks, so that the
+integrator and reset work in the working tree did not move under the comparison, and ran through
+`signoff sim` from a scratch configuration under build/chaintime, with the kit's models and
+corners.
+
+## Where the time goes
+
+A 24-cycle run at tt of the committed deck with `.options acct` (identical to the whole run over
+those cycles, to 0.0 uV in v1 and v2) took 182 s of transient time for 11303 time points, of
+which 1479 were rejected, and 50345 Newton iterations. That is 4.5 iterations and 16 ms a time
+point, and 3.6 ms an iteration. Device evaluation (matrix load) took 72% of it, factoring 15% and
+solving 7%. The time therefore follows the iterations, and the iterations follow the steps.
+
+The accepted steps spread over a clock cycle as below (times in ns from the rising clock edge,
+cycles 8 to 292 of the whole runs at tt). The falling edge starts at 244.14 ns.
+
+| Window (ns) | What happens | Committed deck | New deck |
+|---|---|---|---|
+| 0 to 2 | clock rises | 15.4 | 15.4 |
+| 2 to 12 | p2 falls (4.6), p2d falls (6.8), p1 rises (10.6), comparator decides (11.4), p1d rises (12.8) | 68.2 | 68.2 |
+| 12 to 60 | both integrators settle in p1 | 23.1 | 23.0 |
+| 60 to 244 | settled, at the 5 ns maximum step | 36.7 | 36.7 |
+| 244.1 to 247.2 | clock falls, flip-flops capture, breakpoint train | 164.1 | 51.0 |
+| 247.2 to 257 | p1 falls (248.6), p1d falls (250.8), p2 rises and the enhancer fires (254.3), p2d rises (256.5) | 63.3 | 62.2 |
+| 257 to 300 | first integrator settles in p2 | 21.7 | 21.4 |
+| 300 to 488 | settled, at the 5 ns maximum step | 38.4 | 38.2 |
+| Whole cycle | | 431 | 316 |
+
+Three things hold the step down:
+
+- The breakpoint train after the falling edge. After every breakpoint ngspice restarts at first
+  order with a tenth of the smaller of the last step and the gap to the next breakpoint, so each
+  0.1 ns of the old train took four to five steps, 164 steps in 3 ns. Its first point sat 0.4 ps
+  after the clock source's own corner, which forced steps of a few hundredths of a picosecond.
+  Dropping the train altogether removed a third of the steps and a fifth of the iterations.
+- The non-overlap generator. After each clock edge the dead-time chains (eight dlygate4sd3_1 and
+  a buf_4), the lag chains (five and a buf_4) and the clkinv_4 drivers switch one after the other
+  for about 12 ns. Each transition takes a few steps of 30 to 150 ps. That is about 130 accepted
+  steps a cycle and most of the 60 to 80 rejected ones, at five or more iterations each, and it
+  is now the largest cost. The comparator's decision and the enhancer's kick fall inside these
+  windows and do not stand out (5 to 7 steps a nanosecond, as for the rest of the cascade).
+- The settled halves of the phases, 75 steps a cycle at the 5 ns maximum step that the print
+  step sets.
+
+We found no stiff node without a reason. The kit cells carry only device capacitance on their
+inner nodes, so their edges last tens of picoseconds.
+
+## The flip-flops and the breakpoint train
+
+The dfrtn_1 flip-flops switch during the falling clock edge. Times within the cycle, from short
+runs at each corner:
+
+| Corner | clk at mid-supply (ns) | CLK_N inverter inside (ns) | Q of the first stage (ns) | Q of the second stage (ns) |
+|---|---|---|---|---|
+| ff_hot | 244.64 | 244.78 | 244.95 | 245.05 |
+| ff_cold | 244.64 | 244.83 | 244.99 | 245.09 |
+| tt | 244.64 | 244.86 | 245.07 | 245.17 |
+| ss_hot | 244.64 | 244.87 | 245.16 | 245.28 |
+| ss_cold | 244.64 | 245.01 | 245.29 | 245.44 |
+
+Without a train the step through the edge grows to 0.1, 0.2 and 0.4 ns and the flip-flops are
+lost. In 12-cycle runs the modulator never left reset at ff_hot and left it one cycle late (4.5
+periods) at ff_cold. The deck now places nine breakpoints 0.2 ns apart from 244.140625 ns to
+245.740625 ns, the first and the sixth on the clock's own corners. They cover the flip-flops at
+every corner with 0.3 ns to spare and keep the steps inside the window below about 0.1 ns.
+
+## Results
+
+Whole runs of 292 cycles. The committed deck's tt run is the one against which the figures were
+compared, and its ff runs were made for this note.
+
+| Corner | Deck | CPU time (s) | Accepted steps a cycle | Rejected time points | Newton iterations | Density error | Power (mW) | v1 leaves zero (periods) | First DOUT rises (periods) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | committed | 1849 | 431 | | | 0.002344 | 0.49903 | 3.527 | 5.502, 11.502, 13.502 |
+| tt | new | 1605 | 316 | 22170 | 573484 | 0.002344 | 0.49901 | 3.526 | 5.502, 11.502, 13.502 |
+| ff_hot | committed | 1687 | 422 | 17538 | 619601 | 0.002344 | 0.80744 | 3.522 | 4.502, 7.502, 9.502 |
+| ff_hot | new | 1644 | 315 | 19829 | 530225 | 0.002344 | 0.80752 | 3.522 | 4.502, 7.502, 9.502 |
+| ff_cold | committed | 2145 | 445 | 21477 | 813437 | 0.001563 | 0.53502 | 3.520 | 5.502, 12.502, 15.502 |
+| ff_cold | new | 1992 | 335 | 23470 | 714120 | 0.002344 | 0.53504 | 3.520 | 5.502, 12.502, 15.502 |
+
+The new deck takes 12% to 16% fewer iterations. The CPU times come from a shared machine with two
+to six other ngspice runs beside them, and the time an iteration takes moved by up to 15% with
+that load, so they compare poorly between runs made at different hours. Two 24-cycle runs at tt
+made side by side took 196 s (committed deck) and 143 s (new deck) of CPU time, 27% less, for
+16% fewer iterations. The committed deck's tt run had no `.options acct`.
+
+In every run of the new deck the logic released reset at the falling edge 3.5 periods in, and
+DOUT after each of the 288 falling edges from 4.5 periods on equalled q just before the edge.
+
+At tt the 256 counted bits of the two decks are identical. Over the sampling instants at the end
+of every p2 (cycles 4 to 292), v1 differs by at most 0.10 mV (0.04 mV rms) and v2 by at most
+1.28 mV (0.60 mV rms). At ff_hot the bits part at the decision of cycle 56 and at ff_cold at
+cycle 122, and the next section shows why.
+
+## Accuracy of the run
+
+With the default tolerances the second integrator drifts away from the true solution, because it
+keeps what each step loses, and the old train made it drift faster. We compared both decks with
+runs of the committed deck at reltol = 1e-4 (about 2.5 times its steps):
+
+| Corner | Cycles | Error of v2, committed deck | Error of v2, new deck | Error of v1, committed / new |
+|---|---|---|---|---|
+| tt | 40 | 2.4 mV | 2.1 mV | 0.57 / 0.55 mV |
+| ff_hot | 56 | 14.4 mV | 8.8 mV | 1.27 / 0.76 mV |
+| ff_cold | 60 | 13.5 mV | 1.8 mV | 0.77 / 0.10 mV |
+
+At ff_hot the reference has v2 = −11.1 mV at the end of p2 of cycle 56. The committed deck had
++3.3 mV there and took the other decision, while the new deck (−2.3 mV) followed the reference
+through cycle 60. At ff_cold the two decks' v2 were 41 mV apart when their bits parted at cycle
+122, and the density error moved from 0.0016 to 0.0023, one bit in 256. The reference at ff_cold
+was not run that far.
+
+At +0.3 FS the loop passes close to a tie now and then. In the committed run at tt, v2 at the end
+of p2 is −0.42 mV at cycle 202, 1.26 mV at cycle 270 and 2.17 mV at cycle 170. A bit decided
+there follows the numerical error rather than the circuit, so a change of deck or options can
+flip it and move the density by 1/256 (0.0039) with no change in the circuit. A comparison of
+bit streams means something only together with the v2 margin and the reference at the bits that
+differ.
+
+## Tried and dropped
+
+Iterations from 24-cycle runs at tt, against 50345 for the committed deck and 42296 for the new
+one. The tolerance and bypass rows were run on the new train with a 20 ns maximum step.
+
+| Change | Steps a cycle | Iterations | Why it was dropped |
+|---|---|---|---|
+| No breakpoint train | 283 | 39998 | never left reset at ff_hot, released a cycle late at ff_cold |
+| 20 ns maximum step (`.tran 5n ... 0 20n`) | 264 | 38634 | a spurious reset at tt (below) |
+| trtol = 10 | 196 | 28743 | v2 drifted 12 mV from the reference in 40 cycles |
+| trtol = 14 | 133 | 19257 | the comparator decided 0 for v2 = +3.3 mV at cycle 13 |
+| chgtol = 1e-13 | 110 | 23352 | the same wrong decision, and DOUT missed q at the edge 12.5 periods in |
+| abstol = 1e-10 | 264 | 38443 | no gain over the same run without it |
+| method = gear | 522 | 65269 | slower |
+| bypass = 1 (16 cycles) | 265 | 24995, against 23985 without | see below |
+
+**Spurious reset with a 20 ns maximum step.** The whole tt run with the new train and a 20 ns
+maximum step went through reset again at cycle 62. Both release flip-flops fell to 0 in one
+250 ps step at the start of the rising clock edge, with clk at 0.45 V and their clock inverters
+not yet switched. The first step after that edge is 100 ps in every other cycle, and a 24-cycle
+run had not shown it. The deck keeps the 5 ns maximum step that the print step sets.
+
+**Device bypass.** With `.options bypass=1` the steps and iterations stay the same and device
+evaluation takes 40% less time (31% less transient time over 16 cycles). But v1 swings 64 mV in
+the first steps after the operating point, and the comparator, which evaluates equal inputs
+through reset, falls the other way, so the bit stream differs from the first decision on. It
+would need its own reference runs, and the quantizer's own reset described in Reset of the
+integrators removes the tie.
+
+The KLU result in the tool notes (no gain on this circuit) was not rerun.
+
+## Device bypass, once the quantizer has its own reset
+
+With the quantizer's own reset (Reset of the integrators) the comparator's tie in reset no longer
+reaches q, so bypass was tried again on the circuit as it now stands (reset switches, quantizer
+reset, ota1, sre1 and cmfb1 extracted). Two 40-cycle runs at each corner, with and without
+`.options bypass=1` on the new train, were made side by side on a loaded machine (about ten
+ngspice runs on eight cores), schematic elsewhere:
+
+| Corner | CPU time without / with bypass (s) | Power without / with (mW) | Bits at cycles 4 to 39 | v1 and v2 at the end of each p2, largest difference |
+|---|---|---|---|---|
+| tt | 425 / 278 | 0.49897 / 0.49912 | identical (23 ones of 36) | 0.37 mV, 2.2 mV |
+| ff_cold | 495 / 341 | 0.53664 / 0.53686 | identical (23 ones of 36) | 0.64 mV, 4.9 mV |
+
+Both left reset at the falling edge 3.5 periods in. Bypass takes 31% to 35% off the CPU time, and
+its v2 moves by about as much as the default tolerances already lose against the reltol = 1e-4
+reference, so the deck now uses it. A run with bypass and a 20 ns maximum step (with two more
+breakpoints before the rising edge) never left reset at ff_cold, so the 5 ns maximum step stays.
+
+## What remains
+
+What remains is mostly the logic cascade and the analog edges at five iterations a step. No
+tolerance that cuts it kept the accuracy of the run.
