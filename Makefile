@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 PYTHON  ?= python3
 
-.PHONY: all logic setup test main sweep-sre crossings plots layout clean
+.PHONY: all logic setup test main sweep-sre crossings plots layout merged clean
 
-all: logic layout
+all: logic layout merged
 
 # logic netlist from SystemVerilog (kit cells)
 logic: build/logic/logic.spice
@@ -56,6 +56,14 @@ layout:
 	mkdir -p build/gds build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
 		|| { tail -5 magic.log; exit 1; }
+
+# The modulator's runs simulate the drawn core from Magic's extraction with the parallel fingers of
+# each device merged into one instance (layout/merge.py); the core's own rows use the extraction as it is.
+CORE := ota1 sre1 cmfb1
+
+merged: layout
+	$(SIGNOFF) extract signoff/core.toml $(CORE)
+	$(PYTHON) layout/merge.py $(CORE:%=build/extracted/%.spice) -o build/merged
 
 # datasheet plots from the last whole sign-off run (needs matplotlib)
 plots:
