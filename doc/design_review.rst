@@ -172,10 +172,16 @@ exercises it. A row whose check does not exist yet says so.
        30 minutes before the extracted core and the reset bench were
        added.
      - CI time
-     - The chain's steps were measured and cut without moving its
-       figures (see the chain's run-time notes).
-     - CI wall time; the chain's CPU time before and after, with the
-       same bits
+     - Steps and time were measured: device evaluation is 72% of the
+       time, and the breakpoint train after each falling edge, the
+       non-overlap generator's cascade and the settled half-phases set
+       the steps. The train is shorter, devices are bypassed, and the
+       drawn core's extraction is simulated with its parallel fingers
+       merged (Magic gives 169 and 167 transistors for ota1 and sre1).
+       The run at tt went from 1849 s to about 1240 s with the extracted
+       core, and CI took 29.6 minutes on 8 cores.
+     - CI wall time; the whole-modulator run-time notes (CPU time,
+       steps, bits and v1, v2 before and after)
    * - DR16
      - ota1's DC gain at the edge of its output range is about 61 dB at
        ss_hot against the 66 dB budget, and no row held it.

@@ -43,7 +43,7 @@ def loop_gain(spec, out):
     magnitude.set_ylabel("|T| (dB)")
     magnitude.set_ylim(-40, 100)
     magnitude.legend(ncol=2, fontsize=7)
-    magnitude.set_title("First integrator loop gain at tt (ota1, sre1, cmfb1 extracted, loop1 bench)")
+    magnitude.set_title("First integrator loop gain at tt (core extracted, loop1)")
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):

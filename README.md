@@ -26,35 +26,60 @@ OTA's, and the enhancer cuts off fully once the output has settled. Everything e
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/dsm.toml` from `bash .ci/run` in a fresh clone of commit e15e84a.
-The worst corner is the worst of tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V, -40 C),
+Every figure below comes from `bash .ci/run` in a fresh clone of commit 8cce8d3 with an empty HOME
+(`signoff run` on signoff/dsm.toml, signoff/core.toml and signoff/crossings.toml), unless the row
+says otherwise. The core (ota1, sre1 and cmfb1) is drawn, and every modulator bench that holds it
+simulates its extracted netlist; the other blocks (ota2, cmfb2, quant, bias, switches, logic) are
+schematic. Each bench instantiates the bias block, so each corner runs at that corner's own
+current. The worst corner is the worst of tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V, -40 C),
 ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 125 C), and of 16 mismatch samples where the row has them.
-The bias stand-ins in the block testbenches are ideal 10 uA currents; the chain runs on the real
-bias block.
 
-| Row | Specification | tt | Worst corner | Status |
-|---|---|---|---|---|
-| First integrator settling to 100 ppm, 0.8 V step | ≤ 150 ns | 38.8 ns | 65.4 ns (ss_cold) | met |
-| Settling reduction by the enhancer | ≥ 35 % at tt (stretch 45 %) | 54.3 % | | met, stretch met |
-| Enhancer static current, share of ota1's | ≤ 10 % | 6.1 % | 6.3 % (ff_cold) | met |
-| Residual enhancer current at the end of p2 | ≤ 200 nA | 0.05 nA | 18.9 nA (ff_hot, sample 1) | met |
-| First integrator phase margin, differential | ≥ 60° | 68.0° | 62.8° (ss_cold) | met |
-| First integrator phase margin, common mode | ≥ 50° | 91.4° | 89.8° (ss_cold) | met |
-| Second integrator phase margin, differential | ≥ 60° | 76.6° | 74.9° (ff_cold) | met |
-| Second integrator phase margin, common mode | ≥ 50° | 87.6° | 85.2° (ss_cold) | met |
-| Input-referred noise, 1 Hz to 8 kHz, 125 C (estimate) | ≤ 25 uV | 18.4 uV | | met |
-| Supply power at 1.8 V | ≤ 0.8 mW | 0.499 mW | | met |
-| Ones density error at +0.3 FS, whole circuit | ≤ 0.02 | 0.0023 | 0.0023 (tt, ss_hot, ff_hot) | met |
-| Bias start-up after a supply ramp | ≤ 10 us | 2.05 us | 2.19 us (ss_hot) | met |
-| Model against transistors, density | ≤ 0.015 | | | open: no model yet |
-| SNDR at -3 dBFS (model) | ≥ 80 dB (stretch 83) | | | open: no model yet |
-| Logic bench, flow violations and slack | 0 failures, 0 violations, slack ≥ 0 | | | open: not built yet |
+| Row | Specification | tt | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| First integrator settling to 100 ppm, 0.8 V step | ≤ 150 ns | 45.7 ns | 71.6 ns (ss_cold) | core extracted | met |
+| Settling reduction by the enhancer | ≥ 35 % at tt (stretch 45 %) | 52.8 % | | core extracted | met, stretch met |
+| Enhancer static current, share of ota1's | ≤ 10 % | 6.12 % | 6.19 % (ss_cold) | core extracted | met |
+| Residual enhancer current at the end of p2 | ≤ 200 nA | 0.024 nA | 6.44 nA (ff_hot, sample 15) | core extracted | met |
+| First integrator phase margin, differential | ≥ 60° | 71.7° | 68.8° (ff_cold) | core extracted | met |
+| First integrator phase margin, common mode | ≥ 50° | 90.8° | 88.5° (ss_cold) | core extracted | met |
+| Second integrator phase margin, differential | ≥ 60° | 77.7° | 76.4° (ff_cold) | schematic | met |
+| Second integrator phase margin, common mode | ≥ 50° | 87.8° | 86.1° (ss_cold) | schematic | met |
+| Input-referred noise, 1 Hz to 8 kHz, 125 C (estimate) | ≤ 25 uV | 17.6 uV | | core extracted | met |
+| Supply power at 1.8 V | ≤ 0.8 mW | 0.499 mW | | core extracted | met |
+| Ones density error at +0.3 FS, whole circuit | ≤ 0.02 | 0.0016 | 0.0023 (ss_hot, ff_cold, ff_hot) | core extracted | met |
+| Bias start-up after a supply ramp | ≤ 10 us | 2.05 us | 2.19 us (ss_hot) | schematic | met |
+| Model against transistors, density | ≤ 0.015 | | | | open: no model yet |
+| SNDR at -3 dBFS (model) | ≥ 80 dB (stretch 83) | | | | open: no model yet |
+| Logic bench, flow violations and slack | 0 failures, 0 violations, slack ≥ 0 | | | | open: not built yet |
+
+The drawn core's own configuration judges Magic's extraction as it is, with DRC (KLayout and
+Magic) and LVS clean on all three cells (SIGNOFF PASS). Its rows, schematic against extracted:
+
+| Row | Specification | Schematic tt | Extracted tt | Schematic worst | Extracted worst |
+|---|---|---|---|---|---|
+| pm_int1_dm | ≥ 60° | 73.4° | 71.7° | 70.5° (ff_cold) | 68.8° (ff_cold) |
+| pm_int1_cm | ≥ 50° | 90.8° | 90.8° | 89.0° (ss_cold) | 88.5° (ss_cold) |
+| sre_residual | ≤ 200 nA | 0.051 nA | 0.043 nA | 11.1 nA (ff_hot) | 6.8 nA (ff_hot) |
+| settling (modulator's settle bench) | ≤ 150 ns | 44.7 ns | 45.7 ns | 66.6 ns (ss_cold) | 71.6 ns (ss_cold) |
+
+The schematic figures come from `signoff sim signoff/core.toml loop1 residual --schematic` and
+`signoff sim signoff/dsm.toml settle --schematic --samples 0` on the same commit.
+
+ota1's DC gain over its ±0.35 V output range is held by a project row against the architecture's
+66 dB. It is 67.0 dB at tt but 57.8 dB at ss_hot and 62.2 dB at ff_hot (core extracted), and four
+recorded attempts found no fix that keeps the hold-phase margin, so the row stays on the open list
+with its figure. The reset rows hold at every corner from either rail of the CMFB nodes: output
+common mode at release within 10.7 mV (int1) and 17.3 mV (int2) of VCM, q held at 0 through the
+first p2, and the first decision equal to the sign of v2. Each block's shortest bench was run at
+the crossings of the ranges (`make crossings`, recorded in doc/crossings.md). The one case that
+missed a specification row there, the differential margin at ss cold with passives low, is mended
+and held by signoff/crossings.toml (67.2° there with the core extracted, in the same CI run),
+which also lists the crossings where ota1's gain budget is missed (down to 55.0 dB at ff, 1.7 V,
+125 C).
 
 The noise figure is an estimate from .noise plus kT/C and folding (ngspice has no periodic noise
-analysis): 10.7 uV of kT/C, 10.5 uV of folded white noise (14.3 nV/rtHz up to a 43.5 MHz
-crossover) and 10.7 uV of OTA noise integrated in band. One chain run (288 cycles after reset on
-transistors) takes about 28 minutes of CPU time at tt, and the whole of CI about 35 minutes on
-8 cores.
+analysis). One whole-circuit run (288 cycles after reset) took 20.6 minutes at tt and 26.7
+minutes at ff_cold in that CI run, and the whole of CI 29.6 minutes on 8 cores.
 
 ## Tools and commands
 
@@ -67,7 +92,7 @@ on the list of open items in `signoff/pending`, which the test command prints.
 
 | Command | What it does |
 |---|---|
-| `make main` | installs the Python packages, builds the logic netlist and simulates the whole modulator at tt (about 30 minutes) |
+| `make main` | installs the Python packages, builds the logic netlist and the drawn core and simulates the whole modulator at tt (about 20 minutes) |
 | `bash .ci/run` | installs what the checks use, builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` (the test command is `make test`) |
 | `make layout` | draws ota1, sre1 and cmfb1 with Magic into `build/gds/` (GDS is never committed) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges into `doc/crossings.md` (about 7 minutes on 5 cores) |

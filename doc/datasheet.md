@@ -29,52 +29,80 @@ for a decimation filter with an oversampling ratio of 128, which gives a signal 
 The input common mode reaches the OTA inputs one for one (they sit at VCMI + VCM - VINcm), and
 the enhancer's complementary input pairs only fit between about 0.74 V and 0.80 V at the slow,
 cold corner. VCMI is made on chip as 6/7 of VCM, so it follows the VCM pin. Within VCM ± 0.1 V the
-first integrator settles within 72 ns at every corner (schematic, settle bench with incm, see the
-first integrator's design notes).
+first integrator settles within 80 ns at every corner (79.2 ns at ss_cold, core extracted, settle
+bench with incm, in the run named under Performance).
 
 ## Reset
 
-While RST_N is low the integrating capacitors are shorted, the quantizer holds q = 0, DOUT is
-cleared and the clock generator holds the sampling phase. The logic releases reset at the second
-falling CLK edge after RST_N rises, so the first phase after reset is always an integrating phase
-and the first decision sees v2 = -b2·y rather than an exact zero. In the chain testbench RST_N
-rises at 2.25 clock periods, reset is released at 3.5 periods and the first decision is
-registered in DOUT at 4.5 periods.
+While RST_N is low the clock generator holds the sampling phase and each integrator is pinned at
+its operating point: the OTA inputs are switched to VCMI, the outputs to VCM and the CMFB node to
+its reference, so Ci holds VCM - VCMI with no differential charge whatever state the circuit
+started from. The quantizer holds q = 0 and DOUT is cleared. The logic releases reset at the
+second falling CLK edge after RST_N rises, so the first phase after reset is an integrating phase.
+The quantizer's own reset is held until that p1 has ended, so q stays 0 through the first p2 and
+the first decision sees v2 = -b2·y = +0.2 V (q = 1). In the chain testbench RST_N rises at 2.25
+clock periods, reset is released at 3.5 periods and the first decision is registered in DOUT at
+4.5 periods. From either rail of both CMFB nodes, the output common mode at release is within
+10.7 mV (int1) and 17.3 mV (int2) of VCM at every corner (reset bench, schematic of the reset
+switches, core extracted).
 
 ## Performance
 
-Schematic figures, made by `signoff run signoff/dsm.toml` from `bash .ci/run` in a fresh clone of commit e15e84a. The limits are the specification's; rows marked
-"budget" are the architecture's figures that the specification's rows rest on, and are held by
-rows of the project's own configuration.
+Figures from `signoff run signoff/dsm.toml` in `bash .ci/run` on a fresh clone of commit 8cce8d3.
+ota1, sre1 and cmfb1 are simulated from their extracted layouts (parallel fingers merged), the
+other blocks from their schematics, and every bench instantiates the bias block. The limits are
+the specification's; rows marked "budget" are the architecture's figures that the specification's
+rows rest on, held by rows of the project's own configuration.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Settling, first integrator (ns) | ≤ 150 | 38.8 | 58.3 | 65.4 | 44.4 | 49.0 |
-| Settling at input common mode VCM - 0.1 V / + 0.1 V (ns) | ≤ 150 | 39.8 / 57.7 | 60.7 / 56.2 | 60.0 / 58.3 | 42.0 / 53.1 | 46.8 / 53.2 |
-| Enhancer static share (%) | ≤ 10 | 6.10 | 5.90 | 5.73 | 6.33 | 6.14 |
-| Phase margin int1, differential / common mode (deg) | ≥ 60 / ≥ 50 | 68.0 / 91.4 | 70.2 / 92.4 | 62.8 / 89.8 | 64.9 / 90.4 | 68.5 / 91.0 |
-| Phase margin int2, differential / common mode (deg) | ≥ 60 / ≥ 50 | 76.6 / 87.6 | 77.9 / 88.3 | 76.4 / 85.2 | 74.9 / 87.0 | 76.8 / 87.8 |
-| Ones density at +0.3 FS (ideal 0.65) | error ≤ 0.02 | 0.6523 | 0.6523 | 0.6484 | 0.6484 | 0.6523 |
-| Supply power (mW) | ≤ 0.8 at tt | 0.499 | 0.527 | 0.330 | 0.535 | 0.807 |
-| Bias start-up (us) | ≤ 10 | 2.05 | 2.19 | 1.95 | 1.86 | 1.93 |
-| Non-overlap dead time (ns), budget | ≥ 2 | 3.79 | | | 2.72 | |
-| Bottom-plate lag p1 / p2 (ns), budget | ≥ 1 | 2.31 / 2.31 | | | 1.62 / 1.63 | |
-| Slowest phase edge (ns), budget | ≤ 1 | 0.61 | 0.85 | | | |
-| Comparator decision for 1 mV (ns), budget | ≤ 20 | 1.70 | | 2.25 | | |
+| Settling, first integrator (ns) | ≤ 150 | 45.7 | 66.0 | 71.6 | 51.0 | 45.9 |
+| Settling at input common mode VCM - 0.1 V / + 0.1 V (ns) | ≤ 150 | 45.7 / 47.7 | 67.8 / 66.1 | 79.2 / 74.8 | 50.9 / 53.1 | 44.3 / 49.1 |
+| Enhancer static share (%) | ≤ 10 | 6.12 | 6.03 | 6.19 | 6.17 | 5.92 |
+| Phase margin int1, differential / common mode (deg) | ≥ 60 / ≥ 50 | 71.7 / 90.8 | 74.8 / 91.0 | 72.5 / 88.5 | 68.8 / 90.4 | 70.6 / 91.2 |
+| Phase margin int2, differential / common mode (deg), schematic | ≥ 60 / ≥ 50 | 77.7 / 87.8 | 79.0 / 88.4 | 76.7 / 86.1 | 76.4 / 87.3 | 78.2 / 88.3 |
+| Ones density error at +0.3 FS (ideal 0.65) | ≤ 0.02 | 0.0016 | 0.0023 | 0.0016 | 0.0023 | 0.0023 |
+| Supply power (mW) | ≤ 0.8 at tt | 0.499 | | | | |
+| Bias start-up (us), schematic | ≤ 10 | 2.05 | 2.19 | 1.95 | 1.86 | 1.93 |
+| ota1 DC gain over ±0.35 V per output (dB), budget | ≥ 66 | 67.0 | 57.8 | 66.8 | 67.4 | 62.2 |
+| Output common mode at release, int1 / int2 (mV), budget | within ±50 | -0.15 / -0.15 | -0.41 / -0.02 | -10.7 / -17.3 | 0.00 / -0.10 | 0.25 / 0.20 |
+| Non-overlap dead time (ns), budget | ≥ 2 | 3.79 | 3.82 | 3.46 | 2.78 | 2.99 |
+| Bottom-plate lag p1 / p2 (ns), budget | ≥ 1 | 2.38 / 2.36 | 2.37 / 2.41 | 2.14 / 2.24 | 1.62 / 1.62 | 1.88 / 1.89 |
+| Slowest phase edge (ns), budget | ≤ 1 | 0.61 | 0.84 | 0.82 | 0.53 | 0.55 |
+| Comparator decision for 1 mV (ns), budget | ≤ 20 | 1.70 | 2.20 | 2.25 | 1.31 | 1.34 |
 
-The budget rows show tt and their worst corner only, and every corner's value is in the run's
-spec/values.csv. The supply power row is held at tt only; the other corners are printed for
-information (ff_hot draws more because the constant-gm bias gives 1.45 times its tt current with
-low resistors). The worst residual enhancer current over 16 mismatch samples is 18.9 nA (ff_hot),
-and the settling reduction at tt is 54.3 % (38.8 ns with the enhancer, 84.9 ns without).
+The ota1 gain row is open at ss_hot and ff_hot (four recorded attempts, see the first
+integrator's notes). The worst residual enhancer current over 16 mismatch samples is 6.44 nA
+(ff_hot, limit 200 nA), and the settling reduction at tt is 52.8 % (45.7 ns with the enhancer,
+96.9 ns without). At every corner and from either CMFB rail, q stays 0 through the first p2 after
+reset and the first decision equals the sign of v2; p2 is the first phase after reset and the
+quantizer's reset falls between the end of p1 and the next p1.
 
-The input-referred noise at 125 C and tt is 18.4 uV (estimate): 10.7 uV of kT/C on Cs1, 10.5 uV
-of the OTA's white noise folded by sampling and 10.7 uV of its noise integrated from 1 Hz to
-8 kHz, mostly flicker.
+The input-referred noise at 125 C and tt is 17.6 uV (estimate, not a transient noise simulation):
+10.7 uV of kT/C on Cs1, the OTA's white noise folded by sampling, and its noise integrated from
+1 Hz to 8 kHz, mostly flicker. The noise bench prints each term.
+
+## Drawn core
+
+ota1, sre1 and cmfb1 are drawn by one Magic script from the kit's device generators
+(ota1 102.4 × 61.4 um, sre1 74.5 × 29.9 um, cmfb1 31.9 × 35.2 um), and their own configuration
+passes DRC (KLayout and Magic) and LVS. Its rows are judged on Magic's extraction as it is:
+
+| Row | Limit | Schematic tt | Extracted tt | Schematic worst | Extracted worst |
+|---|---|---|---|---|---|
+| pm_int1_dm (deg) | ≥ 60 | 73.4 | 71.7 | 70.5 (ff_cold) | 68.8 (ff_cold) |
+| pm_int1_cm (deg) | ≥ 50 | 90.8 | 90.8 | 89.0 (ss_cold) | 88.5 (ss_cold) |
+| sre_residual, 16 samples (nA) | ≤ 200 | 0.051 | 0.043 | 11.1 (ff_hot) | 6.8 (ff_hot) |
+| settling, modulator's settle bench (ns) | ≤ 150 | 44.7 | 45.7 | 66.6 (ss_cold) | 71.6 (ss_cold) |
+
+The extracted figures come from the same CI run, the schematic ones from `signoff sim` with
+`--schematic` on the same commit.
+
+![ota1, sre1 and cmfb1, from the built GDS](plots/core.png)
 
 ## Plots
 
-All plots come from the sign-off run named above (schematic).
+All plots come from the sign-off run named above (core extracted, other blocks schematic).
 
 ![First integrator step with and without the enhancer](plots/settling.png)
 

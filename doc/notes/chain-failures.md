@@ -16,8 +16,9 @@ never left reset, and DOUT stayed low. The logic's flip-flops switch within a fr
 nanosecond after the falling clock edge, ngspice stepped over that with a nanosecond step, and
 the old state was a valid solution at the new point, so no step was rejected. The phases bench
 had met the same effect with a 1 ns step at ff_cold and ff_hot. Instead of a small step
-everywhere, the chain deck now has an unconnected PWL source with breakpoints every 0.1 ns for
-3 ns after each falling clock edge. A 24-cycle run at ff_hot then left reset at the right edge.
+everywhere, the chain deck has an unconnected PWL source with breakpoints after each falling
+clock edge (first every 0.1 ns for 3 ns, now every 0.2 ns for 1.6 ns, see the run-time notes of
+the whole-modulator testbench). A 24-cycle run at ff_hot then left reset at the right edge.
 Breakpoints after the rising edge as well, or a tighter trtol, also worked but cost two to four
 times the run time.
 

@@ -110,13 +110,15 @@ runs of the committed deck at reltol = 1e-4 (about 2.5 times its steps):
 |---|---|---|---|---|
 | tt | 40 | 2.4 mV | 2.1 mV | 0.57 / 0.55 mV |
 | ff_hot | 56 | 14.4 mV | 8.8 mV | 1.27 / 0.76 mV |
-| ff_cold | 60 | 13.5 mV | 1.8 mV | 0.77 / 0.10 mV |
+| ff_cold | 122 | 54.0 mV | 11.9 mV | 1.69 / 0.49 mV |
 
 At ff_hot the reference has v2 = −11.1 mV at the end of p2 of cycle 56. The committed deck had
 +3.3 mV there and took the other decision, while the new deck (−2.3 mV) followed the reference
-through cycle 60. At ff_cold the two decks' v2 were 41 mV apart when their bits parted at cycle
-122, and the density error moved from 0.0016 to 0.0023, one bit in 256. The reference at ff_cold
-was not run that far.
+through cycle 60. At ff_cold the reference has v2 = +45.4 mV at cycle 122, where the committed
+deck had −8.6 mV and took the other decision. The new deck and the reference decided alike
+through cycle 130, where the reference run ended. The density error at ff_cold moved from 0.0016
+to 0.0023 (one bit in 256). The reference was not run over the whole 292 cycles, so it does not
+give the density itself, but as far as it ran it sided with the new deck.
 
 At +0.3 FS the loop passes close to a tie now and then. In the committed run at tt, v2 at the end
 of p2 is −0.42 mV at cycle 202, 1.26 mV at cycle 270 and 2.17 mV at cycle 170. A bit decided
@@ -139,7 +141,7 @@ one. The tolerance and bypass rows were run on the new train with a 20 ns maximu
 | chgtol = 1e-13 | 110 | 23352 | the same wrong decision, and DOUT missed q at the edge 12.5 periods in |
 | abstol = 1e-10 | 264 | 38443 | no gain over the same run without it |
 | method = gear | 522 | 65269 | slower |
-| bypass = 1 (16 cycles) | 265 | 24995, against 23985 without | see below |
+| bypass = 1 (16 cycles) | 265 | 24995, against 23985 without | bit stream changed on this circuit, taken later (below) |
 
 **Spurious reset with a 20 ns maximum step.** The whole tt run with the new train and a 20 ns
 maximum step went through reset again at cycle 62. Both release flip-flops fell to 0 in one
@@ -156,23 +158,52 @@ integrators removes the tie.
 
 The KLU result in the tool notes (no gain on this circuit) was not rerun.
 
-## Device bypass, once the quantizer has its own reset
+## The drawn core, and device bypass
+
+Once ota1, sre1 and cmfb1 were simulated from their extracted layouts, the whole run at tt grew to
+2689 s of CPU time (new train, no bypass, with the reset switches and the quantizer's reset in
+place). Magic gives every finger and every mirror unit a transistor of its own, so ota1 went from
+22 devices to 169 and sre1 from 22 to 167, and device evaluation is most of the time. The
+modulator's configuration now simulates the extraction with the parallel fingers of each device
+merged into one instance with m (layout/merge.py, `make merged`): same models, sizes, junction
+totals and every extracted capacitor, but 25 and 28 transistors. The core's own configuration
+still judges Magic's extraction as it is. Note that merged fingers share one mismatch draw, as the
+schematic's m= devices did. In 24-cycle runs at tt side by side, the merged core took 116 s, the
+extraction as it is 157 s, and the schematic 115 s.
 
 With the quantizer's own reset (Reset of the integrators) the comparator's tie in reset no longer
-reaches q, so bypass was tried again on the circuit as it now stands (reset switches, quantizer
-reset, ota1, sre1 and cmfb1 extracted). Two 40-cycle runs at each corner, with and without
-`.options bypass=1` on the new train, were made side by side on a loaded machine (about ten
-ngspice runs on eight cores), schematic elsewhere:
+reaches q, so bypass was tried again. 40-cycle runs with the merged core, side by side on a loaded
+machine (about six ngspice runs on eight cores):
 
-| Corner | CPU time without / with bypass (s) | Power without / with (mW) | Bits at cycles 4 to 39 | v1 and v2 at the end of each p2, largest difference |
+| Corner | Options | CPU time (s) | Power (mW) | Bits at cycles 4 to 39 | v1 and v2 at the end of each p2, largest difference from the default |
+|---|---|---|---|---|---|
+| tt | default | 217 | 0.49897 | 23 ones of 36 | |
+| tt | bypass = 1 | 163 | 0.49910 | identical | 0.19 mV, 0.72 mV |
+| tt | bypass = 1, trtol = 10 | 124 | 0.49917 | identical | 0.55 mV, 3.3 mV |
+| ff_cold | default | 317 | 0.53665 | 23 ones of 36 | |
+| ff_cold | bypass = 1 | 196 | 0.53668 | identical | 0.76 mV, 5.9 mV |
+| ff_cold | bypass = 1, trtol = 10 | 183 | 0.53693 | identical | 2.5 mV, 22.8 mV |
+
+Every run left reset at the falling edge 3.5 periods in. Bypass takes 25% to 38% off and moves v2
+by less than the default tolerances already lose against the reltol = 1e-4 reference at ff_cold
+over longer runs (above), so the deck uses it. trtol = 10 gains little more at ff_cold, the
+slowest corner, for four times the error, and was dropped. A run with bypass and a 20 ns maximum
+step (with two more breakpoints before the rising edge) never left reset at ff_cold, so the 5 ns
+maximum step stays. Bypass has not been compared with a reltol = 1e-4 reference over a whole run.
+
+## Whole runs at tt, before and after
+
+| Run | Deck and core | CPU time | Density error | Power (mW) |
 |---|---|---|---|---|
-| tt | 425 / 278 | 0.49897 / 0.49912 | identical (23 ones of 36) | 0.37 mV, 2.2 mV |
-| ff_cold | 495 / 341 | 0.53664 / 0.53686 | identical (23 ones of 36) | 0.64 mV, 4.9 mV |
+| before (b1757ec) | 0.1 ns train, schematic core, old reset | 1849 s | 0.002344 | 0.49903 |
+| current circuit, no bypass | 0.2 ns train, extracted core as Magic gives it | 2689 s | 0.001563 | 0.49897 |
+| CI run of commit 8cce8d3 | 0.2 ns train, bypass, extracted core merged | about 1240 s (20.6 min wall, eight runs on eight cores) | 0.001563 | 0.49912 |
 
-Both left reset at the falling edge 3.5 periods in. Bypass takes 31% to 35% off the CPU time, and
-its v2 moves by about as much as the default tolerances already lose against the reltol = 1e-4
-reference, so the deck now uses it. A run with bypass and a 20 ns maximum step (with two more
-breakpoints before the rising edge) never left reset at ff_cold, so the 5 ns maximum step stays.
+The last two simulate the same circuit. Their counted bits are identical through cycle 90, with
+v1 within 0.48 mV and v2 within 8.8 mV at the end of every p2. At cycle 91 v2 passes a near-tie
+(+4.7 mV without bypass, -4.2 mV with it), the decisions part there and the streams differ after
+it, with 166 ones of 256 in both. In the same CI run the ff_cold run took 26.7 minutes, the
+slowest corner, and the whole of CI 29.6 minutes.
 
 ## What remains
 

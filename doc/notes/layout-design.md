@@ -91,3 +91,14 @@ The residual is lower extracted because each of the 30 output units has its own 
 there, while the schematic's m = 30 copies share one. DRC (KLayout and Magic) and LVS are clean
 on all three cells. The planted fault `pair_finger_swapped` (one xm1p finger drained into foldp)
 is caught by lvs on ota1.
+
+## Extracted netlists in the modulator's runs
+
+Magic extracts every finger and mirror unit as a transistor of its own (169 in ota1, 167 in
+sre1), which made the whole-circuit testbench 1.7 times slower than with the schematics. For the
+modulator's configuration, `make merged` takes `signoff extract` of the three cells and merges
+the parallel fingers of each device into one instance with m (layout/merge.py). Models, sizes,
+junction totals and every extracted capacitor are kept, and the cells drop to 25, 28 and 20
+transistors. Merged units share one mismatch draw, so in the modulator's settle testbench the
+residual enhancer current spreads as it does on the schematic. The core's configuration judges
+Magic's extraction as it is.
