@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 PYTHON  ?= python3
 
-.PHONY: all logic setup test main sweep-sre crossings plots layout merged clean
+.PHONY: all logic setup test main sweep-sre sweep-model crossings plots layout merged clean
 
 all: logic layout merged
 
@@ -27,7 +27,9 @@ main: setup all
 
 # unit tests, then every sign-off configuration whole; the pending list is printed before the verdicts.
 # The configurations run side by side, because the modulator's whole-circuit runs set the wall time
-# and the others would otherwise wait for them; each report is printed once all have ended.
+# and the others would otherwise wait for them; each report is printed once all have ended. The
+# others run at a lower priority, so that the modulator's short runs clear first and its
+# whole-circuit runs start early; the cores those leave idle then take the others.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
@@ -35,7 +37,8 @@ test: all
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build/reports; pids=""; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config > build/reports/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		priority=10; [ $$config = $(CONFIG) ] && priority=0; \
+		nice -n $$priority $(SIGNOFF) run $$config > build/reports/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/reports/$$(basename $$config .toml).log; done; \
@@ -44,6 +47,13 @@ test: all
 # enhancer k and CB sweep at tt and ss_cold, recorded in doc/sweep_sre.md
 sweep-sre:
 	$(PYTHON) benches/sweep_sre.py
+
+# model SNDR against level and DC transfer with the tt parameters of the model bench, recorded in
+# doc/model_sweep.md with its CSV and plots (needs matplotlib); too long for CI
+sweep-model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sweep_model
+	$(PYTHON) model/sweep.py build/sweep_model/spec/model/tt/params.svh
+	$(PYTHON) doc/plots_sweep.py doc/model_sweep.csv doc/plots
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
 crossings: all

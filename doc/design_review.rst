@@ -68,8 +68,10 @@ exercises it. A row whose check does not exist yet says so.
        the millivolts of the virtual ground across it. Its drain junction
        leaks about 0.5 nA at 125 C, the same on both sides and
        independent of v1.
-     - Not yet: the model that takes the leakage is not built. The
-       switches are in the chain and the reset bench at every corner.
+     - model and chain at every corner: the leak run of the model's
+       block simulations gives each integrator's off current (zero
+       differential, 0.52 nA a side at 125 C) and the model takes it;
+       the switches are in the chain and the reset bench.
    * - DR6
      - The OTA output range was stated at 1.8 V. At 1.7 V an OTA built to
        that budget clips v1 at 0.75 FS, which gives 67 to 83 dB.
@@ -77,7 +79,9 @@ exercises it. A row whose check does not exist yet says so.
      - Output range stated at 1.7 V for both OTAs, with the PMOS stack
        within 0.45 V at ss. The model takes gain over the output range
        from a sweep at the corner.
-     - Not yet: the model and its gain sweep are not built.
+     - model at every corner: the gain sweep of ota1 and ota2 over
+       ±1 V differential sets the model's gain table and its clipping
+       level, and sndr is judged on it.
    * - DR7
      - During reset the comparator never evaluates, so q and DOUT are
        unknown in a logic simulation, and in transistors the first
@@ -85,10 +89,11 @@ exercises it. A row whose check does not exist yet says so.
      - blocks logic_bench, weakens model_match
      - RST_N sets q = 0 and clears DOUT, and release enters p2 first, so
        the first decision sees v2 = -b2·y.
-     - chain and reset bench from reset at every corner, phases bench
-       (first phase after release, quantizer release). The Icarus reset
-       test is not built yet. The first decision's fault at tt was
-       DR12.
+     - logic (Icarus testbench with the model: reset test that fails
+       on any unknown output, first decision after each release); chain
+       and reset bench from reset at every corner, phases bench (first
+       phase after release, quantizer release). The first decision's
+       fault at tt was DR12.
    * - DR8
      - Integrating .noise over the band catches 0.7 uV of the OTA's white
        noise while sampling folds about 7 uV into the band, so the
@@ -190,6 +195,8 @@ exercises it. A row whose check does not exist yet says so.
        output from VCM - 0.35 V to VCM + 0.35 V at every corner. Four
        attempts to raise it are recorded in the first integrator's
        attempts; none holds the margin, so the row stays open with its
-       figure and the model will take the measured curve.
-     - gain at every corner (ota1_gain, open); crossings configuration
+       figure. The model takes the measured curve at each corner, and
+       its SNDR holds the specification's row with it.
+     - gain at every corner (ota1_gain, open); crossings configuration;
+       model (sndr) at every corner
 

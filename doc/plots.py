@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import loop, wrdata  # noqa: E402
+from measure import loop, spectrum, wrdata  # noqa: E402
 
 PERIOD = 488.28125e-9
 
@@ -53,8 +53,8 @@ def loop_gain(spec, out):
 
 
 def chain(spec, out):
-    time, (v1, v2) = wrdata.read(spec / "chain/tt/states.txt", 2)
-    bit_time, (dout,) = wrdata.read(spec / "chain/tt/dout.txt", 1)
+    time, (v1, v2) = wrdata.read(spec / "chain/tt/transistors/states.txt", 2)
+    bit_time, (dout,) = wrdata.read(spec / "chain/tt/transistors/dout.txt", 1)
     figure, (states, bits) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, height_ratios=[3, 1])
     states.plot(time / PERIOD, v1, label="v1")
     states.plot(time / PERIOD, v2, label="v2")
@@ -85,11 +85,51 @@ def noise(spec, out):
     figure.savefig(out / "noise.png", dpi=90)
 
 
+def sine_spectrum(spec, out):
+    bits = spectrum.read_bits(spec / "model/tt/sine_bits.txt")
+    record = spectrum.bits_to_levels(bits)
+    tone = spectrum.coherent_bin(2e3, record.size)
+    result = spectrum.analyse(record, spectrum.RATE, spectrum.BAND, tone)
+    window = spectrum.window(record.size)
+    # per-bin level against a full-scale sine, so the tone's peak reads its level in dBFS
+    level = 2 * np.abs(np.fft.rfft(record * window)) / np.sum(window)
+    freq = np.arange(level.size) * spectrum.RATE / record.size
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.semilogx(freq[1:], 20 * np.log10(level[1:] + 1e-10), linewidth=0.6)
+    axis.axvline(spectrum.BAND, color="k", linewidth=0.5)
+    axis.set_xlim(100, spectrum.RATE / 2)
+    axis.set_ylim(-160, 0)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS per bin")
+    axis.set_title(f"-3 dBFS at 2 kHz, model at tt, SNDR {result['sndr_db']:.1f} dB in 8 kHz")
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "spectrum.png", dpi=90)
+
+
+def model_against_transistors(spec, out):
+    rows = np.loadtxt(spec / "chain/tt/bits.txt", skiprows=1, dtype=int)
+    cycles, transistors, model = rows.T
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for bits, label in ((transistors, "transistors"), (model, "model")):
+        running = np.cumsum(bits) / np.arange(1, bits.size + 1)
+        axis.plot(cycles, running, label=f"{label}, {bits.mean():.4f} over {bits.size}")
+    axis.axhline(0.65, color="k", linewidth=0.5)
+    axis.set_ylim(0.55, 0.75)
+    axis.set_xlabel("clock cycle")
+    axis.set_ylabel("running ones density")
+    axis.set_title("+0.3 FS DC at tt, chain bench (core extracted) and model")
+    axis.legend()
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "model_match.png", dpi=90)
+
+
 def main():
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dsm") / "spec"
     out = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/plots")
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (settling, loop_gain, chain, noise):
+    for plot in (settling, loop_gain, chain, noise, sine_spectrum, model_against_transistors):
         plot(spec, out)
 
 

@@ -84,14 +84,26 @@ def main(argv=None):
                              "voltage run, probe current of the current run)")
     parser.add_argument("--name", required=True, help="figure for the lowest margin, e.g. pm_dm_deg")
     parser.add_argument("--injected", type=float, default=1.0, help="AC current of the current run")
+    parser.add_argument("--no-loop", action="append", default=[], metavar="LABEL",
+                        help="configuration expected to stay below unity (reset), which prints its peak and is "
+                             "judged for margin only if it crosses 1. Repeatable. Every other "
+                             "configuration must cross 1.")
     args = parser.parse_args(argv)
 
-    base = args.name.removesuffix("_deg")
-    margins = []
+    runs = []
     for run in args.runs:
         label, _, path = run.partition("=")
         if not label or not path:
             parser.error(f"{run!r} is not LABEL=FILE")
+        runs.append((label, path))
+    labels = [label for label, _ in runs]
+    for label in args.no_loop:
+        if label not in labels:
+            parser.error(f"--no-loop {label} names no configuration among {', '.join(labels)}")
+
+    base = args.name.removesuffix("_deg")
+    margins = []
+    for label, path in runs:
         with open(path) as handle:
             columns = len(handle.readline().split())
         if columns == 3:
@@ -100,12 +112,15 @@ def main(argv=None):
             freq, parts = wrdata.read(path, 3, complex_values=True)
             loop_gain = tian(*parts, injected=args.injected)
 
-        # A loop that stays below 1 has no margin, so only its peak is printed.
-        peak = peak_db(loop_gain)
-        if peak < 0:
-            print(f"{base}_{label}_peak_db = {peak:.3f}")
-            continue
-        margin, unity = phase_margin(freq, loop_gain)
+        # A listed configuration that does reach 1 is a real loop, so it is judged like the others.
+        if label in args.no_loop:
+            print(f"{base}_{label}_peak_db = {peak_db(loop_gain):.3f}")
+            if np.max(np.abs(loop_gain)) <= 1:
+                continue
+        try:
+            margin, unity = phase_margin(freq, loop_gain)
+        except ValueError as error:
+            raise ValueError(f"{label} ({path}): {error}") from None
         print(f"{base}_{label}_deg = {margin:.3f}")
         print(f"{base}_{label}_unity_mhz = {unity / 1e6:.4f}")
         margins.append(margin)

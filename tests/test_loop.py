@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +9,7 @@ import pytest
 from measure import loop
 
 FREQ = np.logspace(2, 10, 801)
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def two_pole(gain=1e4, first=1e3, second=50e6):
@@ -91,11 +95,54 @@ def band_pass(gain, low=1e5, high=1e8, third=1e12):
 def test_loop_below_one_prints_peak(tmp_path, capsys):
     write(tmp_path / "p2.txt", FREQ, two_pole())
     write(tmp_path / "rst.txt", FREQ, band_pass(0.3))
-    loop.main(["--name", "pm_dm_deg", f"p2={tmp_path / 'p2.txt'}", f"rst={tmp_path / 'rst.txt'}"])
+    loop.main(["--name", "pm_dm_deg", "--no-loop", "rst", f"p2={tmp_path / 'p2.txt'}", f"rst={tmp_path / 'rst.txt'}"])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(lines["pm_dm_rst_peak_db"]) == pytest.approx(20 * math.log10(0.3), abs=0.05)
     assert "pm_dm_rst_deg" not in lines
     assert float(lines["pm_dm_deg"]) == pytest.approx(loop.phase_margin(FREQ, two_pole())[0], abs=1e-3)
+
+
+def test_unlisted_loop_below_one_fails(tmp_path):
+    # a dead OTA in p1 leaves its loop gain below 1
+    write(tmp_path / "p1.txt", FREQ, band_pass(0.3))
+    write(tmp_path / "p2.txt", FREQ, two_pole())
+    write(tmp_path / "rst.txt", FREQ, band_pass(0.3))
+    with pytest.raises(ValueError, match="p1"):
+        loop.main(["--name", "pm_dm_deg", "--no-loop", "rst", f"p1={tmp_path / 'p1.txt'}",
+                   f"p2={tmp_path / 'p2.txt'}", f"rst={tmp_path / 'rst.txt'}"])
+
+
+def test_unlisted_loop_below_one_exits_nonzero(tmp_path):
+    write(tmp_path / "p2.txt", FREQ, two_pole())
+    write(tmp_path / "rst.txt", FREQ, band_pass(0.3))
+    result = subprocess.run([sys.executable, "-m", "measure.loop", "--name", "pm_dm_deg",
+                             f"p2={tmp_path / 'p2.txt'}", f"rst={tmp_path / 'rst.txt'}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pm_dm_deg =" not in result.stdout
+
+
+@pytest.mark.parametrize("order", [("p2", "rst"), ("rst", "p2")])
+def test_listed_loop_that_crosses_is_judged(tmp_path, capsys, order):
+    # the listed configuration crosses 1 and has the lower margin, so it sets the figure
+    runs = {"p2": two_pole(second=100e6), "rst": band_pass(10, 1e5, 1e8, 5e8)}
+    for label in order:
+        write(tmp_path / f"{label}.txt", FREQ, runs[label])
+    loop.main(["--name", "pm_dm_deg", "--no-loop", "rst", *(f"{label}={tmp_path / f'{label}.txt'}" for label in order)])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    high, _ = loop.phase_margin(FREQ, runs["p2"])
+    low, _ = loop.phase_margin(FREQ, runs["rst"])
+    assert low < high
+    assert float(lines["pm_dm_rst_peak_db"]) == pytest.approx(loop.peak_db(runs["rst"]), abs=1e-3)
+    assert float(lines["pm_dm_rst_deg"]) == pytest.approx(low, abs=1e-3)
+    assert float(lines["pm_dm_deg"]) == pytest.approx(low, abs=1e-3)
+
+
+def test_no_loop_label_not_among_runs_fails(tmp_path):
+    write(tmp_path / "p2.txt", FREQ, two_pole())
+    write(tmp_path / "rst.txt", FREQ, band_pass(0.3))
+    with pytest.raises(SystemExit):
+        loop.main(["--name", "pm_dm_deg", "--no-loop", "reset", f"p2={tmp_path / 'p2.txt'}", f"rst={tmp_path / 'rst.txt'}"])
 
 
 def test_band_pass_crossing_takes_lower_margin():
@@ -126,6 +173,12 @@ def test_no_configuration_crosses_fails(tmp_path):
     write(tmp_path / "rst.txt", FREQ, band_pass(0.3))
     with pytest.raises(ValueError):
         loop.main(["--name", "pm_deg", f"rst={tmp_path / 'rst.txt'}"])
+
+
+def test_only_listed_configuration_fails(tmp_path):
+    write(tmp_path / "rst.txt", FREQ, band_pass(0.3))
+    with pytest.raises(ValueError):
+        loop.main(["--name", "pm_deg", "--no-loop", "rst", f"rst={tmp_path / 'rst.txt'}"])
 
 
 def test_garbled_file_among_good_fails(tmp_path):

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Model bench: parameters from block simulations at the corner, then a -3 dBFS sine in the model."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import spectrum  # noqa: E402
+from model import characterise, simulate  # noqa: E402
+
+LEVEL_DBFS = -3
+TONE_HZ = 2e3
+RECORD = 65536
+
+
+def main():
+    header, netlist, folder, temp, corner = characterise.environment()
+    params = characterise.characterise(folder / "blocks", header, netlist, temp)
+    characterise.write_params(params, folder / "params.svh", corner)
+
+    tone = spectrum.coherent_bin(TONE_HZ, RECORD)
+    executable = simulate.compile_model(folder, folder)
+    bits = simulate.run_model(executable, folder / "sine_bits.txt", RECORD,
+                              amplitude=10 ** (LEVEL_DBFS / 20), tone=tone)
+    result = spectrum.analyse(spectrum.bits_to_levels([int(bit) for bit in bits]), spectrum.RATE, spectrum.BAND, tone)
+
+    figures = {
+        "a1": params["A1"],
+        "a2": params["A2"],
+        "b2": params["B2"],
+        "gain1_min_db": min(params["GAIN1_DB"][abs(params["GAIN1_V"]) <= 0.7]),
+        "gain2_min_db": min(params["GAIN2_DB"][abs(params["GAIN2_V"]) <= 0.62]),
+        "clip1_v": params["CLIP1"],
+        "clip2_v": params["CLIP2"],
+        "tau1_ns": params["TAU1"] * 1e9,
+        "slew1_v_us": params["SLEW1"] * 1e-6,
+        "settle_ns": params["settle_ns"],
+        "tau2_ns": params["TAU2"] * 1e9,
+        "leak1_pa": abs(params["LEAK1_I0"]) * 1e12,
+        "leak1_cm_pa": params["leak1_cm"] * 1e12,
+        "leak2_pa": abs(params["LEAK2_I0"]) * 1e12,
+        "leak2_cm_pa": params["leak2_cm"] * 1e12,
+        "offset_mv": params["QUANT_OFFSET"] * 1e3,
+        "hysteresis_mv": params["QUANT_HYSTERESIS"] * 1e3,
+        "noise_uv": params["noise_uv"],
+        "tone_bin": tone,
+        "signal_dbfs": result["signal_dbfs"],
+        "sndr_db": result["sndr_db"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+# clock net kept unbuffered
+set_cts_config -skip_nets clk

@@ -1,0 +1,350 @@
+"""Parameters of the modulator model at one corner, from block simulations at that corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import loop, settling, wrdata  # noqa: E402
+
+PERIOD = 488.28125e-9
+OSR = 128
+MIM_DENSITY = 2e-15          # F/um2, the kit's MIM capacitor, used only for the absolute Ci in the leakage term
+GAIN_FLOOR_DB = 40           # below this the OTA is taken as clipped
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# settle bench: step instant, end of the measured p2 and its 100 ppm band
+SETTLE_START = 731.42e-9
+SETTLE_END = 969e-9
+SETTLE_BAND = 80e-6
+# p2 width of the settle bench, the window each integrator settles in
+WINDOW = 240e-9
+
+BLOCK_DECKS = {
+    "gain": ROOT / "model/decks/gain.sp",
+    "leak": ROOT / "model/decks/leak.sp",
+    "offset": ROOT / "model/decks/offset.sp",
+    "settle": ROOT / "benches/settle.sp",
+    "loop2": ROOT / "benches/loop2.sp",
+    "noise": ROOT / "benches/noise.sp",
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# deck preparation
+
+def listed_cells(netlist):
+    """Names of the subcircuits that signoff's netlist provides."""
+    names = set()
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1])
+    return names
+
+
+def inline(path, cells, seen=None):
+    """Lines of a deck with the project's includes written in, leaving out the listed cells' files."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = (path.parent / words[1].strip('"')).resolve()
+            if target.parent == ROOT / "spice" and target.stem in cells:
+                continue
+            if ROOT in target.parents:
+                if target not in seen:
+                    seen.add(target)
+                    lines += inline(target, cells, seen)
+                continue
+            line = f".include {target}"
+        lines.append(line)
+    return lines
+
+
+def prepare(deck, folder, header, netlist):
+    """Write a deck into folder with signoff's models and cells in place of its own includes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = inline(deck, listed_cells(netlist))
+    text = [lines[0], f".include {header}", f".include {netlist}"]
+    # the logic's kit cells, which signoff's netlist holds only for the cells listed
+    if any("sky130_fd_sc_hd__" in line for line in lines):
+        text.append(f".include {STANDARD_CELLS}")
+    text += lines[1:]
+    target = folder / Path(deck).name
+    target.write_text("\n".join(text) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return target
+
+
+def ngspice(deck, folder, niceness=0):
+    """Run a deck in batch mode in its folder and return its log; a failed run raises."""
+    log = Path(folder) / (Path(deck).stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", Path(deck).name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE):
+        raise SimulationError(f"{deck}: ngspice failed, see {log}")
+    return text
+
+
+def printed(text, name):
+    """Value of a `name = value` line of an ngspice log."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"no value of {name} in the log")
+    return float(found[-1])
+
+
+def simulate(name, run_folder, header, netlist, niceness=0):
+    folder = Path(run_folder) / name
+    deck = prepare(BLOCK_DECKS[name], folder, header, netlist)
+    return folder, ngspice(deck, folder, niceness)
+
+
+# capacitor ratios from the integrators' netlists
+
+def capacitor_area(path, subckt, nodes):
+    """Summed area W*L*m (um2) of the MIM capacitors of a subcircuit between two nodes."""
+    total, inside = 0.0, False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and "sky130_fd_pr__cap_mim_m3_1" in words and set(words[1:3]) == set(nodes):
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            total += float(values["w"]) * float(values["l"]) * float(values.get("m", 1))
+    if total == 0:
+        raise ValueError(f"{path}: no capacitor of {subckt} between {nodes[0]} and {nodes[1]}")
+    return total
+
+
+def capacitors():
+    """Ratios and integrating capacitors of the positive halves. The capacitors are built of equal
+    units, so their area ratios are their charge ratios."""
+    int1, int2 = ROOT / "spice/int1.spice", ROOT / "spice/int2.spice"
+    cs1 = capacitor_area(int1, "int1_core", ("tsp", "bsp"))
+    ci1 = capacitor_area(int1, "int1_core", ("gn", "outp"))
+    cs2 = capacitor_area(int2, "int2_network", ("topp", "botsp"))
+    cd2 = capacitor_area(int2, "int2_network", ("topp", "botdp"))
+    ci2 = capacitor_area(int2, "int2_network", ("sump", "outp"))
+    return {"A1": cs1 / ci1, "CI1": ci1 * MIM_DENSITY, "A2": cs2 / ci2, "B2": cd2 / ci2, "CI2": ci2 * MIM_DENSITY}
+
+
+# block figures
+
+def gain_tables(text):
+    """Rising output and gain (dB) tables of ota1 and ota2, and the outputs where each clips."""
+    rows = [list(map(float, line.split()[1:])) for line in text.splitlines() if line.startswith("gain_point")]
+    if len(rows) < 5 or any(len(row) != 4 for row in rows):
+        raise SimulationError("the gain sweep printed too few or garbled points")
+    rows = np.array(rows)
+    tables = {}
+    for index, name in ((0, "1"), (2, "2")):
+        order = np.argsort(rows[:, index])
+        out, gain = rows[order, index], rows[order, index + 1]
+        if np.any(np.diff(out) <= 0) or not np.isfinite(gain).all():
+            raise SimulationError(f"ota{name}: the sweep's outputs do not rise")
+        tables[f"GAIN{name}_V"], tables[f"GAIN{name}_DB"] = out, gain
+        tables[f"CLIP{name}"] = clip_level(out, gain)
+    return tables
+
+
+def clip_level(out, gain_db):
+    """Largest output magnitude up to which the gain stays above the floor on both sides."""
+    centre = int(np.argmin(np.abs(out)))
+    if gain_db[centre] < GAIN_FLOOR_DB:
+        raise SimulationError("the OTA has no gain at zero output")
+    high = centre
+    while high + 1 < out.size and gain_db[high + 1] >= GAIN_FLOOR_DB:
+        high += 1
+    low = centre
+    while low > 0 and gain_db[low - 1] >= GAIN_FLOOR_DB:
+        low -= 1
+    return float(min(out[high], -out[low]))
+
+
+def leak_terms(text):
+    """Differential off current of each integrator's reset switches, as I0 (A) plus G (A/V) times v."""
+    rows = [list(map(float, line.split()[1:])) for line in text.splitlines() if line.startswith("leak_point")]
+    if len(rows) != 2 or any(len(row) != 5 for row in rows):
+        raise SimulationError("the leakage run printed garbled points")
+    (low, *currents_low), (high, *currents_high) = rows
+    terms = {}
+    for name, p, n in (("1", 0, 1), ("2", 2, 3)):
+        i_low = currents_low[p] - currents_low[n]
+        i_high = currents_high[p] - currents_high[n]
+        terms[f"LEAK{name}_G"] = (i_high - i_low) / (high - low)
+        terms[f"LEAK{name}_I0"] = (i_high + i_low) / 2
+        # The sides match in a nominal run, so their common current is kept for the record.
+        terms[f"leak{name}_cm"] = max(abs(currents_low[p]), abs(currents_high[p]))
+    return terms
+
+
+def tail_constant(time, value, start, end, upper=10e-3, lower=0.1e-3):
+    """Time constant of the exponential tail, from the error falling from upper to lower."""
+    keep = (time >= start) & (time <= end)
+    time, value = time[keep], value[keep]
+    error = np.abs(value - value[-1])
+    crossings = []
+    for level in (upper, lower):
+        outside = np.flatnonzero(error > level)
+        if outside.size == 0:
+            raise SimulationError("the step never leaves the tail band")
+        crossings.append(time[outside[-1]])
+    if crossings[1] <= crossings[0]:
+        raise SimulationError("the step's tail does not decay")
+    return (crossings[1] - crossings[0]) / math.log(upper / lower)
+
+
+def slew_for(settle_s, step, tau, band):
+    """Slew rate (V/s) for which a slewing step then a single pole settles to band in settle_s."""
+    def settle_time(slew):
+        linear = slew * tau
+        if step <= linear:
+            return tau * math.log(step / band)
+        return (step - linear) / slew + tau * math.log(linear / band)
+
+    if settle_time(1e15) >= settle_s:
+        return 1e15
+    low, high = step / settle_s, 1e15
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if settle_time(middle) > settle_s:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def settling_terms(folder):
+    time, (value,) = wrdata.read(folder / "settle.txt", 1)
+    settle_s = settling.from_file(folder / "settle.txt", SETTLE_START, SETTLE_BAND, end=SETTLE_END)
+    tau = tail_constant(time, value, SETTLE_START, SETTLE_END)
+    step = abs(np.interp(SETTLE_END, time, value) - np.interp(SETTLE_START, time, value))
+    return {"TAU1": tau, "SLEW1": slew_for(settle_s, step, tau, SETTLE_BAND), "settle_ns": settle_s * 1e9}
+
+
+def int2_constant(folder):
+    """Single-pole time constant of int2 from its p2 differential loop crossover."""
+    freq, parts = wrdata.read(folder / "loop_p2_dm.txt", 3, complex_values=True)
+    _, unity = loop.phase_margin(freq, loop.tian(*parts))
+    return 1 / (2 * math.pi * unity)
+
+
+def noise_terms(folder, temp):
+    result = subprocess.run([sys.executable, "-m", "measure.noise", str(folder / "inoise.txt"),
+                             "--loop", str(folder / "loop_p2_dm.txt"), "--temp", str(temp)],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"noise estimate failed: {result.stderr.strip()[-300:]}")
+    return printed(result.stdout, "vn_uv") * 1e-6
+
+
+# parameters of the corner
+
+def characterise(run_folder, header, netlist, temp, niceness=0):
+    params = {"PERIOD": PERIOD, "WINDOW": WINDOW}
+    params.update(capacitors())
+    # summing-node parasitics over Ci: the architecture's 0.3 pF estimate for int1, about 10 fF for int2
+    params["AP1"] = 0.3e-12 / params["CI1"]
+    params["AP2"] = 10e-15 / params["CI2"]
+
+    _, text = simulate("gain", run_folder, header, netlist, niceness)
+    params.update(gain_tables(text))
+
+    _, text = simulate("leak", run_folder, header, netlist, niceness)
+    params.update(leak_terms(text))
+
+    _, text = simulate("offset", run_folder, header, netlist, niceness)
+    params["QUANT_OFFSET"] = printed(text, "offset_mv") * 1e-3
+    params["QUANT_HYSTERESIS"] = printed(text, "hysteresis_mv") * 1e-3
+
+    folder, _ = simulate("settle", run_folder, header, netlist, niceness)
+    params.update(settling_terms(folder))
+
+    folder, _ = simulate("loop2", run_folder, header, netlist, niceness)
+    params["TAU2"] = int2_constant(folder)
+    # int2's errors are shaped by the first integrator's gain, so it settles as a single pole
+    params["SLEW2"] = 1e15
+
+    folder, _ = simulate("noise", run_folder, header, netlist, niceness)
+    params["noise_uv"] = noise_terms(folder, temp) * 1e6
+    params["INPUT_NOISE"] = params["noise_uv"] * 1e-6 * math.sqrt(OSR)
+    return params
+
+
+UNITS = {
+    "PERIOD": "clock period, s",
+    "WINDOW": "integration window of p2 (settle bench), s",
+    "A1": "Cs1/Ci1 (int1 netlist)",
+    "AP1": "summing-node parasitic over Ci1 (architecture estimate)",
+    "CI1": "Ci1 from its area, F",
+    "A2": "Cs2/Ci2 (int2 netlist)",
+    "B2": "Cd2/Ci2 (int2 netlist)",
+    "AP2": "summing-node parasitic over Ci2 (estimate)",
+    "CI2": "Ci2 from its area, F",
+    "CLIP1": "ota1 output where its gain falls below 40 dB (gain sweep), differential V",
+    "CLIP2": "ota2 output where its gain falls below 40 dB (gain sweep), differential V",
+    "TAU1": "int1 tail time constant (settle bench), s",
+    "TAU2": "int2 time constant from the p2 loop crossover (loop2 bench), s",
+    "SLEW1": "int1 slew rate that gives the settle bench's settling time, differential V/s",
+    "SLEW2": "int2 slew rate, taken as unlimited, differential V/s",
+    "LEAK1_I0": "int1 reset-switch differential off current at zero output (leak run), A",
+    "LEAK1_G": "its slope with the output, A/V",
+    "LEAK2_I0": "int2 reset-switch differential off current at zero output (leak run), A",
+    "LEAK2_G": "its slope with the output, A/V",
+    "QUANT_OFFSET": "comparator offset (offset run), V",
+    "QUANT_HYSTERESIS": "comparator hysteresis (offset run), V",
+    "INPUT_NOISE": "input-referred noise per sample, the noise estimate times sqrt(OSR), V rms",
+    "NOISE_SEED": "seed of the noise generator",
+    "V1_RESET": "int1 differential output at the release of reset, V",
+    "V2_RESET": "int2 differential output at the release of reset, V",
+}
+
+
+def write_params(params, path, corner, seed=1, v1_reset=0.0, v2_reset=0.0):
+    """params.svh for the model, each value with its source and unit."""
+    values = dict(params, NOISE_SEED=seed, V1_RESET=v1_reset, V2_RESET=v2_reset)
+    lines = [f"// Model parameters at {corner}, written by model/characterise.py from block simulations."]
+    for name, comment in UNITS.items():
+        value = values[name]
+        kind = "integer" if name == "NOISE_SEED" else "real"
+        lines.append(f"localparam {kind} {name} = {value:.9g};  // {comment}" if kind == "real"
+                     else f"localparam integer {name} = {value};  // {comment}")
+    points = len(values["GAIN1_V"])
+    if len(values["GAIN2_V"]) != points:
+        raise ValueError("the two gain tables differ in length")
+    lines.append(f"localparam int GAIN_POINTS = {points};")
+    for name, comment in (("GAIN1_V", "ota1 differential output, V"), ("GAIN1_DB", "ota1 gain, dB"),
+                          ("GAIN2_V", "ota2 differential output, V"), ("GAIN2_DB", "ota2 gain, dB")):
+        numbers = ", ".join(f"{value:.6g}" for value in values[name])
+        lines.append(f"real {name} [0:GAIN_POINTS-1] = '{{{numbers}}};  // {comment} (gain sweep)")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def environment():
+    """Header, netlist, folder and temperature of the corner that signoff runs."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this from a signoff command bench")

@@ -84,8 +84,10 @@ minutes at ff_cold in that CI run, and the whole of CI 29.6 minutes on 8 cores.
 ## Tools and commands
 
 The project needs these tools on the PATH: ngspice, Yosys (with read_slang built in), Magic
-(with the PDK's sky130A set-up under `$PDK_ROOT`), Netgen and KLayout for the drawn core, Python 3
-with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. signoff runs
+(with the PDK's sky130A set-up under `$PDK_ROOT`), Netgen and KLayout for the drawn core, Icarus
+Verilog (iverilog and vvp) for the model and the logic testbench, OpenROAD with the stock
+OpenROAD flow scripts under `$FLOW_HOME` for the logic's layout flow, Python 3 with NumPy and
+pytest, GNU make, and `signoff`, the project's sign-off command. signoff runs
 every bench at every corner and holds each figure to the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list of open items in `signoff/pending`, which the test command prints.
@@ -97,6 +99,7 @@ on the list of open items in `signoff/pending`, which the test command prints.
 | `make layout` | draws ota1, sre1 and cmfb1 with Magic into `build/gds/` (GDS is never committed) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges into `doc/crossings.md` (about 7 minutes on 5 cores) |
 | `make sweep-sre` | sweeps the enhancer's k and CB at tt and ss_cold into `doc/sweep_sre.md` |
+| `make sweep-model` | sweeps the model's SNDR against input level and its DC transfer at tt into `doc/model_sweep.md` |
 | `make plots` | redraws the plots in `doc/plots/` from the last whole sign-off run (needs matplotlib) |
 | `python3 doc/plot_layout.py` | redraws `doc/plots/core.png` from the built GDS (KLayout's Python module) |
 
@@ -109,8 +112,10 @@ on the list of open items in `signoff/pending`, which the test command prints.
 | `spice/` | one hand-written subcircuit per block, with the reason for each device size beside it |
 | `layout/` | the Magic script that draws the first integrator's core from the kit's device generators |
 | `rtl/` | the logic in SystemVerilog and the script that turns Yosys's kit-cell netlist into SPICE |
-| `benches/` | ngspice testbenches, one per figure group |
-| `measure/` | Python measurements that the benches call (settling, loop gain, density, noise) |
+| `model/` | the real-number model of the modulator, its testbench, and the block simulations that give its parameters at each corner |
+| `flow/` | the logic's run through the stock OpenROAD flow (configuration, constraints, script) |
+| `benches/` | ngspice testbenches, one per figure group, and the command benches of the chain, the model and the logic |
+| `measure/` | Python measurements that the benches call (settling, loop gain, density, noise, spectrum) |
 | `tests/` | unit tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (modulator, drawn core, crossings), their shared cells and benches in `signoff/parts/`, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes per block and failure notes |

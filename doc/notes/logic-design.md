@@ -21,9 +21,9 @@ The generator (rtl/phase_gen.sv) is the usual cross-coupled pair of NOR gates. E
 
 We use dlygate4sd3_1 because its delay changes least over the corners (0.27 to 0.40 ns a cell in a scratch run at tt, ff_cold and ss_cold). Note that it is slightly faster at ss_cold than at tt, so ff_cold and ss_cold both set the minimum. The clkdlybuf4s50_1 is twice as slow at ss_cold as at ff_cold.
 
-Every phase line is driven by a clkinv_16, and the DAC selects, rst and rstb by a clkinv_8. A phase and its complement each come through one inverter from a common node, the true phase through an extra clkinv_4, so the complement leads by about 0.1 ns. The DAC selects are NAND2 gates of the lag chain's output and q. They fall one gate after p2d, which the dead time measurement includes.
+Every phase line, DAC select and the reset lines are driven by a clkinv_4, since the heaviest line (p2b) carries only about 0.1 pF of switch gates and wiring. A phase and its complement each come through one inverter from a common node, the true phase through an extra clkinv_4, so the complement leads by about 0.1 ns. The DAC selects are NAND2 gates of the lag chain's output and q. They fall one gate after p2d, which the dead time measurement includes.
 
-All cells of the generator are instantiated by name with the keep attribute, so Yosys maps only the three flip-flops and a tie cell. For Icarus, the sources compile against the kit's Verilog models (primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL and UNIT_DELAY=#1 defined) with `logic` as the root; only the compile was tried.
+All cells of the generator are instantiated by name with the keep attribute, so Yosys maps only the flip-flops and a tie cell. In Icarus the sources compile against the kit's Verilog models, which give every cell zero delay, so the logic testbench and the model testbench annotate each kit cell with its typical Liberty delays through SDF (model/celldelays.py) before they run.
 
 ## Reset and DOUT
 
