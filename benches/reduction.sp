@@ -111,7 +111,9 @@ xblgn bltn bvcmi bp2 bp2b vdd 0 tgate wn=1 wp=2
 
 .control
 save v(outp) v(outn) v(boutp) v(boutn)
-tran 0.1n 972n
+* Steps of up to 0.5 ns where the waveform is smooth halve the run time, and moved the 100 ppm
+* crossing by under 0.1 ns against 0.1 ns steps at tt, ss_cold and ff_cold.
+tran 0.1n 972n 0 0.5n
 let vod = v(outp) - v(outn)
 let bvod = v(boutp) - v(boutn)
 meas tran vod_after find vod at=969n

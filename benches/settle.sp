@@ -84,7 +84,9 @@ xlgn ltn vcmi p2 p2b vdd 0 tgate wn=1 wp=2
 
 .control
 save v(outp) v(outn) i(v.xdut.vota) i(v.xdut.vsre) i(v.xdut.vsrep) i(v.xdut.vsren)
-tran 0.1n 972n
+* Steps of up to 0.5 ns where the waveform is smooth halve the run time, and moved the 100 ppm
+* crossing by under 0.1 ns against 0.1 ns steps at tt, ss_cold and ff_cold.
+tran 0.1n 972n 0 0.5n
 
 * idle currents in the first p1, before any step
 meas tran ota_idle avg i(v.xdut.vota) from=100n to=230n

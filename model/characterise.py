@@ -18,6 +18,7 @@ PERIOD = 488.28125e-9
 OSR = 128
 MIM_DENSITY = 2e-15          # F/um2, the kit's MIM capacitor, used only for the absolute Ci in the leakage term
 GAIN_FLOOR_DB = 40           # below this the OTA is taken as clipped
+KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/ngspice/spinit"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # settle bench: step instant, end of the measured p2 and its 100 ppm band
@@ -86,7 +87,10 @@ def prepare(deck, folder, header, netlist):
     text += lines[1:]
     target = folder / Path(deck).name
     target.write_text("\n".join(text) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # The kit's own ngspice settings: without ng_nomodcheck the high-Vt devices of the kit cells
+    # fail BSIM4's parameter check at ss and -40 C, as the kit's model bins are built for it.
+    kit_settings = KIT_SPINIT.read_text().splitlines()
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set norefvalue"] + kit_settings) + "\n")
     return target
 
 

@@ -127,4 +127,5 @@ def test_prepare_leaves_out_listed_cells(tmp_path):
     assert "ota1.spice" not in text and "tgate.spice" not in text
     # int1 and sre1 are not listed, so their schematics are written in
     assert ".subckt int1_core" in text and ".subckt sre1" in text
-    assert (tmp_path / ".spiceinit").read_text().strip() == "set num_threads=1"
+    settings = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in settings and "set ng_nomodcheck" in settings

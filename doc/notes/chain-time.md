@@ -209,3 +209,14 @@ slowest corner, and the whole of CI 29.6 minutes.
 
 What remains is mostly the logic cascade and the analog edges at five iterations a step. No
 tolerance that cuts it kept the accuracy of the run.
+
+## Model beside the chain, and an earlier start
+
+The chain bench became a command that also runs the model's block simulations at its corner. They
+run beside the transistor run at a lower priority, so they take a core only where one is free. The
+whole-circuit runs can only start once signoff has cleared the rows ahead of them, which are
+mostly the 95 settle runs (nominal, 16 mismatch samples and two input common modes at five
+corners). With steps of up to 0.5 ns where the waveform is smooth, a settle run takes about half
+as long (three settle runs at tt in 8.4 s against 15.0 s), and settling moved by under 0.1 ns at
+tt, ss_cold and ff_cold. The other sign-off configurations run at a lower priority than the
+modulator's, for the same reason.
