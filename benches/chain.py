@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Chain bench: the whole modulator on transistors and the model on the same stimulus from reset."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -32,16 +31,11 @@ def main():
     # at a lower priority so that they take a core only where one is free.
     transistors = folder / "transistors"
     deck = characterise.prepare(ROOT / "benches/chain.sp", transistors, header, netlist)
-    log = transistors / "chain.log"
-    with open(log, "w") as handle:
-        run = subprocess.Popen(["ngspice", "-b", deck.name], cwd=transistors, stdout=handle, stderr=subprocess.STDOUT)
+    run = characterise.start_ngspice(deck, transistors)
     try:
         params = characterise.characterise(folder / "blocks", header, netlist, temp, niceness=10)
     finally:
-        returncode = run.wait()
-    text = log.read_text()
-    if returncode != 0:
-        raise characterise.SimulationError(f"the transistor run failed, see {log}")
+        text = characterise.finish_ngspice(*run)
 
     # transistors
     time, (dout,) = wrdata.read(transistors / "dout.txt", 1)

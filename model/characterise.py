@@ -94,16 +94,32 @@ def prepare(deck, folder, header, netlist):
     return target
 
 
-def ngspice(deck, folder, niceness=0):
-    """Run a deck in batch mode in its folder and return its log; a failed run raises."""
+def start_ngspice(deck, folder, niceness=0):
+    """Start a deck in batch mode in its folder; returns the process and its two log files.
+
+    ngspice's notes go to stderr and can land inside a printed line when both share a file,
+    so the two streams are kept apart and figures are read from stdout alone.
+    """
     log = Path(folder) / (Path(deck).stem + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", Path(deck).name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    errors = log.with_suffix(".err")
+    with open(log, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", Path(deck).name], cwd=folder,
+                                   stdout=out, stderr=err)
+    return process, log, errors
+
+
+def finish_ngspice(process, log, errors):
+    """Wait for a run and return what it printed; a failed run raises."""
+    returncode = process.wait()
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE):
-        raise SimulationError(f"{deck}: ngspice failed, see {log}")
+    failed = re.compile(r"^\s*(Error|error|Fatal)\b", re.MULTILINE)
+    if returncode != 0 or failed.search(text) or failed.search(errors.read_text()):
+        raise SimulationError(f"ngspice failed, see {log} and {errors}")
     return text
+
+
+def ngspice(deck, folder, niceness=0):
+    return finish_ngspice(*start_ngspice(deck, folder, niceness))
 
 
 def printed(text, name):
