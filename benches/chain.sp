@@ -50,7 +50,10 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n dout dsm
 .options bypass=1
 
 * A 5 ns print step lets the step control pick the step; 1 ns capped it at 1 ns (four times slower).
-.tran 5n {292*period}
+* A 20 ns cap in place of the default 5 ns lets the settled half-phases take longer steps: over
+* 60 cycles at ff_cold it took 14% off the run, with the same bits, v1 within 0.34 mV and v2 within
+* 3.7 mV at the end of every p2.
+.tran 5n {292*period} 0 20n
 .save v(dout) v(vdd) i(vsupply) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.q)
 
 .control

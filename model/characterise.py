@@ -33,7 +33,7 @@ BLOCK_DECKS = {
     "leak": ROOT / "model/decks/leak.sp",
     "offset": ROOT / "model/decks/offset.sp",
     "settle": ROOT / "benches/settle.sp",
-    "loop2": ROOT / "benches/loop2.sp",
+    "int2_loop": ROOT / "model/decks/int2_loop.sp",
     "noise": ROOT / "benches/noise.sp",
 }
 
@@ -301,7 +301,7 @@ def characterise(run_folder, header, netlist, temp, niceness=0):
     folder, _ = simulate("settle", run_folder, header, netlist, niceness)
     params.update(settling_terms(folder))
 
-    folder, _ = simulate("loop2", run_folder, header, netlist, niceness)
+    folder, _ = simulate("int2_loop", run_folder, header, netlist, niceness)
     params["TAU2"] = int2_constant(folder)
     # int2's errors are shaped by the first integrator's gain, so it settles as a single pole
     params["SLEW2"] = 1e15
@@ -325,7 +325,7 @@ UNITS = {
     "CLIP1": "ota1 output where its gain falls below 40 dB (gain sweep), differential V",
     "CLIP2": "ota2 output where its gain falls below 40 dB (gain sweep), differential V",
     "TAU1": "int1 tail time constant (settle bench), s",
-    "TAU2": "int2 time constant from the p2 loop crossover (loop2 bench), s",
+    "TAU2": "int2 time constant from the p2 loop crossover (int2 loop run), s",
     "SLEW1": "int1 slew rate that gives the settle bench's settling time, differential V/s",
     "SLEW2": "int2 slew rate, taken as unlimited, differential V/s",
     "LEAK1_I0": "int1 reset-switch differential off current at zero output (leak run), A",

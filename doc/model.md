@@ -29,7 +29,7 @@ model/characterise.py runs these block simulations at the corner, through signof
 | A1(v), CLIP1 | model/decks/gain.sp: ota1 with sre1, DC-closed and AC-open, output swept over ±1 V differential; CLIP is where the gain first falls below 40 dB |
 | A2(v), CLIP2 | the same deck, ota2 |
 | τ1, SR1 | benches/settle.sp: τ1 from the tail (10 mV to 0.1 mV), SR1 chosen so that slewing then τ1 gives the bench's own 100 ppm settling time |
-| τ2 | benches/loop2.sp: 1/(2π·f_u) of the p2 differential loop. int2 is taken as unlimited in slew, because its errors reach the output through the first integrator's gain |
+| τ2 | model/decks/int2_loop.sp, the p2 differential configuration of the loop2 bench: 1/(2π·f_u) of that loop. int2 is taken as unlimited in slew, because its errors reach the output through the first integrator's gain |
 | I0, G | model/decks/leak.sp: reset switches off, summing nodes held at VCMI, outputs at VCM ± 0.35 V |
 | offset, hysteresis | model/decks/offset.sp: ±2 mV ramps up and down at the quantizer's input |
 | vn | benches/noise.sp with measure/noise.py at the corner's temperature: kT/C, folded white noise and the in-band .noise integral (flicker included), an estimate |

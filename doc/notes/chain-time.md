@@ -220,3 +220,14 @@ corners). With steps of up to 0.5 ns where the waveform is smooth, a settle run 
 as long (three settle runs at tt in 8.4 s against 15.0 s), and settling moved by under 0.1 ns at
 tt, ss_cold and ff_cold. The other sign-off configurations run at a lower priority than the
 modulator's, for the same reason.
+
+The transient's largest step was the default, the 5 ns print step, which set the steps through
+the settled half of every phase. With a 20 ns cap, 60 cycles from reset at ff_cold took 321 s of
+CPU against 374 s, with 15743 time points against 19555. The counted bits were the same, and at the
+end of every p2 v1 was within 0.34 mV and v2 within 3.7 mV of the run with the old cap.
+
+In the CI run of 7b8b5cc the five whole-circuit runs took 23.7 (tt) to 27.5 (ff_cold) minutes of
+wall time, and CI 31.1 minutes, of which the planted faults, run after every row, took 2.5. Two
+changes answer that: the 20 ns cap, and the model's block runs taking int2's loop from its p2
+differential configuration alone (a model bench run at ff_cold now takes about 30 s), so that the
+faults that run the model bench end sooner.
