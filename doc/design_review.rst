@@ -184,7 +184,10 @@ exercises it. A row whose check does not exist yet says so.
        drawn core's extraction is simulated with its parallel fingers
        merged (Magic gives 169 and 167 transistors for ota1 and sre1).
        The run at tt went from 1849 s to about 1240 s with the extracted
-       core, and CI took 29.6 minutes on 8 cores.
+       core, and CI took 29.6 minutes on 8 cores. With the model's block
+       simulations added, the transient's step is capped at 20 ns
+       instead of 5 ns and the settle bench steps up to 0.5 ns, and CI
+       took 27.9 minutes.
      - CI wall time; the whole-modulator run-time notes (CPU time,
        steps, bits and v1, v2 before and after)
    * - DR16

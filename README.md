@@ -26,31 +26,40 @@ OTA's, and the enhancer cuts off fully once the output has settled. Everything e
 
 ## Results
 
-Every figure below comes from `bash .ci/run` in a fresh clone of commit 8cce8d3 with an empty HOME
-(`signoff run` on signoff/dsm.toml, signoff/core.toml and signoff/crossings.toml), unless the row
-says otherwise. The core (ota1, sre1 and cmfb1) is drawn, and every modulator bench that holds it
-simulates its extracted netlist; the other blocks (ota2, cmfb2, quant, bias, switches, logic) are
-schematic. Each bench instantiates the bias block, so each corner runs at that corner's own
-current. The worst corner is the worst of tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V, -40 C),
-ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 125 C), and of 16 mismatch samples where the row has them.
+Every figure below comes from `bash .ci/run` in a fresh clone of commit a81c6b5 with an empty HOME
+(`signoff run` on signoff/dsm.toml, signoff/core.toml and signoff/crossings.toml, 27.9 minutes on
+8 cores), unless the row says otherwise. The core (ota1, sre1 and cmfb1) is drawn, and every
+modulator bench that holds it simulates its extracted netlist; the other blocks (ota2, cmfb2,
+quant, bias, switches, logic) are schematic. Each bench instantiates the bias block, so each
+corner runs at that corner's own current. The SNDR and the model's agreement come from the
+real-number model, with parameters from block simulations at the same corner in the same run. The
+worst corner is the worst of tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V,
+-40 C) and ff_hot (1.9 V, 125 C), and of 16 mismatch samples where the row has them.
 
 | Row | Specification | tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| First integrator settling to 100 ppm, 0.8 V step | ≤ 150 ns | 45.7 ns | 71.6 ns (ss_cold) | core extracted | met |
-| Settling reduction by the enhancer | ≥ 35 % at tt (stretch 45 %) | 52.8 % | | core extracted | met, stretch met |
+| SNDR at -3 dBFS in 8 kHz | ≥ 80 dB (stretch 83) | 82.1 dB | 81.6 dB (ff_cold) | model | met, stretch missed |
+| Model against transistors, ones density at +0.3 FS | ≤ 0.015 | 0 | 0.0039 (ss_hot, ff_hot) | model and core extracted | met |
+| First integrator settling to 100 ppm, 0.8 V step | ≤ 150 ns | 45.6 ns | 71.5 ns (ss_cold) | core extracted | met |
+| Settling reduction by the enhancer | ≥ 35 % at tt (stretch 45 %) | 52.9 % | | core extracted | met, stretch met |
 | Enhancer static current, share of ota1's | ≤ 10 % | 6.12 % | 6.19 % (ss_cold) | core extracted | met |
-| Residual enhancer current at the end of p2 | ≤ 200 nA | 0.024 nA | 6.44 nA (ff_hot, sample 15) | core extracted | met |
+| Residual enhancer current at the end of p2 | ≤ 200 nA | 0.12 nA | 30.5 nA (ff_hot, sample 3) | core extracted | met |
 | First integrator phase margin, differential | ≥ 60° | 71.7° | 68.8° (ff_cold) | core extracted | met |
 | First integrator phase margin, common mode | ≥ 50° | 90.8° | 88.5° (ss_cold) | core extracted | met |
 | Second integrator phase margin, differential | ≥ 60° | 77.7° | 76.4° (ff_cold) | schematic | met |
 | Second integrator phase margin, common mode | ≥ 50° | 87.8° | 86.1° (ss_cold) | schematic | met |
 | Input-referred noise, 1 Hz to 8 kHz, 125 C (estimate) | ≤ 25 uV | 17.6 uV | | core extracted | met |
 | Supply power at 1.8 V | ≤ 0.8 mW | 0.499 mW | | core extracted | met |
-| Ones density error at +0.3 FS, whole circuit | ≤ 0.02 | 0.0016 | 0.0023 (ss_hot, ff_cold, ff_hot) | core extracted | met |
+| Ones density error at +0.3 FS, whole circuit | ≤ 0.02 | 0.0023 | 0.0023 (tt, ss_hot, ss_cold, ff_hot) | core extracted | met |
 | Bias start-up after a supply ramp | ≤ 10 us | 2.05 us | 2.19 us (ss_hot) | schematic | met |
-| Model against transistors, density | ≤ 0.015 | | | | open: no model yet |
-| SNDR at -3 dBFS (model) | ≥ 80 dB (stretch 83) | | | | open: no model yet |
-| Logic bench, flow violations and slack | 0 failures, 0 violations, slack ≥ 0 | | | | open: not built yet |
+| Logic testbench, failures and unknown outputs | 0 | 0 | | logic with the model, Icarus | met |
+| Logic flow: route violations | 0 | 0 | | stock OpenROAD flow, sky130hd | met |
+| Logic flow: setup / hold slack, slow and fast, 5% derate | ≥ 0 ns | 20.05 / 0.42 ns | | stock OpenROAD flow, sky130hd | met |
+
+The planted faults are caught in the same run: three unit capacitors in Cs2 take the model's SNDR
+to 66.6 dB (ss_cold), the started flip-flop clocked on the wrong edge gives 12 failures in the
+logic testbench, the enhancer's undersized shunt sources take its static share to 40.6 %, and a
+finger of the common-centroid pair wired to the wrong side fails LVS in the core's configuration.
 
 The drawn core's own configuration judges Magic's extraction as it is, with DRC (KLayout and
 Magic) and LVS clean on all three cells (SIGNOFF PASS). Its rows, schematic against extracted:
@@ -59,27 +68,26 @@ Magic) and LVS clean on all three cells (SIGNOFF PASS). Its rows, schematic agai
 |---|---|---|---|---|---|
 | pm_int1_dm | ≥ 60° | 73.4° | 71.7° | 70.5° (ff_cold) | 68.8° (ff_cold) |
 | pm_int1_cm | ≥ 50° | 90.8° | 90.8° | 89.0° (ss_cold) | 88.5° (ss_cold) |
-| sre_residual | ≤ 200 nA | 0.051 nA | 0.043 nA | 11.1 nA (ff_hot) | 6.8 nA (ff_hot) |
-| settling (modulator's settle bench) | ≤ 150 ns | 44.7 ns | 45.7 ns | 66.6 ns (ss_cold) | 71.6 ns (ss_cold) |
+| sre_residual | ≤ 200 nA | 0.051 nA | 0.035 nA | 11.1 nA (ff_hot) | 6.8 nA (ff_hot) |
 
-The schematic figures come from `signoff sim signoff/core.toml loop1 residual --schematic` and
-`signoff sim signoff/dsm.toml settle --schematic --samples 0` on the same commit.
+The schematic figures come from `signoff sim signoff/core.toml loop1 residual --schematic` on
+commit 8cce8d3, whose core is the same.
 
 ota1's DC gain over its ±0.35 V output range is held by a project row against the architecture's
 66 dB. It is 67.0 dB at tt but 57.8 dB at ss_hot and 62.2 dB at ff_hot (core extracted), and four
 recorded attempts found no fix that keeps the hold-phase margin, so the row stays on the open list
-with its figure. The reset rows hold at every corner from either rail of the CMFB nodes: output
-common mode at release within 10.7 mV (int1) and 17.3 mV (int2) of VCM, q held at 0 through the
-first p2, and the first decision equal to the sign of v2. Each block's shortest bench was run at
-the crossings of the ranges (`make crossings`, recorded in doc/crossings.md). The one case that
-missed a specification row there, the differential margin at ss cold with passives low, is mended
-and held by signoff/crossings.toml (67.2° there with the core extracted, in the same CI run),
-which also lists the crossings where ota1's gain budget is missed (down to 55.0 dB at ff, 1.7 V,
-125 C).
+with its figure; the model takes the measured gain curve and meets the SNDR row with it. The reset
+rows hold at every corner from either rail of the CMFB nodes: output common mode at release within
+10.7 mV (int1) and 17.3 mV (int2) of VCM, q held at 0 through the first p2, and the first decision
+equal to the sign of v2. Each block's shortest bench was run at the crossings of the ranges
+(`make crossings`, recorded in doc/crossings.md). The one case that missed a specification row
+there, the differential margin at ss cold with passives low, is mended and held by
+signoff/crossings.toml (67.2° there with the core extracted, in the same CI run), which also lists
+the crossings where ota1's gain budget is missed (down to 55.0 dB at ff, 1.7 V, 125 C).
 
 The noise figure is an estimate from .noise plus kT/C and folding (ngspice has no periodic noise
-analysis). One whole-circuit run (288 cycles after reset) took 20.6 minutes at tt and 26.7
-minutes at ff_cold in that CI run, and the whole of CI 29.6 minutes on 8 cores.
+analysis). One whole-circuit run (288 cycles after reset, with the model's block simulations
+beside it) took 21.4 (ss_hot) to 25.1 minutes (ff_cold) of wall time in that CI run.
 
 ## Tools and commands
 

@@ -64,7 +64,9 @@ The clocked paths are then armed to running (falling to falling edge), running t
 
 ## Results
 
-From `signoff sim build/tmp/flow.toml flow --corner tt --out /work/runs/flow`, a scratch configuration that holds the bench entry of the flow and includes the specification's limits. The run took 71 s of wall time on two threads, 36 s of it in the flow's own steps. Two earlier runs, whose files differed only in comments and log reports, gave the same figures in 79 s and 87 s.
+From the flow bench in `bash .ci/run` on a fresh clone of commit a81c6b5 (the sign-off run of
+signoff/dsm.toml); scratch runs before it gave the same figures. A run takes 71 to 87 s of wall
+time on two threads, about half of it in the flow's own steps.
 
 | Figure | slow | fast | Worst (row figure) |
 |---|---|---|---|

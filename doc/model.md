@@ -46,7 +46,7 @@ Note that the reset switches tie the summing nodes to VCMI and the outputs to VC
 
 Each bench makes its own parameters, because benches share no results. The chain bench keeps both bit streams side by side in bits.txt of its run folder.
 
-The SNDR of this loop at −3 dBFS depends on the tone. With the ideal parameter set (model/ideal) the model testbench gives 82.0 dB at bin 63 and 85.2 dB at bin 131 of the same 65536-cycle record, so the figure is a property of the quantization pattern as much as of the circuit. We keep the 2 kHz tone, whose second and third harmonics fall inside the band.
+The SNDR of this loop at −3 dBFS depends on the tone and even on the last digits of its amplitude. With the ideal parameter set (model/ideal) the model testbench gives 82.9 dB at bin 63 and 84.5 dB at bin 131 of the same 65536-cycle record at exactly −3 dBFS, and 82.0 dB at bin 63 with the amplitude 0.00005 dB higher (0.70795 of full scale). So the figure is a property of the quantization pattern as much as of the circuit, and a difference of a dB between corners means little. We keep the 2 kHz tone, whose second and third harmonics fall inside the band.
 
 ## Limits of the model
 

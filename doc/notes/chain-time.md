@@ -231,3 +231,6 @@ wall time, and CI 31.1 minutes, of which the planted faults, run after every row
 changes answer that: the 20 ns cap, and the model's block runs taking int2's loop from its p2
 differential configuration alone (a model bench run at ff_cold now takes about 30 s), so that the
 faults that run the model bench end sooner.
+
+In the CI run of a81c6b5, with both changes, the whole-circuit runs took 21.4 (ss_hot) to 25.1
+(ff_cold) minutes of wall time, the faults 1.6 minutes after them, and CI 27.9 minutes.
