@@ -46,7 +46,8 @@ def main():
     # model, from the state that the transistors hold at the release of reset
     characterise.write_params(params, folder / "params.svh", corner, v1_reset=v1_reset, v2_reset=v2_reset)
     executable = simulate.compile_model(folder, folder)
-    bits_model = simulate.run_model(executable, folder / "model_bits.txt", COUNT, dc=DC)
+    bits_model = simulate.run_model(executable, folder / "model_bits.txt", COUNT, dc=DC,
+                                    first_read_ns=round((FIRST_EDGE + READ_OFFSET) * 1e9, 6))
     bits_model = np.array([int(bit) for bit in bits_model])
 
     with open(folder / "bits.txt", "w") as handle:

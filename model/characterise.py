@@ -257,7 +257,8 @@ def slew_for(settle_s, step, tau, band):
 
 def settling_terms(folder):
     time, (value,) = wrdata.read(folder / "settle.txt", 1)
-    settle_s = settling.from_file(folder / "settle.txt", SETTLE_START, SETTLE_BAND, end=SETTLE_END)
+    measured = time <= SETTLE_END
+    settle_s = settling.settling_time(time[measured], value[measured], SETTLE_START, SETTLE_BAND)
     tau = tail_constant(time, value, SETTLE_START, SETTLE_END)
     step = abs(np.interp(SETTLE_END, time, value) - np.interp(SETTLE_START, time, value))
     return {"TAU1": tau, "SLEW1": slew_for(settle_s, step, tau, SETTLE_BAND), "settle_ns": settle_s * 1e9}
