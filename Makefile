@@ -59,21 +59,25 @@ sweep-model:
 crossings: all
 	$(PYTHON) benches/crossings.py
 
-# drawn core of the first integrator (ota1, sre1, cmfb1) from the kit's device generators
+# drawn leaves from the kit's device generators: the first integrator's core (ota1, sre1, cmfb1), the
+# second's amplifier and common-mode feedback (ota2, cmfb2), and both switched-capacitor cells (sc1, sc2)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := core int2 sc
 
 layout:
 	mkdir -p build/gds build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
-		|| { tail -5 magic.log; exit 1; }
+	cd build/layout && for script in $(LAYOUTS); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$script.tcl > $$script.log 2>&1 \
+			|| { tail -5 $$script.log; exit 1; }; \
+	done
 
-# The modulator's runs simulate the drawn core from Magic's extraction with the parallel fingers of
-# each device merged into one instance (layout/merge.py); the core's own rows use the extraction as it is.
-CORE := ota1 sre1 cmfb1
+# The modulator's runs simulate the drawn leaves from Magic's extraction with the parallel fingers of
+# each device merged into one instance (layout/merge.py); the leaves' own rows use the extraction as it is.
+DRAWN := sc1 ota1 sre1 cmfb1 sc2 ota2 cmfb2
 
 merged: layout
-	$(SIGNOFF) extract signoff/core.toml $(CORE)
-	$(PYTHON) layout/merge.py $(CORE:%=build/extracted/%.spice) -o build/merged
+	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
+	$(PYTHON) layout/merge.py $(DRAWN:%=build/extracted/%.spice) -o build/merged
 
 # datasheet plots from the last whole sign-off run (needs matplotlib)
 plots:

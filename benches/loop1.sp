@@ -1,6 +1,6 @@
 First integrator loop gain in p1, p2 and reset, differential and common mode
 .include ../spice/tgate.spice
-.include ../spice/rswitch.spice
+.include ../spice/sc1.spice
 .include ../spice/ota1.spice
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
@@ -57,7 +57,9 @@ lgn lsp lgn 1e9
 lgp lsn lgp 1e9
 rgn lgn gn {1m + onr*1e15}
 rgp lgp gp {1m + onr*1e15}
-bcm bcm 0 v = v(ib_ota) + (v(yp) + v(yn))/2 - 0.9
+* The setter follows ib_ota from no lower than 0.4 V: below ground it turns the CMFB node's reset
+* switch on, which pulls ib_ota down with it into a dead operating point (ss_cold, Magic's sc1).
+bcm bcm 0 v = max(v(ib_ota), 0.4) + (v(yp) + v(yn))/2 - 0.9
 lcm bcm lcm 1e9
 rcm lcm cmfb {1m + onr*1e15}
 

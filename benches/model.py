@@ -10,8 +10,13 @@ from measure import spectrum  # noqa: E402
 from model import characterise, simulate  # noqa: E402
 
 LEVEL_DBFS = -3
-TONE_HZ = 2e3
 RECORD = 65536
+
+# The SNDR of this loop at -3 dBFS moves by a dB or more with the tone, so the figure is the lowest
+# over tones spread evenly across the band: at 1 kHz the harmonics up to the seventh fall in band,
+# at 2.5 kHz the second and third, at 4 kHz the second at the band edge, and at 5.5 and 7 kHz none,
+# where the noise and quantization floor alone set the figure.
+TONES_HZ = (1e3, 2.5e3, 4e3, 5.5e3, 7e3)
 
 
 def main():
@@ -19,16 +24,24 @@ def main():
     params = characterise.characterise(folder / "blocks", header, netlist, temp)
     characterise.write_params(params, folder / "params.svh", corner)
 
-    tone = spectrum.coherent_bin(TONE_HZ, RECORD)
     executable = simulate.compile_model(folder, folder)
-    bits = simulate.run_model(executable, folder / "sine_bits.txt", RECORD,
-                              amplitude=10 ** (LEVEL_DBFS / 20), tone=tone)
-    result = spectrum.analyse(spectrum.bits_to_levels([int(bit) for bit in bits]), spectrum.RATE, spectrum.BAND, tone)
+    tones = {}
+    for frequency in TONES_HZ:
+        tone = spectrum.coherent_bin(frequency, RECORD)
+        bits = simulate.run_model(executable, folder / f"sine_bits_{tone}.txt", RECORD,
+                                  amplitude=10 ** (LEVEL_DBFS / 20), tone=tone)
+        tones[tone] = spectrum.analyse(spectrum.bits_to_levels([int(bit) for bit in bits]), spectrum.RATE,
+                                       spectrum.BAND, tone)
+    worst = min(tones, key=lambda tone: tones[tone]["sndr_db"])
 
     figures = {
         "a1": params["A1"],
+        "ap1": params["AP1"],
+        "cp1_ff": params["cp1"] * 1e15,
         "a2": params["A2"],
         "b2": params["B2"],
+        "ap2": params["AP2"],
+        "cp2_ff": params["cp2"] * 1e15,
         "gain1_min_db": min(params["GAIN1_DB"][abs(params["GAIN1_V"]) <= 0.7]),
         "gain2_min_db": min(params["GAIN2_DB"][abs(params["GAIN2_V"]) <= 0.62]),
         "clip1_v": params["CLIP1"],
@@ -44,10 +57,12 @@ def main():
         "offset_mv": params["QUANT_OFFSET"] * 1e3,
         "hysteresis_mv": params["QUANT_HYSTERESIS"] * 1e3,
         "noise_uv": params["noise_uv"],
-        "tone_bin": tone,
-        "signal_dbfs": result["signal_dbfs"],
-        "sndr_db": result["sndr_db"],
     }
+    for tone, result in tones.items():
+        figures[f"sndr_bin{tone}_db"] = result["sndr_db"]
+        figures[f"signal_bin{tone}_dbfs"] = result["signal_dbfs"]
+    figures["tone_bin"] = worst
+    figures["sndr_db"] = tones[worst]["sndr_db"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

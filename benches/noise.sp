@@ -1,6 +1,6 @@
 First integrator noise estimate: OTA input noise from .noise, p2 loop crossover
 .include ../spice/tgate.spice
-.include ../spice/rswitch.spice
+.include ../spice/sc1.spice
 .include ../spice/ota1.spice
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice
@@ -51,7 +51,9 @@ vlvl yp lsp dc 0.13
 vlvn yn lsn dc 0.13
 lgn lsp gn 1e9
 lgp lsn gp 1e9
-bcm bcm 0 v = v(ib_ota) + (v(yp) + v(yn))/2 - 0.9
+* The setter follows ib_ota from no lower than 0.4 V: below ground it turns the CMFB node's reset
+* switch on, which pulls ib_ota down with it into a dead operating point (ss_cold, Magic's sc1).
+bcm bcm 0 v = max(v(ib_ota), 0.4) + (v(yp) + v(yn))/2 - 0.9
 lcm bcm cmfb 1e9
 
 * next stage load, Cs2 in p2 to vcm

@@ -1,6 +1,6 @@
 First integrator settling with the slew-rate enhancer
 .include ../spice/tgate.spice
-.include ../spice/rswitch.spice
+.include ../spice/sc1.spice
 .include ../spice/ota1.spice
 .include ../spice/sre1.spice
 .include ../spice/cmfb1.spice

@@ -142,8 +142,8 @@ exercises it. A row whose check does not exist yet says so.
      - blocks model_match's common start
      - Reset now pins each integrator at its operating point: the
        summing nodes to VCMI, the outputs to VCM and the CMFB node to its
-       reference, by standard-Vt switches (one rswitch cell per
-       integrator) that replace the T-switches across Ci. The
+       reference, by standard-Vt switches (now inside sc1 and sc2) that
+       replace the T-switches across Ci. The
        summing-node switch is wide enough to keep the reset loop gain
        below 1 (peak -18 dB at ss_cold). A stale decision of the
        comparator reached q at release, so the logic gives the quantizer
@@ -203,3 +203,49 @@ exercises it. A row whose check does not exist yet says so.
      - gain at every corner (ota1_gain, open); crossings configuration;
        model (sndr) at every corner
 
+   * - DR17
+     - The rows that the specification judges extracted still rested on
+       schematic parts: int1's 7.5 pF of capacitors a side, its ten
+       transmission gates and its reset switches carried 10 fF wiring
+       guesses, the model's summing-node parasitic was a 0.3 pF estimate,
+       and the second integrator's loops ran on the schematic of ota2 and
+       cmfb2.
+     - weakens settling, pm_int1, pm_int2 and the model
+     - sc1 and sc2 became leaf cells (capacitors, transmission gates and
+       reset switches), so int1 is sc1, ota1, sre1 and cmfb1 and int2 is
+       sc2, ota2 and cmfb2. All four new leaves are drawn, pass DRC and
+       LVS, and every modulator bench simulates them extracted. Each has
+       its own row in the drawn leaves' configuration. The model takes
+       ap1 and ap2 from a run of the extracted cells at the corner
+       (about 0.6 pF and 0.14 pF at tt, against the estimates of 0.3 pF
+       and 10 fF).
+     - core configuration: DRC and LVS of seven leaves, pm_int2_dm on
+       ota2, pm_int2_cm on cmfb2, a1 and sc1_settling on sc1, a2, b2 and
+       sc2_settling on sc2 (transfer bench, ideal amplifiers) at every
+       corner; every dsm row; the planted layout fault
+       sc1_ci_top_to_output (lvs:sc1)
+   * - DR18
+     - sndr was judged at one tone, bin 63 of 65536, and the model gave
+       81.6 to 85.3 dB over five tones and five corners.
+     - weakens sndr
+     - The model bench runs five tones fixed before any result was
+       read (1, 2.5, 4, 5.5 and 7 kHz, bins 31, 79, 127, 175 and 223)
+       and gives sndr_db as the lowest. The tone at 2.47 kHz lies in a
+       dip of the ideal loop itself (80.4 dB), and the row is missed
+       there at four corners (77.9 dB at ss_hot). Three recorded attempts
+       found no mend within the architecture, so the row is open with
+       its figure, and the note on the tone set names the architecture
+       change (an input capacitor smaller than the DAC capacitor) that
+       moves the loop away from overload.
+     - model at every corner, each tone printed (sndr, open); the tone
+       set's note with its attempts
+   * - DR23
+     - On 2 cores CI took 69.6 minutes with 137 minutes of CPU, most of
+       it in the five whole-circuit runs, and the work to come adds to
+       it.
+     - CI time on a 2-core machine
+     - CI is measured on 8 and on 2 cores (taskset) in a clean clone with
+       an empty HOME, and both wall times and the CPU total are recorded
+       with each change of the benches. The drawn leaves are merged by
+       parallel finger in the whole-circuit runs.
+     - CI wall time on 8 and 2 cores with the CPU total (CI time notes)

@@ -86,10 +86,15 @@ def noise(spec, out):
 
 
 def sine_spectrum(spec, out):
-    bits = spectrum.read_bits(spec / "model/tt/sine_bits.txt")
-    record = spectrum.bits_to_levels(bits)
-    tone = spectrum.coherent_bin(2e3, record.size)
-    result = spectrum.analyse(record, spectrum.RATE, spectrum.BAND, tone)
+    # the lowest tone of the set, which gives the row its figure
+    runs = []
+    for path in sorted((spec / "model/tt").glob("sine_bits_*.txt")):
+        record = spectrum.bits_to_levels(spectrum.read_bits(path))
+        tone = int(path.stem.rsplit("_", 1)[1])
+        runs.append((spectrum.analyse(record, spectrum.RATE, spectrum.BAND, tone), tone, record))
+    if not runs:
+        raise FileNotFoundError(spec / "model/tt/sine_bits_*.txt")
+    result, tone, record = min(runs, key=lambda run: run[0]["sndr_db"])
     window = spectrum.window(record.size)
     # per-bin level against a full-scale sine, so the tone's peak reads its level in dBFS
     level = 2 * np.abs(np.fft.rfft(record * window)) / np.sum(window)
@@ -101,7 +106,8 @@ def sine_spectrum(spec, out):
     axis.set_ylim(-160, 0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS per bin")
-    axis.set_title(f"-3 dBFS at 2 kHz, model at tt, SNDR {result['sndr_db']:.1f} dB in 8 kHz")
+    frequency = tone * spectrum.RATE / record.size
+    axis.set_title(f"-3 dBFS at {frequency / 1e3:.2f} kHz, model at tt, SNDR {result['sndr_db']:.1f} dB in 8 kHz")
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(out / "spectrum.png", dpi=90)

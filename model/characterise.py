@@ -35,6 +35,7 @@ BLOCK_DECKS = {
     "settle": ROOT / "benches/settle.sp",
     "int2_loop": ROOT / "model/decks/int2_loop.sp",
     "noise": ROOT / "benches/noise.sp",
+    "sumcap": ROOT / "model/decks/sumcap.sp",
 }
 
 
@@ -160,12 +161,12 @@ def capacitor_area(path, subckt, nodes):
 def capacitors():
     """Ratios and integrating capacitors of the positive halves. The capacitors are built of equal
     units, so their area ratios are their charge ratios."""
-    int1, int2 = ROOT / "spice/int1.spice", ROOT / "spice/int2.spice"
-    cs1 = capacitor_area(int1, "int1_core", ("tsp", "bsp"))
-    ci1 = capacitor_area(int1, "int1_core", ("gn", "outp"))
-    cs2 = capacitor_area(int2, "int2_network", ("topp", "botsp"))
-    cd2 = capacitor_area(int2, "int2_network", ("topp", "botdp"))
-    ci2 = capacitor_area(int2, "int2_network", ("sump", "outp"))
+    sc1, sc2 = ROOT / "spice/sc1.spice", ROOT / "spice/sc2.spice"
+    cs1 = capacitor_area(sc1, "sc1", ("tsp", "bsp"))
+    ci1 = capacitor_area(sc1, "sc1", ("gn", "outp"))
+    cs2 = capacitor_area(sc2, "sc2", ("topp", "botsp"))
+    cd2 = capacitor_area(sc2, "sc2", ("topp", "botdp"))
+    ci2 = capacitor_area(sc2, "sc2", ("sump", "outp"))
     return {"A1": cs1 / ci1, "CI1": ci1 * MIM_DENSITY, "A2": cs2 / ci2, "B2": cd2 / ci2, "CI2": ci2 * MIM_DENSITY}
 
 
@@ -203,7 +204,7 @@ def clip_level(out, gain_db):
 
 
 def leak_terms(text):
-    """Differential off current of each integrator's reset switches, as I0 (A) plus G (A/V) times v."""
+    """Differential off current into each integrator's summing nodes, as I0 (A) plus G (A/V) times v."""
     rows = [list(map(float, line.split()[1:])) for line in text.splitlines() if line.startswith("leak_point")]
     if len(rows) != 2 or any(len(row) != 5 for row in rows):
         raise SimulationError("the leakage run printed garbled points")
@@ -217,6 +218,24 @@ def leak_terms(text):
         # The sides match in a nominal run, so their common current is kept for the record.
         terms[f"leak{name}_cm"] = max(abs(currents_low[p]), abs(currents_high[p]))
     return terms
+
+
+def summing_parasitics(text, params):
+    """Summing-node parasitic over Ci of each integrator, from the sumcap run.
+
+    The run gives each summing node's whole capacitance in p2 and, from the cell alone, the
+    capacitance that its output drives into it, which is Ci. Cs (and Cd) scale with Ci by their
+    area ratios, and what is left is the parasitic.
+    """
+    rows = [list(map(float, line.split()[1:])) for line in text.splitlines() if line.startswith("sumcap_point")]
+    if len(rows) != 1 or len(rows[0]) != 4 or min(rows[0]) <= 0:
+        raise SimulationError("the summing-node run printed garbled points")
+    total1, ci1, total2, ci2 = rows[0]
+    parasitic1 = total1 - ci1 * (1 + params["A1"])
+    parasitic2 = total2 - ci2 * (1 + params["A2"] + params["B2"])
+    if parasitic1 <= 0 or parasitic2 <= 0:
+        raise SimulationError("a summing node came out with less capacitance than its capacitors")
+    return {"AP1": parasitic1 / ci1, "AP2": parasitic2 / ci2, "cp1": parasitic1, "cp2": parasitic2}
 
 
 def tail_constant(time, value, start, end, upper=10e-3, lower=0.1e-3):
@@ -285,9 +304,9 @@ def noise_terms(folder, temp):
 def characterise(run_folder, header, netlist, temp, niceness=0):
     params = {"PERIOD": PERIOD, "WINDOW": WINDOW}
     params.update(capacitors())
-    # summing-node parasitics over Ci: the architecture's 0.3 pF estimate for int1, about 10 fF for int2
-    params["AP1"] = 0.3e-12 / params["CI1"]
-    params["AP2"] = 10e-15 / params["CI2"]
+
+    _, text = simulate("sumcap", run_folder, header, netlist, niceness)
+    params.update(summing_parasitics(text, params))
 
     _, text = simulate("gain", run_folder, header, netlist, niceness)
     params.update(gain_tables(text))
@@ -316,12 +335,12 @@ def characterise(run_folder, header, netlist, temp, niceness=0):
 UNITS = {
     "PERIOD": "clock period, s",
     "WINDOW": "integration window of p2 (settle bench), s",
-    "A1": "Cs1/Ci1 (int1 netlist)",
-    "AP1": "summing-node parasitic over Ci1 (architecture estimate)",
+    "A1": "Cs1/Ci1 (sc1 netlist)",
+    "AP1": "summing-node parasitic over Ci1 in p2 (sumcap run: sc1, ota1 and sre1 as configured)",
     "CI1": "Ci1 from its area, F",
-    "A2": "Cs2/Ci2 (int2 netlist)",
-    "B2": "Cd2/Ci2 (int2 netlist)",
-    "AP2": "summing-node parasitic over Ci2 (estimate)",
+    "A2": "Cs2/Ci2 (sc2 netlist)",
+    "B2": "Cd2/Ci2 (sc2 netlist)",
+    "AP2": "summing-node parasitic over Ci2 in p2 (sumcap run: sc2 and ota2 as configured)",
     "CI2": "Ci2 from its area, F",
     "CLIP1": "ota1 output where its gain falls below 40 dB (gain sweep), differential V",
     "CLIP2": "ota2 output where its gain falls below 40 dB (gain sweep), differential V",
@@ -329,9 +348,9 @@ UNITS = {
     "TAU2": "int2 time constant from the p2 loop crossover (int2 loop run), s",
     "SLEW1": "int1 slew rate that gives the settle bench's settling time, differential V/s",
     "SLEW2": "int2 slew rate, taken as unlimited, differential V/s",
-    "LEAK1_I0": "int1 reset-switch differential off current at zero output (leak run), A",
+    "LEAK1_I0": "int1 summing-node differential off current at zero output (leak run: sc1 held in p1), A",
     "LEAK1_G": "its slope with the output, A/V",
-    "LEAK2_I0": "int2 reset-switch differential off current at zero output (leak run), A",
+    "LEAK2_I0": "int2 summing-node differential off current at zero output (leak run: sc2 held in p1), A",
     "LEAK2_G": "its slope with the output, A/V",
     "QUANT_OFFSET": "comparator offset (offset run), V",
     "QUANT_HYSTERESIS": "comparator hysteresis (offset run), V",

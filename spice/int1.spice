@@ -1,42 +1,14 @@
-* First integrator: bottom-plate sampling, ota1 with sre1 and cmfb1
-* Parents only; the bench includes ota1, sre1, cmfb1, tgate and rswitch itself.
+* First integrator: sc1 with ota1, sre1 and cmfb1
+* Parents only; the bench includes the leaves itself.
 
 * Integrator without the enhancer, shared by int1, int1_bare and the loop testbench. The parents
 * pass outp twice, so ota_outp is outp; the loop testbench keeps them apart to break the loop.
 .subckt int1_core vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota gp gn vdd_ota ota_outp ota_outn cmfb
-
-* sampling capacitors: p-side input lands on the inverting OTA input
-xcsp tsp bsp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ Cs1 1.5 pF, kT/C budget
-xcsn tsn bsn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ as xcsp
-xcip gn outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=4 $ Ci1 6 pF, four Cs1 units for the 1/4 ratio
-xcin gp outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=4 $ as xcip
-
-* bottom plates: input on p1d, reference by rp/rn on p2d
-xsip bsp inp p1d p1db vdd vss tgate wn=2 wp=4
-xsin bsn inn p1d p1db vdd vss tgate wn=2 wp=4
-xsrpp bsp refp rp rpb vdd vss tgate wn=4 wp=8
-xsrpn bsn refn rp rpb vdd vss tgate wn=4 wp=8
-xsrnp bsp refn rn rnb vdd vss tgate wn=4 wp=8
-xsrnn bsn refp rn rnb vdd vss tgate wn=4 wp=8
-
-* top plates: vcmi on p1, OTA inputs on p2
-xstp tsp vcmi p1 p1b vdd vss tgate wn=2 wp=4
-xstn tsn vcmi p1 p1b vdd vss tgate wn=2 wp=4
-xsop tsp gn p2 p2b vdd vss tgate wn=4 wp=8
-xson tsn gp p2 p2b vdd vss tgate wn=4 wp=8
-
-* reset at the operating point: OTA inputs to vcmi, outputs to vcm, CMFB node to its reference
-xrst gn gp outp outn cmfb vcmi vcm ib_ota rst rstb vdd vss rswitch wsum=48 nfsum=4 wout=40 nfout=4 wcm=4 $ summing nfets about 500 ohm at ss_cold keep the reset loop below -18 dB, outputs hold the 3.7 uA common-mode current of ota1 within 13 mV, CMFB nfet brings 1 pF of sink gates back from vdd in a third of a cycle
-
-* amplifier and common-mode feedback
+xsc vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb gp gn cmfb ib_ota sc1
 xota vdd_ota vss gp gn ota_outp ota_outn cmfb ib_ota ota1
 xcmfb outp outn cmfb vcm ib_ota p1 p1b p2 p2b vdd vss cmfb1
 
-* wiring
-cwtsp tsp vss 10f
-cwtsn tsn vss 10f
-cwbsp bsp vss 10f
-cwbsn bsn vss 10f
+* wires between the leaves
 cwgp gp vss 10f
 cwgn gn vss 10f
 cwop outp vss 15f

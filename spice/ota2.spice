@@ -31,17 +31,4 @@ xm9n sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.81 as=0.81 pd=6.1
 xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF: p1 crossover down to about 170 MHz, margin 72 deg at ff_cold
 xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ matched to xcop
 
-* wiring
-cwib ib vss 2f
-cwbp bp vss 1f
-cwbpc bpc vss 1f
-cwbnc bnc vss 1f
-cwtail tail vss 1f
-cwfp foldp vss 2f
-cwfn foldn vss 2f
-cwsp sinkp vss 1f
-cwsn sinkn vss 1f
-cwop outp vss 2f
-cwon outn vss 2f
-cwcm cmfb vss 1f
 .ends ota2

@@ -115,6 +115,38 @@ def test_extra_unit_moves_the_ratio(tmp_path):
         characterise.capacitor_area(netlist, "net", ("topp", "botdp"))
 
 
+# summing-node parasitics
+
+RATIOS = {"A1": 0.25, "A2": 0.5, "B2": 0.25}
+
+
+def sumcap_text(total1, ci1, total2, ci2):
+    return f"sumcap_point {total1} {ci1} {total2} {ci2}\n"
+
+
+def test_parasitic_is_what_the_capacitors_leave():
+    # 6 pF of Ci1 with 1.5 pF of Cs1 and 0.3 pF more; 0.4 pF of Ci2 with 0.3 pF of Cs2 and Cd2 and 20 fF more
+    terms = characterise.summing_parasitics(sumcap_text(7.8e-12, 6e-12, 0.72e-12, 0.4e-12), RATIOS)
+    assert terms["cp1"] == pytest.approx(0.3e-12)
+    assert terms["AP1"] == pytest.approx(0.05)
+    assert terms["cp2"] == pytest.approx(20e-15)
+    assert terms["AP2"] == pytest.approx(0.05)
+
+
+def test_parasitic_tells_the_integrators_apart():
+    first = characterise.summing_parasitics(sumcap_text(8.1e-12, 6e-12, 0.72e-12, 0.4e-12), RATIOS)
+    second = characterise.summing_parasitics(sumcap_text(7.8e-12, 6e-12, 0.74e-12, 0.4e-12), RATIOS)
+    assert first["AP1"] == pytest.approx(2 * second["AP1"])
+    assert second["AP2"] == pytest.approx(2 * first["AP2"])
+
+
+@pytest.mark.parametrize("text", ["", "sumcap_point 1e-12 2e-12\n", sumcap_text(7.5e-12, 6e-12, 0.72e-12, 0.4e-12),
+                                  sumcap_text(7.8e-12, 0, 0.72e-12, 0.4e-12)])
+def test_garbled_or_short_summing_run_fails(text):
+    with pytest.raises(characterise.SimulationError):
+        characterise.summing_parasitics(text, RATIOS)
+
+
 # deck preparation
 
 def test_prepare_leaves_out_listed_cells(tmp_path):

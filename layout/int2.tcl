@@ -1,0 +1,79 @@
+# Drawn second integrator: ota2 and cmfb2, written to ../gds
+
+# capacitor sides in um
+set cload 4.85    ;# ota2 xcop and xcon, 50 fF
+set csense 4.32   ;# cmfb2 Cc, 40 fF
+set cshare 3.01   ;# cmfb2 Cs, 20 fF
+
+source [file join [file dirname [info script]] rows.tcl]
+
+# ota2: pmos sources, pmos cascodes, nmos cascodes and tail, input pair, sinks and bias
+proc ota2 {} {
+    global cload
+
+    # pmos sources as ABBA in 2 um fingers with a dummy at each end, then the bias diodes
+    set sources [list p [list {0 tap vdd} \
+        [list 0.4 dev pfet_01v8 2 1 [concat vdd [shared vdd {foldp foldn foldn foldp}] vdd] \
+            [concat vdd [lrepeat 8 bp] vdd]] \
+        {0.5 dev pfet_01v8 2.3 1 {bp vdd} bp} \
+        {0.5 dev pfet_01v8 1.43 1 {vdd bnc} bp} {0.4 tap vdd}]]
+
+    # pmos cascodes as xm5p, xm5n, xm5p with one, two and one fingers, then the bpc diode
+    set cascodes [list p [list {0 tap vdd} \
+        {0.4 dev pfet_01v8 2 0.5 {foldp outp} bpc} \
+        {0.5 dev pfet_01v8 2 0.5 {outn foldn outn} {bpc bpc}} \
+        {0.5 dev pfet_01v8 2 0.5 {outp foldp} bpc} \
+        {0.5 dev pfet_01v8 0.42 1.4 {bpc vdd} bpc} {0.4 tap vdd}]]
+
+    # nmos cascodes likewise, then the tail
+    set middle [list n [list {0 tap vss} \
+        {0.4 dev nfet_01v8 1 0.5 {sinkp outp} bnc} \
+        {0.5 dev nfet_01v8 1 0.5 {outn sinkn outn} {bnc bnc}} \
+        {0.5 dev nfet_01v8 1 0.5 {outp sinkp} bnc} \
+        {0.5 dev nfet_01v8 2 1 {vss tail vss tail vss} {ib ib ib ib}} {0.4 tap vss}]]
+
+    # input pair, common centroid: xm1p and xm1n as ABBAABBA around shared tail strips
+    set pair [list n [list {0 tap vss} \
+        {0.4 dev nfet_01v8_lvt 1 0.5 {foldn tail foldp tail foldn tail foldp tail foldn} \
+            {inp inn inn inp inp inn inn inp}} \
+        {0.4 tap vss}]]
+
+    # sinks as ABBA with dummies, tap, then xmb0, xmb1 and xmb2 in 1.25 um fingers and xmb3.
+    # The bpc end of the bias diffusion gets a dummy tied to bpc.
+    set sinks [list n [list {0 tap vss} \
+        [list 0.4 dev nfet_01v8 0.7 1 [concat vss [shared vss {sinkp sinkn sinkn sinkp}] vss] \
+            [concat vss [lrepeat 8 cmfb] vss]] \
+        {0.4 tap vss} \
+        {0.4 dev nfet_01v8 1.25 1 {vss vss ib vss bp vss ib vss bpc bpc} {vss ib ib ib ib ib ib ib bpc}} \
+        {0.5 dev nfet_01v8 0.42 2 {bnc vss} bnc} {0.4 tap vss}]]
+
+    build ota2 [list $sources $cascodes $middle $pair $sinks] \
+        [list [list $cload outp vss] [list $cload outn vss]] \
+        {vdd vss inp inn outp outn cmfb ib}
+    save_gds ota2
+}
+
+# cmfb2: the eight transmission gates as a pmos row over an nmos row, switches on one
+# plate net sharing a diffusion, then the four capacitors
+proc cmfb2 {} {
+    global csense cshare
+    foreach {type model w l on off rail} {p pfet_01v8_lvt 0.84 0.35 p1b p2b vdd n nfet_01v8_lvt 0.42 0.15 p1 p2 vss} {
+        set switches($type) [list $type [list [list 0 tap $rail] \
+            [list 0.4 dev $model $w $l {sap vcm san} [list $on $on]] \
+            [list 0.5 dev $model $w $l {sbp vbref sbn} [list $on $on]] \
+            [list 0.5 dev $model $w $l {sap outp} $off] \
+            [list 0.5 dev $model $w $l {san outn} $off] \
+            [list 0.5 dev $model $w $l {sbp cmfb sbn} [list $off $off]] [list 0.4 tap $rail]]]
+    }
+    build cmfb2 [list $switches(p) $switches(n)] \
+        [list [list $csense outp cmfb] [list $csense outn cmfb] [list $cshare sap sbp] [list $cshare san sbn]] \
+        {outp outn cmfb vcm vbref p1 p1b p2 p2b vdd vss}
+    save_gds cmfb2
+}
+
+# A failed step must fail the run, so errors leave Magic with a non-zero status.
+if {[catch {ota2; cmfb2} problem]} {
+    puts stderr "layout: $problem"
+    exit 1
+}
+quit -noprompt

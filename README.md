@@ -104,12 +104,12 @@ on the list of open items in `signoff/pending`, which the test command prints.
 |---|---|
 | `make main` | installs the Python packages, builds the logic netlist and the drawn core and simulates the whole modulator at tt (about 20 minutes) |
 | `bash .ci/run` | installs what the checks use, builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` (the test command is `make test`) |
-| `make layout` | draws ota1, sre1 and cmfb1 with Magic into `build/gds/` (GDS is never committed) |
+| `make layout` | draws sc1, ota1, sre1, cmfb1, sc2, ota2 and cmfb2 with Magic into `build/gds/` (GDS is never committed) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges into `doc/crossings.md` (about 7 minutes on 5 cores) |
 | `make sweep-sre` | sweeps the enhancer's k and CB at tt and ss_cold into `doc/sweep_sre.md` |
 | `make sweep-model` | sweeps the model's SNDR against input level and its DC transfer at tt into `doc/model_sweep.md` |
 | `make plots` | redraws the plots in `doc/plots/` from the last whole sign-off run (needs matplotlib) |
-| `python3 doc/plot_layout.py` | redraws `doc/plots/core.png` from the built GDS (KLayout's Python module) |
+| `python3 doc/plot_layout.py` | redraws `doc/plots/integrators.png`, both drawn integrators, from the built GDS (KLayout's Python module) |
 
 `signoff sim signoff/dsm.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -118,7 +118,7 @@ on the list of open items in `signoff/pending`, which the test command prints.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, with the reason for each device size beside it |
-| `layout/` | the Magic script that draws the first integrator's core from the kit's device generators |
+| `layout/` | the Magic scripts that draw both integrators from the kit's device generators, and their shared row placer |
 | `rtl/` | the logic in SystemVerilog and the script that turns Yosys's kit-cell netlist into SPICE |
 | `model/` | the real-number model of the modulator, its testbench, and the block simulations that give its parameters at each corner |
 | `flow/` | the logic's run through the stock OpenROAD flow (configuration, constraints, script) |

@@ -20,17 +20,17 @@ A1(v) and A2(v) are linear in dB between the 21 points of the gain sweep. The se
 
 ## Parameters
 
-model/characterise.py runs these block simulations at the corner, through signoff's header and netlist (so ota1, sre1 and cmfb1 are simulated extracted), and writes params.svh into the run folder. Each line of that file carries its source and unit. model/ideal/params.svh is a hand-written ideal set for the logic testbench and the unit tests.
+model/characterise.py runs these block simulations at the corner, through signoff's header and netlist (so every drawn leaf is simulated extracted), and writes params.svh into the run folder. Each line of that file carries its source and unit. model/ideal/params.svh is a hand-written ideal set for the logic testbench and the unit tests.
 
 | Parameter | Source |
 |---|---|
-| a1, a2, b2, Ci1, Ci2 | capacitor areas between the integrators' nodes in spice/int1.spice and spice/int2.spice (equal unit capacitors, so area ratios are charge ratios) |
-| ap1, ap2 | summing-node parasitics: 0.3 pF for int1 (the architecture's settling budget) and about 10 fF for int2, both estimates |
+| a1, a2, b2, Ci1, Ci2 | capacitor areas between the nodes of sc1 and sc2 in their schematics (equal unit capacitors, so area ratios are charge ratios); the drawn cells hold each ratio within 1% in the transfer bench |
+| ap1, ap2 | model/decks/sumcap.sp: each summing node driven in antiphase in p2 with the outputs held, less Ci and the switched-in capacitors, which a second run of the cell alone gives; so the OTA's and the enhancer's inputs and the extracted wiring of sc1 and sc2 are in it |
 | A1(v), CLIP1 | model/decks/gain.sp: ota1 with sre1, DC-closed and AC-open, output swept over ±1 V differential; CLIP is where the gain first falls below 40 dB |
 | A2(v), CLIP2 | the same deck, ota2 |
 | τ1, SR1 | benches/settle.sp: τ1 from the tail (10 mV to 0.1 mV), SR1 chosen so that slewing then τ1 gives the bench's own 100 ppm settling time |
 | τ2 | model/decks/int2_loop.sp, the p2 differential configuration of the loop2 bench: 1/(2π·f_u) of that loop. int2 is taken as unlimited in slew, because its errors reach the output through the first integrator's gain |
-| I0, G | model/decks/leak.sp: reset switches off, summing nodes held at VCMI, outputs at VCM ± 0.35 V |
+| I0, G | model/decks/leak.sp: sc1 and sc2 held in p1 with reset off, summing nodes held at VCMI, outputs at VCM ± 0.35 V |
 | offset, hysteresis | model/decks/offset.sp: ±2 mV ramps up and down at the quantizer's input |
 | vn | benches/noise.sp with measure/noise.py at the corner's temperature: kT/C, folded white noise and the in-band .noise integral (flicker included), an estimate |
 

@@ -1,6 +1,6 @@
 # First integrator
 
-The first integrator is a fully differential switched-capacitor integrator with bottom-plate sampling. Its amplifier is ota1, a folded cascode with an NMOS LVT input pair, and in parallel with it sits sre1, a Nagaraj slew-rate enhancer with a boosting capacitor CB between the sources of its complementary input pairs (the enhancer paper, Section 3.4). cmfb1 is a switched-capacitor common-mode feedback whose sense capacitors Cc are fixed and whose refresh capacitors Cs are charged between VCM and the reference in p1. All capacitors are kit MIM capacitors, and the switches are the project's tgate cells and, for reset, its rswitch cell, which pins the OTA inputs at VCMI, the outputs at VCM and the CMFB node at its reference.
+The first integrator is a fully differential switched-capacitor integrator with bottom-plate sampling. Its amplifier is ota1, a folded cascode with an NMOS LVT input pair, and in parallel with it sits sre1, a Nagaraj slew-rate enhancer with a boosting capacitor CB between the sources of its complementary input pairs (the enhancer paper, Section 3.4). cmfb1 is a switched-capacitor common-mode feedback whose sense capacitors Cc are fixed and whose refresh capacitors Cs are charged between VCM and the reference in p1. All capacitors are kit MIM capacitors. Cs1, Ci1, the ten transmission gates and the reset switches, which pin the OTA inputs at VCMI, the outputs at VCM and the CMFB node at its reference, form one leaf cell, sc1, so int1 is sc1, ota1, sre1 and cmfb1.
 
 In p1 the top plate of Cs1 sits at VCMI and its bottom plate follows the input. In p2 the top plate joins the OTA input and the bottom plate goes to refp or refn by rp or rn. The p-side sampling capacitor feeds the OTA's inverting input, whose Ci1 goes to outp, so a positive input gives a positive v1 step, as the difference equations ask.
 

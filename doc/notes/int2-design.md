@@ -4,7 +4,7 @@ The second integrator (int2) takes v1 from the first integrator and the DAC deci
 
 ## Switched capacitors
 
-Each side has Cs2 = 0.2 pF, Ci2 = 0.4 pF and Cd2 = 0.1 pF, built from one 100 fF MIM unit (6.92 um square) repeated two, four and one times. Cs2 and Cd2 share a top plate, which goes to vcmi on p1 and to the summing node on p2. The bottom plate of Cs2 samples int2's input on p1d and returns to vcm on p2d. The bottom plate of Cd2 sits at vcm on p1d and goes to refp or refn on p2d through rp or rn. Every switch is a tgate, and an rswitch cell pins the summing nodes, outputs and CMFB node in reset.
+Each side has Cs2 = 0.2 pF, Ci2 = 0.4 pF and Cd2 = 0.1 pF, built from one 100 fF MIM unit (6.92 um square) repeated two, four and one times. Cs2 and Cd2 share a top plate, which goes to vcmi on p1 and to the summing node on p2. The bottom plate of Cs2 samples int2's input on p1d and returns to vcm on p2d. The bottom plate of Cd2 sits at vcm on p1d and goes to refp or refn on p2d through rp or rn. Every switch is a transmission gate, and reset switches pin the summing nodes, outputs and CMFB node in reset. The capacitors and all these switches form one leaf cell, sc2, so int2 is sc2, ota2 and cmfb2.
 
 The p side of Cs2 and Cd2 feeds sump, the OTA's inverting input, whose Ci2 returns from outp. So a positive v1 moves outp up, and rp (y = +0.8 V) moves it down. A scratch transient at tt (not one of the testbenches), with v1 = ±0.2 V and y alternating, gave steps of −0.0998, +0.2997, −0.0999 and +0.2996 V against −0.1, +0.3, −0.1 and +0.3 V ideal, so the gain error is about −0.1% and the signs follow the difference equation. The output holds within 0.3 mV through p1.
 

@@ -1,13 +1,13 @@
-# Drawn core of the first integrator
+# Drawn integrators
 
-ota1, sre1 and cmfb1 are drawn as three leaf cells by one Magic Tcl script, `layout/core.tcl`.
-`make layout` runs it and writes `build/gds/ota1.gds`, `build/gds/sre1.gds` and
-`build/gds/cmfb1.gds`. Every transistor and MIM capacitor is a cell from the kit's own device
+Both integrators are drawn as leaf cells from three short Magic Tcl scripts, which `make layout`
+runs: `layout/core.tcl` (ota1, sre1, cmfb1), `layout/int2.tcl` (ota2, cmfb2) and `layout/sc.tcl`
+(sc1, sc2). Each writes `build/gds/CELL.gds`. The row placer they share is `layout/rows.tcl`. Every transistor and MIM capacitor is a cell from the kit's own device
 generators (the `sky130::*_draw` procedures, called through `magic::gencell_makecell`). The
-wiring, taps and wells are plain `paint` commands in the script. The rest of int1 and the bias
-block stay schematics.
+wiring, taps and wells are plain `paint` commands in the script. The quantizer, the bias block
+and the logic stay schematics.
 
-![ota1, sre1 and cmfb1 from the left](../plots/core.png)
+![int1 (sc1, ota1, sre1, cmfb1) above int2 (sc2, ota2, cmfb2)](../plots/integrators.png)
 
 The picture is made from the built GDS by `python3 doc/plot_layout.py`.
 
@@ -102,3 +102,65 @@ junction totals and every extracted capacitor are kept, and the cells drop to 25
 transistors. Merged units share one mismatch draw, so in the modulator's settle testbench the
 residual enhancer current spreads as it does on the schematic. The core's configuration judges
 Magic's extraction as it is.
+
+## Second integrator's amplifier and CMFB
+
+ota2 is drawn as ota1 is, in five rows: the PMOS sources (xm3p, xm3n as ABBA by drain strip in
+2 um fingers with a dummy at each end, then the bias diodes xmb5 and xmb4), the PMOS cascodes
+(xm5p, xm5n, xm5p with one, two and one fingers), the NMOS cascodes with the tail, the input
+pair and the sinks with the bias mirror. The input pair is one diffusion of eight 1 um fingers,
+gated inp, inn, inn, inp, inp, inn, inn, inp around shared tail strips, with foldn drains at both
+ends and no dummies. The sinks xm9p and xm9n are ABBA with a dummy at each end, and xmb0, xmb1
+and xmb2 share 1.25 um fingers. xmb4, xmb5 and xmb6 have sizes of their own and stand alone, and
+the bias diffusion's last dummy is tied to bpc. cmfb2 is drawn as cmfb1, with its own sizes.
+
+## Switched-capacitor cells
+
+sc1 holds Cs1 (one unit) and Ci1 (four units) a side, all 1.5 pF MIM units of 27.24 um, its ten
+transmission gates and its reset switches. sc2 holds Cs2 (two), Cd2 (one) and Ci2 (four) units a
+side of 0.1 pF (6.92 um), its transmission gates and reset switches. The switches stand in rows
+from `build` left of the capacitor array. The top plate (capm) of every unit is on the summing
+side (gn, gp, tsp, tsn in sc1 and sump, sumn, topp, topn in sc2), and the bottom plate (metal3)
+on the switched side or, for Ci, on the OTA output.
+
+The arrays, with each unit's side (p, n) and capacitor, D a 2 um dummy strip and X a dummy unit:
+
+```
+sc1                              sc2
+ .  D   D   D   D   D   .         D  D   D   D   D  D
+ D  Ip  In  Sp  Ip  In  D         D  Ip  Sp  Dp  Ip D
+ D  In  Ip  Sn  In  Ip  D         D  In  Sn  X   In D
+ .  D   D   D   D   D   .         D  In  Dn  Sn  In D
+                                  D  Ip  X   Sp  Ip D
+                                  D  D   D   D   D  D
+```
+
+In sc1 each side's Ci1 units form two pairs mirrored through the centre, so Ci1p and Ci1n share
+the array's centroid, and Cs1p and Cs1n sit one above the other in the middle column. In sc2
+each row holds one side alone, and every Ci2 and Cs2 group has its centroid at the centre of the
+array. Cd2 (one unit a side) lies next to it. Each dummy strip and dummy unit has its plates shorted
+together and to vss, so LVS drops them, and a ring of strips costs far less area than a ring of
+whole 1.5 pF units.
+
+The top plates of a row are joined by metal5 straps that drop to each unit through a via4, and
+the bottom plates reach metal4 lanes in the gaps between rows through metal3 tabs. Every lane
+gap has a vss lane next to both rows. Odd columns are mirrored, so bottom-plate contact strips
+face each other and top plates face top plates. No phase line reaches the capacitor array: each
+phase line gates devices in one row only and stays on one channel track, and the summing nodes
+leave the switch rows on strip tracks, which `build` puts above the gate tracks of a channel.
+In sc2 the switches are ordered so that the tracks run outputs, vcmi, top plates, summing nodes
+and a vdd track just above the gate tracks, which keeps each output away from the other side's
+top plate.
+
+| Cell | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| sc1 | 198.6 | 69.5 | 13800 |
+| sc2 | 85.6 | 59.3 | 5073 |
+| ota2 | 54.6 | 36.9 | 2016 |
+| cmfb2 | 29.3 | 22.3 | 652 |
+
+The charge ratios of the extracted cells, from the transfer testbench around ideal amplifiers
+(`signoff sim signoff/core.toml transfer`, Magic's extraction as it is), are within 0.3% of
+1/4, 1/2 and 1/4 at every corner. Magic adds a parasitic across each MIM unit from its top
+plate to its own bottom plate, about 4.4% of a 1.5 pF unit and 5% of a 0.1 pF unit. It scales
+with the unit's area, so the ratios keep it, but every absolute capacitor reads that much high.

@@ -13,3 +13,47 @@ fingers (xm5p, xm5n, tap, xm5n, xm5p), which keeps them common centroid.
 
 LVS matched on the first extraction of each cell. KLayout's deck first ran after these two fixes
 and found no error.
+
+## Both integrators
+
+**Ideal wiring capacitors in the drawn schematics.** The first LVS run of ota2 failed with "the
+schematic holds ideal elements, which can't be drawn" on its twelve 1 to 2 fF wiring guesses.
+A drawn cell's wiring comes from its extraction, so the guesses were removed from ota2, cmfb2,
+sc1 and sc2. Only the wires between leaves in the parents int1 and int2 keep an estimate, until
+the macro is drawn.
+
+**Bottom-plate tabs too close to the other row's top plates.** Magic reported 10 capm.11 errors
+on the first sc1, because the metal3 tabs that reach the lanes came within 1.34 um of the other
+row's top plates. The lanes now keep 1.5 um from both rows.
+
+**Gate risers of neighbouring single fingers.** The first sc2 had 162 met3.2 errors in Magic and
+36 m3.2 in KLayout. Where two single fingers on different gate nets share a diffusion, their
+gate-riser via2 pads came closer than 0.3 um. Such switches are now separate one-finger devices
+0.5 um apart.
+
+**Metal5 straps and via4.** Straps at 2.8 um from a row's centre broke metal5 spacing between
+the straps of two rows, and at 2.4 um Magic reported the MIM contact narrower than 0.32 um where
+the via4 landed. They sit at 2 um.
+
+**Wrong-sign coupling in sc2.** The first sc2 gave a2 = 0.5076 and b2 = 0.2523 around ideal
+amplifiers, 1.5% and 0.9% high, against 0.5000 and 0.2500 on its schematic. The extraction held
+8.2 fF from outp to topn and 5.0 fF from botsp to outn, because neighbouring metal2 tracks ran
+sumn, topn, outp, vcm, outn, and each top-plate strap crossed the other side's units. Charge
+coupled from one side's output into the other side's summing node acts as a capacitor of the
+wrong sign. The switch rows were reordered (outputs, vcmi, top plates, summing nodes, then a vdd
+track), each array row now holds one side alone, every lane gap has vss lanes, and odd columns
+are mirrored so that each unit sees the same neighbours. Those couplings fell to 0.3 fF and
+0.1 fF, and a2 and b2 came within 0.3% at every corner.
+
+**Transfer testbench in femtosecond steps.** The first testbench held the summing nodes with
+voltage-controlled sources of gain 1e5 and no pole. The loop through Ci then has no dynamics, and
+ngspice took steps of tens of femtoseconds after the first hold phase, so a run had not ended
+after five minutes. Each ideal amplifier is now a transconductor into one pole (gain 1e5, 2 GHz
+gain-bandwidth), and a run takes about three seconds.
+
+**Dead operating point of the loop testbench with Magic's sc1.** With sc1 extracted as it is, the
+first integrator's loop testbench at ss_cold found an operating point in p2 with ib_ota at
+-0.68 V, and its loop gain never reached 1. The common-mode setter, which follows ib_ota, drove
+the CMFB node below ground, where the CMFB node's reset switch conducts with its gate at 0 V and
+pulls ib_ota down with it. The setter now follows ib_ota from no lower than 0.4 V, as the second
+integrator's loop testbench already did, and the margin there is 76.2 degrees.

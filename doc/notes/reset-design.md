@@ -2,7 +2,7 @@
 
 While rst is high the logic holds the phases in p1, and each integrator is pinned at its operating point by its own reset switches. Each OTA input (the summing node) is switched to VCMI, each OTA output to VCM, and the CMFB node to its reference, which is the OTA's ib diode node. Ci then holds exactly VCM − VCMI with no differential charge, the CMFB's fixed capacitor Cc sits between VCM and the reference as it does in operation, and the refresh capacitors charge to the same in the held p1. Every node that floats in a held phase now has a DC path, so the reset state no longer depends on where the operating point or leakage left the nodes. When rst falls, the switches open and the first phase is p2, as before.
 
-The switches of one integrator are one cell, rswitch (spice/rswitch.spice), placed once in int1_core and once in int2_network. It replaces the T-switch that used to short Ci. With Ci shorted, nothing held the CMFB node while p1 was held, so at tt the operating point left both OTAs at the lower rail (v1 and v2 at about 0.12 V, the comparator's inputs at 0.2 V), and the first decision after release was lost.
+The reset switches of each integrator sit in its switched-capacitor cell (sc1, sc2), next to the capacitors they hold. It replaces the T-switch that used to short Ci. With Ci shorted, nothing held the CMFB node while p1 was held, so at tt the operating point left both OTAs at the lower rail (v1 and v2 at about 0.12 V, the comparator's inputs at 0.2 V), and the first decision after release was lost.
 
 ## Cell
 
