@@ -68,7 +68,7 @@ proc spines {top nets ports} {
 # plate. Otherwise each contact couples into the next unit's top plate, which adds to some units
 # of a capacitor and not to others. A shield, given as the x y of a spine's upper end, is a vss
 # line that carries on up from there.
-proc array {top side rows codes spine {shield {}}} {
+proc capacitor_array {top side rows codes spine {shield {}}} {
     set unit [capacitor $side]
     dict set unit metal [bbox [dict get $unit cell] m4]
     lassign [dict get $unit plate] px0 py0 px1 py1
@@ -268,7 +268,7 @@ proc sc1 {} {
     # the 2 x 5 array (first and last column, second and fourth), so their centroid is its centre.
     # Cs1p and Cs1n stand one above the other in the middle column.
     set codes {Ip {gn outp} In {gp outn} Sp {tsp bsp} Sn {tsn bsn}}
-    array sc1 27.24 {{Ip In Sp Ip In} {In Ip Sn In Ip}} $codes $spine
+    capacitor_array sc1 27.24 {{Ip In Sp Ip In} {In Ip Sn In Ip}} $codes $spine
     save_gds sc1
 }
 
@@ -329,7 +329,7 @@ proc sc2 {} {
     # and Cd2n fill one of the two middle places left, and x units the other. The spine of vcmi
     # stops below the array, so a shield carries it on between the outputs and top plates.
     set codes {Ip {sump outp} In {sumn outn} Sp {topp botsp} Sn {topn botsn} Dp {topp botdp} Dn {topn botdn}}
-    array sc2 6.92 {{Ip Sp Dp Ip} {In Sn x In} {In Dn Sn In} {Ip x Sp Ip}} $codes $spine [dict get $spine vcmi]
+    capacitor_array sc2 6.92 {{Ip Sp Dp Ip} {In Sn x In} {In Dn Sn In} {Ip x Sp Ip}} $codes $spine [dict get $spine vcmi]
     save_gds sc2
 }
 
