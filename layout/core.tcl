@@ -127,26 +127,8 @@ proc sre1 {} {
     save_gds sre1
 }
 
-# cmfb1: the eight transmission gates as a pmos row over an nmos row, switches on one
-# plate net sharing a diffusion, then the four capacitors
-proc cmfb1 {} {
-    global csense
-    foreach {type model w l on off rail} {p pfet_01v8_lvt 1 0.35 p1b p2b vdd n nfet_01v8_lvt 0.5 0.15 p1 p2 vss} {
-        set switches($type) [list $type [list [list 0 tap $rail] \
-            [list 0.4 dev $model $w $l {tp vcm tn} [list $on $on]] \
-            [list 0.5 dev $model $w $l {bp vbref bn} [list $on $on]] \
-            [list 0.5 dev $model $w $l {tp outp} $off] \
-            [list 0.5 dev $model $w $l {tn outn} $off] \
-            [list 0.5 dev $model $w $l {bp cmfb bn} [list $off $off]] [list 0.4 tap $rail]]]
-    }
-    build cmfb1 [list $switches(p) $switches(n)] \
-        [list [list $csense outp cmfb] [list $csense outn cmfb] [list $csense tp bp] [list $csense tn bn]] \
-        {outp outn cmfb vcm vbref p1 p1b p2 p2b vdd vss}
-    save_gds cmfb1
-}
-
 # A failed step must fail make, so errors leave Magic with a non-zero status.
-if {[catch {ota1; sre1; cmfb1} problem]} {
+if {[catch {ota1; sre1; switched_cmfb cmfb1 0.5 1 $csense $csense {tp bp tn bn}} problem]} {
     puts stderr "layout: $problem"
     exit 1
 }

@@ -53,26 +53,8 @@ proc ota2 {} {
     save_gds ota2
 }
 
-# cmfb2: the eight transmission gates as a pmos row over an nmos row, switches on one
-# plate net sharing a diffusion, then the four capacitors
-proc cmfb2 {} {
-    global csense cshare
-    foreach {type model w l on off rail} {p pfet_01v8_lvt 0.84 0.35 p1b p2b vdd n nfet_01v8_lvt 0.42 0.15 p1 p2 vss} {
-        set switches($type) [list $type [list [list 0 tap $rail] \
-            [list 0.4 dev $model $w $l {sap vcm san} [list $on $on]] \
-            [list 0.5 dev $model $w $l {sbp vbref sbn} [list $on $on]] \
-            [list 0.5 dev $model $w $l {sap outp} $off] \
-            [list 0.5 dev $model $w $l {san outn} $off] \
-            [list 0.5 dev $model $w $l {sbp cmfb sbn} [list $off $off]] [list 0.4 tap $rail]]]
-    }
-    build cmfb2 [list $switches(p) $switches(n)] \
-        [list [list $csense outp cmfb] [list $csense outn cmfb] [list $cshare sap sbp] [list $cshare san sbn]] \
-        {outp outn cmfb vcm vbref p1 p1b p2 p2b vdd vss}
-    save_gds cmfb2
-}
-
 # A failed step must fail the run, so errors leave Magic with a non-zero status.
-if {[catch {ota2; cmfb2} problem]} {
+if {[catch {ota2; switched_cmfb cmfb2 0.42 0.84 $csense $cshare {sap sbp san sbn}} problem]} {
     puts stderr "layout: $problem"
     exit 1
 }

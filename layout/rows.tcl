@@ -293,3 +293,22 @@ proc save_gds {top} {
     select top cell
     gds write ../gds/$top.gds
 }
+
+# Switched-capacitor CMFB: the eight transmission gates as a pmos row over an nmos row, switches on
+# one plate net sharing a diffusion, then the sense capacitors (outputs to cmfb) and the refresh
+# capacitors, whose top and bottom nets on each side are given in plates.
+proc switched_cmfb {top wn wp sense refresh plates} {
+    lassign $plates tp bp tn bn
+    foreach {type model w l on off rail} [list p pfet_01v8_lvt $wp 0.35 p1b p2b vdd n nfet_01v8_lvt $wn 0.15 p1 p2 vss] {
+        set switches($type) [list $type [list [list 0 tap $rail] \
+            [list 0.4 dev $model $w $l [list $tp vcm $tn] [list $on $on]] \
+            [list 0.5 dev $model $w $l [list $bp vbref $bn] [list $on $on]] \
+            [list 0.5 dev $model $w $l [list $tp outp] $off] \
+            [list 0.5 dev $model $w $l [list $tn outn] $off] \
+            [list 0.5 dev $model $w $l [list $bp cmfb $bn] [list $off $off]] [list 0.4 tap $rail]]]
+    }
+    build $top [list $switches(p) $switches(n)] \
+        [list [list $sense outp cmfb] [list $sense outn cmfb] [list $refresh $tp $bp] [list $refresh $tn $bn]] \
+        {outp outn cmfb vcm vbref p1 p1b p2 p2b vdd vss}
+    save_gds $top
+}
