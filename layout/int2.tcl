@@ -41,7 +41,7 @@ proc ota2 {} {
     # sinks as ABBA with dummies, tap, then xmb0, xmb1 and xmb2 in 1.25 um fingers and xmb3.
     # The bpc end of the bias diffusion gets a dummy tied to bpc.
     set sinks [list n [list {0 tap vss} \
-        [list 0.4 dev nfet_01v8 0.7 1 [concat vss [shared vss {sinkp sinkn sinkn sinkp}] vss] \
+        [list 0.4 dev nfet_01v8 0.9 1 [concat vss [shared vss {sinkp sinkn sinkn sinkp}] vss] \
             [concat vss [lrepeat 8 cmfb] vss]] \
         {0.4 tap vss} \
         {0.4 dev nfet_01v8 1.25 1 {vss vss ib vss bp vss ib vss bpc bpc} {vss ib ib ib ib ib ib ib bpc}} \

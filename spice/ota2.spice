@@ -24,8 +24,8 @@ xm5n outn bpc foldn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * nmos cascodes and sinks, sinks steered by the common-mode feedback
 xm7p outp bnc sinkp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 uA cascode
 xm7n outn bnc sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm7p
-xm9p sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ sized so the output common mode sits at vcm when cmfb equals the ib diode voltage
-xm9n sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ matched to xm9p
+xm9p sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=4 ad=0.52 as=0.52 pd=4.76 ps=4.76 $ four 0.9 um fingers hold the output common mode at vcm when cmfb equals the ib diode voltage; drawn as four 0.7 um fingers (2.8 um) they sank too little, and the reset held the outputs 64 mV high at ss_cold
+xm9n sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=4 ad=0.52 as=0.52 pd=4.76 ps=4.76 $ matched to xm9p
 
 * output compensation
 xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF: p1 crossover down to about 170 MHz, margin 72 deg at ff_cold

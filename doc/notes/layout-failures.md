@@ -57,3 +57,14 @@ first integrator's loop testbench at ss_cold found an operating point in p2 with
 the CMFB node below ground, where the CMFB node's reset switch conducts with its gate at 0 V and
 pulls ib_ota down with it. The setter now follows ib_ota from no lower than 0.4 V, as the second
 integrator's loop testbench already did, and the margin there is 76.2 degrees.
+
+**Narrow sink fingers in ota2.** The first CI run with both integrators drawn missed the reset row
+of the second integrator at ss_cold: its outputs sat 63.7 mV above VCM at release, from either rail
+of the CMFB node, against 17.3 mV on the schematic. ota2's sinks (xm9p, xm9n, 2.8 um single
+devices in the schematic) were drawn as four 0.7 um fingers a side, and at that width a finger
+carries less current per micron, so the sinks took too little of the sources' current and the
+outputs' reset switches, which are weakest at ss_cold, had to carry the rest. With the extracted
+sinks made single 2.8 um devices by hand, the same run gave 12.9 mV, which located the cause. The
+sinks are now four 0.9 um fingers a side (3.6 um), in the layout and in the schematic, which gives
+them as nf = 4 so that the schematic sees the fingers' own width. The row's worst case is 21.7 mV
+(ss_cold), and the schematic gives -16.6 mV there.
