@@ -198,8 +198,10 @@ exercises it. A row whose check does not exist yet says so.
        output from VCM - 0.35 V to VCM + 0.35 V at every corner. Four
        attempts to raise it are recorded in the first integrator's
        attempts; none holds the margin, so the row stays open with its
-       figure. The model takes the measured curve at each corner, and
-       its SNDR holds the specification's row with it.
+       figure. The model takes the measured curve at each corner. At
+       the one tone that once judged the SNDR row it held the row; over
+       the tone set the row is open at 2.47 kHz (DR18), where ota1 with
+       the tt gain curve does no better at ss_hot.
      - gain at every corner (ota1_gain, open); crossings configuration;
        model (sndr) at every corner
 
@@ -217,8 +219,10 @@ exercises it. A row whose check does not exist yet says so.
        LVS, and every modulator bench simulates them extracted. Each has
        its own row in the drawn leaves' configuration. The model takes
        ap1 and ap2 from a run of the extracted cells at the corner
-       (about 0.6 pF and 0.14 pF at tt, against the estimates of 0.3 pF
-       and 10 fF).
+       (0.67 pF and 0.14 pF at tt, against the estimates of 0.3 pF and
+       10 fF). ota2's sinks, drawn in narrow fingers, first held the
+       second integrator's outputs 64 mV high in reset at ss_cold, and
+       are now drawn and simulated in 0.9 um fingers.
      - core configuration: DRC and LVS of seven leaves, pm_int2_dm on
        ota2, pm_int2_cm on cmfb2, a1 and sc1_settling on sc1, a2, b2 and
        sc2_settling on sc2 (transfer bench, ideal amplifiers) at every
@@ -232,7 +236,7 @@ exercises it. A row whose check does not exist yet says so.
        read (1, 2.5, 4, 5.5 and 7 kHz, bins 31, 79, 127, 175 and 223)
        and gives sndr_db as the lowest. The tone at 2.47 kHz lies in a
        dip of the ideal loop itself (80.4 dB), and the row is missed
-       there at four corners (77.9 dB at ss_hot). Three recorded attempts
+       there at four corners (78.9 dB at tt, the worst). Three recorded attempts
        found no mend within the architecture, so the row is open with
        its figure, and the note on the tone set names the architecture
        change (an input capacitor smaller than the DAC capacitor) that

@@ -54,3 +54,17 @@ The loop2 testbench (`signoff sim signoff/dsm.toml loop2 --corner CORNER --out b
 The lowest margins are 74.9° differential (ff_cold, reset) and 85.2° common mode (ss_cold, p1), against 60° and 50°.
 
 Outside signoff, the same deck was also run at the crossings of the specification's ranges, all at 1.7 V: sf and fs at −40 C gave 76.7° and 76.3° differential and 86.9° and 84.3° common mode, ff at 125 C gave 76.5° and 87.8°, and ss_cold with the 6 uA that the bias block gives there gave 73.8° and 85.7°.
+
+## Drawn
+
+sc2, ota2 and cmfb2 are drawn leaves (see the layout notes), and every bench simulates their
+extraction. The drawn fingers are narrower than the schematic's single devices in several places
+(ota2's sources in 2 um fingers, its tail in 2 um, the bias mirror in 1.25 um, the sinks in
+0.9 um), and at these widths the kit's models give each finger a current per micron of its own.
+For the sinks that moved the common-mode balance enough to miss the reset row, so they were
+resized and the schematic now gives them as nf = 4. The sources and bias devices have not been
+gone over in the same way yet: with them drawn, ota2's least gain within ±0.62 V differential is
+51.6 dB at tt and 37.4 dB at ss_hot, and its output stops at 0.50 V differential there, against
+62.6 dB, 55.9 dB and 0.80 V when ota2 was a schematic. The model takes the measured curve at each
+corner, and no row rests on it alone, but the next pass over ota2 should give every ratioed
+device one finger width in the layout and nf in the schematic, and retune the ratios.

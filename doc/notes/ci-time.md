@@ -1,0 +1,24 @@
+# CI time
+
+CI runs every configuration whole: the modulator's (signoff/dsm.toml), the drawn leaves'
+(signoff/core.toml) and the crossings'. It must end within 30 minutes on 8 cores and within 110
+minutes on 2, because a later machine may have only 2 cores and CI's limit is 120 minutes. Each
+figure below is `bash .ci/run` in a fresh clone with an empty HOME and CI=true, under
+`/usr/bin/time -v`; the 2-core run is pinned with `taskset -c 0,1`, which signoff takes as its
+core count.
+
+| Commit | Drawn | Cores | Wall | CPU (user + system) |
+|---|---|---|---|---|
+| a81c6b5 and later | core (ota1, sre1, cmfb1) | 8 | 25.5 to 29.3 min | |
+| the same | core | 2 | 69.6 min | 137 min |
+| a61b5ee | both integrators | 8 | 28.7 min | 160.5 min (9489 s + 140 s) |
+
+The five whole-circuit runs still set the time. On 8 cores they start about one minute in, run
+side by side for about 25 minutes and are followed by the modulator's faults (82 s). The drawn
+leaves' configuration runs beside them at a lower priority, and its own rows (loop1, loop2,
+residual with samples, transfer, seven leaves' DRC and LVS, four faults) took 13 minutes of it.
+The 23 minutes of CPU more than with the core alone drawn are in what was added with the leaves,
+which was not timed item by item: the second integrator's loop bench on Magic's own extraction at
+five corners (one such run took 75 s of CPU at ff_cold), the transfer bench, the seven leaves' DRC
+and LVS, the faults that now rebuild the layout, the summing-node run and the model bench's five
+tones at every corner, and the extracted sc1 and sc2 in every modulator bench. No row was dropped.
