@@ -13,7 +13,7 @@ LEVEL_DBFS = -3
 RECORD = 65536
 
 # The SNDR of this loop at -3 dBFS moves by a dB or more with the tone, so the figure is the lowest
-# over tones spread evenly across the band: at 1 kHz the harmonics up to the seventh fall in band,
+# over tones spread evenly across the band: at 1 kHz the harmonics up to the eighth fall in band,
 # at 2.5 kHz the second and third, at 4 kHz the second at the band edge, and at 5.5 and 7 kHz none,
 # where the noise and quantization floor alone set the figure.
 TONES_HZ = (1e3, 2.5e3, 4e3, 5.5e3, 7e3)

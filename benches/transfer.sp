@@ -45,8 +45,8 @@ rinn2 vin2n inn2 300
 
 * Three cycles after a reset in p1: p2 with rp, p2 with rn, then p2 with rp held for 2 us, whose
 * end stands for the settled value of the last transfer. At 125 C the summing nodes' leakage over
-* those 2 us adds some tens of ppm, which the figure keeps. sc2's input turns from +0.4 V to -0.4 V in the
-* second p2, while its sampling switches are open.
+* those 2 us adds some tens of ppm, which the figure keeps. sc2's input turns from +0.4 V to
+* -0.4 V in the second p2, while its sampling switches are open.
 .param long=2u
 vp1 p1s 0 pwl(0 {vdd} 238n {vdd} 239n 0 {2*half-1n} 0 {2*half} {vdd} {2*half+238n} {vdd} {2*half+239n} 0
 + {4*half-1n} 0 {4*half} {vdd} {4*half+238n} {vdd} {4*half+239n} 0)

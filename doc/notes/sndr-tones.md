@@ -5,7 +5,7 @@ the quantization noise at that level is far from white. The model bench therefor
 tones and gives sndr_db as the lowest of them. The set was fixed before any of its results were
 looked at, by one rule: tones evenly spread over the 8 kHz band, at 1, 2.5, 4, 5.5 and 7 kHz,
 each moved to the nearest bin of the 65536-point record that is prime to the record length
-(bins 31, 79, 127, 175 and 223). At 1 kHz the harmonics up to the seventh fall in the band, at
+(bins 31, 79, 127, 175 and 223). At 1 kHz the harmonics up to the eighth fall in the band, at
 2.5 kHz the second and third, at 4 kHz the second at the band edge, and at 5.5 and 7 kHz none, so
 there the noise and quantization floor alone set the figure.
 
