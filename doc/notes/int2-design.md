@@ -65,6 +65,13 @@ For the sinks that moved the common-mode balance enough to miss the reset row, s
 resized and the schematic now gives them as nf = 4. The sources and bias devices have not been
 gone over in the same way yet: with them drawn, ota2's least gain within ±0.62 V differential is
 51.6 dB at tt and 37.4 dB at ss_hot, and its output stops at 0.50 V differential there, against
-62.6 dB, 55.9 dB and 0.80 V when ota2 was a schematic. The model takes the measured curve at each
-corner, and no row rests on it alone, but the next pass over ota2 should give every ratioed
-device one finger width in the layout and nf in the schematic, and retune the ratios.
+62.6 dB, 55.9 dB and 0.80 V when ota2 was a schematic. Scratch runs of the model bench at ss_hot,
+each with one group of the merged extraction put back to the schematic's single devices, located
+it: with the PMOS sources (xm3p, xm3n) as single 8 um devices the least gain is 50.7 dB and the
+output reaches 0.70 V; the tail gives 40.9 dB and 0.60 V; the bias mirror, the cascodes and the
+input pair each move the gain by about 1 dB or less. The 2 um source fingers carry more current
+per micron than the single 2.3 um diode xmb5 that sets them, so the folding branches take more
+current than the sinks, and the output headroom at ss_hot goes. The model takes the measured
+curve at each corner, and no row rests on it alone, but the next pass over ota2 should draw xmb5
+and xmb4 in the sources' 2 um fingers, give every ratioed device nf in the schematic, and retune
+the ratios.
