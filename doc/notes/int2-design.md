@@ -69,9 +69,10 @@ gone over in the same way yet: with them drawn, ota2's least gain within ±0.62 
 each with one group of the merged extraction put back to the schematic's single devices, located
 it: with the PMOS sources (xm3p, xm3n) as single 8 um devices the least gain is 50.7 dB and the
 output reaches 0.70 V; the tail gives 40.9 dB and 0.60 V; the bias mirror, the cascodes and the
-input pair each move the gain by about 1 dB or less. The 2 um source fingers carry more current
-per micron than the single 2.3 um diode xmb5 that sets them, so the folding branches take more
-current than the sinks, and the output headroom at ss_hot goes. The model takes the measured
+input pair each move the gain by about 1 dB or less. A 2 um source finger carries another current
+per micron than the single 2.3 um diode xmb5 that sets it, which moves the folding branches'
+current against the sinks' and takes the output headroom at ss_hot (the currents were not
+printed in these runs). The model takes the measured
 curve at each corner, and no row rests on it alone, but the next pass over ota2 should draw xmb5
 and xmb4 in the sources' 2 um fingers, give every ratioed device nf in the schematic, and retune
 the ratios.
