@@ -26,10 +26,10 @@ CORNERS = [
 ]
 
 BLOCKS = {
-    "settle": "int1 (ota1, sre1, cmfb1)",
-    "loop1": "int1 (ota1, sre1, cmfb1)",
+    "settle": "int1 (sc1, ota1, sre1, cmfb1)",
+    "loop1": "int1 (sc1, ota1, sre1, cmfb1)",
     "gain": "ota1",
-    "loop2": "int2 (ota2, cmfb2)",
+    "loop2": "int2 (sc2, ota2, cmfb2)",
     "quant": "quant",
     "startup": "bias",
     "phases": "logic",
@@ -115,9 +115,9 @@ def report(results, command):
         "# Crossing runs",
         "",
         "Each block's shortest testbench, run once at the crossings of the specification's supply,",
-        "temperature and process ranges, with the netlists of the sign-off configuration (ota1, sre1 and",
-        "cmfb1 extracted from their layouts, the other blocks schematic) and its rows that hold at every",
-        "corner. Misses are kept. Made by `" + command + "`.",
+        "temperature and process ranges, with the netlists of the sign-off configuration (both",
+        "integrators' leaves extracted from their layouts, the quantizer, bias and logic schematic) and",
+        "its rows that hold at every corner. Misses are kept. Made by `" + command + "`.",
         "",
         "| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",

@@ -107,8 +107,9 @@ dB at ff_hot, and four recorded attempts found no fix that keeps the hold-phase 
 stays on the open list with its figure. The reset rows hold at every corner from either rail of
 the CMFB nodes: output common mode at release within 11.0 mV (int1) and 21.7 mV (int2) of VCM, q
 held at 0 through the first p2, and the first decision equal to the sign of v2. Each block's
-shortest bench was run at the crossings of the ranges (`make crossings`, recorded in
-doc/crossings.md, with the core alone drawn). The one case that missed a specification row there,
+shortest bench was run at the crossings of the ranges with both integrators drawn
+(`python3 benches/crossings.py -j 5`, as `make crossings` runs it, recorded in doc/crossings.md):
+every row held there but ota1's gain budget, and the worst settling was 88.8 ns (sf, -40 C, 1.7 V). The one case that missed a specification row there,
 the differential margin at ss cold with passives low, is held by signoff/crossings.toml (72.4° in
 the second run), which also lists the crossings where ota1's gain budget is missed (down to 55.0 dB
 at ff, 1.7 V, 125 C).

@@ -1,9 +1,9 @@
 # Crossing runs
 
 Each block's shortest testbench, run once at the crossings of the specification's supply,
-temperature and process ranges, with the netlists of the sign-off configuration (ota1, sre1 and
-cmfb1 extracted from their layouts, the other blocks schematic) and its rows that hold at every
-corner. Misses are kept. Made by `python3 benches/crossings.py -j 5`.
+temperature and process ranges, with the netlists of the sign-off configuration (both
+integrators' leaves extracted from their layouts, the quantizer, bias and logic schematic) and
+its rows that hold at every corner. Misses are kept. Made by `python3 benches/crossings.py -j 5`.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -13,25 +13,25 @@ corner. Misses are kept. Made by `python3 benches/crossings.py -j 5`.
 | ss_cold_rclow | ss | 1.7 | -40 | low |
 | ff_hot_rchigh | ff | 1.9 | 125 | high |
 
-## settle (int1 (ota1, sre1, cmfb1))
+## settle (int1 (sc1, ota1, sre1, cmfb1))
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | settling_input_cm: met on the schematic: 84.7381 ns (at most 150) at sf_cold incm=0.1; 2 values from 76.873 to 84.738<br>settling: met on the schematic: 76.2865 ns (at most 150) at sf_cold<br>sre_static: met on the schematic: 5.708656 % (at most 10) at sf_cold | settle_ns = 76.29, ota_idle_ua = 134.6, sre_idle_ua = 7.683, sre_static_pct = 5.709, sre_residual_na = 0.01368, vod_before = -0.4002, vod_after = 0.3998<br>incm_-0.1: settle_ns = 76.87, ota_idle_ua = 134.7, sre_idle_ua = 6.539, sre_static_pct = 4.854, sre_residual_na = 0.01466, vod_before = -0.4002, vod_after = 0.3998<br>incm_0.1: settle_ns = 84.74, ota_idle_ua = 134.4, sre_idle_ua = 7.969, sre_static_pct = 5.929, sre_residual_na = 0.01599, vod_before = -0.4002, vod_after = 0.3998 |
-| fs_cold | settling_input_cm: met on the schematic: 59.5701 ns (at most 150) at fs_cold incm=0.1; 2 values from 55.414 to 59.57<br>settling: met on the schematic: 54.6454 ns (at most 150) at fs_cold<br>sre_static: met on the schematic: 6.193722 % (at most 10) at fs_cold | settle_ns = 54.65, ota_idle_ua = 141.7, sre_idle_ua = 8.779, sre_static_pct = 6.194, sre_residual_na = 0.01485, vod_before = -0.4007, vod_after = 0.3998<br>incm_-0.1: settle_ns = 55.41, ota_idle_ua = 142, sre_idle_ua = 9.056, sre_static_pct = 6.378, sre_residual_na = 0.01495, vod_before = -0.4006, vod_after = 0.3998<br>incm_0.1: settle_ns = 59.57, ota_idle_ua = 141.1, sre_idle_ua = 7.66, sre_static_pct = 5.428, sre_residual_na = 0.01332, vod_before = -0.4007, vod_after = 0.3997 |
-| ff_hot_lv | settling_input_cm: met on the schematic: 47.4124 ns (at most 150) at ff_hot_lv incm=0.1; 2 values from 46.368 to 47.412<br>settling: met on the schematic: 46.3511 ns (at most 150) at ff_hot_lv<br>sre_static: met on the schematic: 5.977408 % (at most 10) at ff_hot_lv | settle_ns = 46.35, ota_idle_ua = 202.1, sre_idle_ua = 12.08, sre_static_pct = 5.977, sre_residual_na = 1.276, vod_before = -0.4, vod_after = 0.3975<br>incm_-0.1: settle_ns = 46.37, ota_idle_ua = 202.2, sre_idle_ua = 12.17, sre_static_pct = 6.017, sre_residual_na = 1.517, vod_before = -0.3999, vod_after = 0.3986<br>incm_0.1: settle_ns = 47.41, ota_idle_ua = 202, sre_idle_ua = 11.86, sre_static_pct = 5.871, sre_residual_na = 0.9112, vod_before = -0.4002, vod_after = 0.3937 |
-| ss_cold_rclow | settling_input_cm: met on the schematic: 50.4633 ns (at most 150) at ss_cold_rclow incm=-0.1; 2 values from 48.867 to 50.463<br>settling: met on the schematic: 42.939 ns (at most 150) at ss_cold_rclow<br>sre_static: met on the schematic: 5.697795 % (at most 10) at ss_cold_rclow | settle_ns = 42.94, ota_idle_ua = 186.8, sre_idle_ua = 10.64, sre_static_pct = 5.698, sre_residual_na = 0.01224, vod_before = -0.4001, vod_after = 0.3998<br>incm_-0.1: settle_ns = 50.46, ota_idle_ua = 187, sre_idle_ua = 9.878, sre_static_pct = 5.282, sre_residual_na = 0.01226, vod_before = -0.4001, vod_after = 0.3998<br>incm_0.1: settle_ns = 48.87, ota_idle_ua = 186.2, sre_idle_ua = 9.558, sre_static_pct = 5.132, sre_residual_na = 0.01417, vod_before = -0.4002, vod_after = 0.3998 |
-| ff_hot_rchigh | settling_input_cm: met on the schematic: 56.0368 ns (at most 150) at ff_hot_rchigh incm=0.1; 2 values from 53.8 to 56.037<br>settling: met on the schematic: 54.5308 ns (at most 150) at ff_hot_rchigh<br>sre_static: met on the schematic: 6.059381 % (at most 10) at ff_hot_rchigh | settle_ns = 54.53, ota_idle_ua = 170.3, sre_idle_ua = 10.32, sre_static_pct = 6.059, sre_residual_na = 1.276, vod_before = -0.4008, vod_after = 0.3997<br>incm_-0.1: settle_ns = 53.8, ota_idle_ua = 170.4, sre_idle_ua = 10.4, sre_static_pct = 6.1, sre_residual_na = 1.46, vod_before = -0.4008, vod_after = 0.3997<br>incm_0.1: settle_ns = 56.04, ota_idle_ua = 170.2, sre_idle_ua = 10.18, sre_static_pct = 5.978, sre_residual_na = 0.975, vod_before = -0.4008, vod_after = 0.3994 |
+| sf_cold | settling_input_cm: met on the schematic: 88.7997 ns (at most 150) at sf_cold incm=0.1; 2 values from 68.599 to 88.8<br>settling: met on the schematic: 64.6348 ns (at most 150) at sf_cold<br>sre_static: met on the schematic: 5.708107 % (at most 10) at sf_cold | settle_ns = 64.63, ota_idle_ua = 134.6, sre_idle_ua = 7.683, sre_static_pct = 5.708, sre_residual_na = 0.01118, vod_before = -0.4003, vod_after = 0.3999<br>incm_-0.1: settle_ns = 68.6, ota_idle_ua = 134.7, sre_idle_ua = 6.551, sre_static_pct = 4.863, sre_residual_na = 0.02701, vod_before = -0.4002, vod_after = 0.4001<br>incm_0.1: settle_ns = 88.8, ota_idle_ua = 134.4, sre_idle_ua = 7.973, sre_static_pct = 5.931, sre_residual_na = 0.01917, vod_before = -0.4005, vod_after = 0.3998 |
+| fs_cold | settling_input_cm: met on the schematic: 71.9261 ns (at most 150) at fs_cold incm=0.1; 2 values from 66.618 to 71.926<br>settling: met on the schematic: 66.0099 ns (at most 150) at fs_cold<br>sre_static: met on the schematic: 6.195236 % (at most 10) at fs_cold | settle_ns = 66.01, ota_idle_ua = 141.7, sre_idle_ua = 8.781, sre_static_pct = 6.195, sre_residual_na = 0.03586, vod_before = -0.4008, vod_after = 0.4<br>incm_-0.1: settle_ns = 66.62, ota_idle_ua = 142, sre_idle_ua = 9.056, sre_static_pct = 6.378, sre_residual_na = 0.003886, vod_before = -0.4006, vod_after = 0.4001<br>incm_0.1: settle_ns = 71.93, ota_idle_ua = 141.1, sre_idle_ua = 7.677, sre_static_pct = 5.439, sre_residual_na = 0.02243, vod_before = -0.401, vod_after = 0.3997 |
+| ff_hot_lv | settling_input_cm: met on the schematic: 58.22 ns (at most 150) at ff_hot_lv incm=0.1; 2 values from 56.859 to 58.22<br>settling: met on the schematic: 56.9519 ns (at most 150) at ff_hot_lv<br>sre_static: met on the schematic: 5.977304 % (at most 10) at ff_hot_lv | settle_ns = 56.95, ota_idle_ua = 202.1, sre_idle_ua = 12.08, sre_static_pct = 5.977, sre_residual_na = 1.288, vod_before = -0.3999, vod_after = 0.3975<br>incm_-0.1: settle_ns = 56.86, ota_idle_ua = 202.2, sre_idle_ua = 12.17, sre_static_pct = 6.017, sre_residual_na = 1.491, vod_before = -0.3997, vod_after = 0.399<br>incm_0.1: settle_ns = 58.22, ota_idle_ua = 202, sre_idle_ua = 11.86, sre_static_pct = 5.873, sre_residual_na = 0.9015, vod_before = -0.4002, vod_after = 0.3935 |
+| ss_cold_rclow | settling_input_cm: met on the schematic: 62.5686 ns (at most 150) at ss_cold_rclow incm=-0.1; 2 values from 59.323 to 62.569<br>settling: met on the schematic: 53.1936 ns (at most 150) at ss_cold_rclow<br>sre_static: met on the schematic: 5.698072 % (at most 10) at ss_cold_rclow | settle_ns = 53.19, ota_idle_ua = 186.8, sre_idle_ua = 10.64, sre_static_pct = 5.698, sre_residual_na = 0.002754, vod_before = -0.4003, vod_after = 0.4<br>incm_-0.1: settle_ns = 62.57, ota_idle_ua = 187, sre_idle_ua = 9.888, sre_static_pct = 5.287, sre_residual_na = 0.02809, vod_before = -0.4001, vod_after = 0.4001<br>incm_0.1: settle_ns = 59.32, ota_idle_ua = 186.3, sre_idle_ua = 9.576, sre_static_pct = 5.141, sre_residual_na = 0.02759, vod_before = -0.4005, vod_after = 0.3998 |
+| ff_hot_rchigh | settling_input_cm: met on the schematic: 67.9391 ns (at most 150) at ff_hot_rchigh incm=0.1; 2 values from 65.3 to 67.939<br>settling: met on the schematic: 66.2372 ns (at most 150) at ff_hot_rchigh<br>sre_static: met on the schematic: 6.059311 % (at most 10) at ff_hot_rchigh | settle_ns = 66.24, ota_idle_ua = 170.3, sre_idle_ua = 10.32, sre_static_pct = 6.059, sre_residual_na = 1.283, vod_before = -0.4008, vod_after = 0.3998<br>incm_-0.1: settle_ns = 65.3, ota_idle_ua = 170.4, sre_idle_ua = 10.4, sre_static_pct = 6.099, sre_residual_na = 1.475, vod_before = -0.4007, vod_after = 0.4<br>incm_0.1: settle_ns = 67.94, ota_idle_ua = 170.2, sre_idle_ua = 10.18, sre_static_pct = 5.979, sre_residual_na = 0.9687, vod_before = -0.4009, vod_after = 0.3993 |
 
-## loop1 (int1 (ota1, sre1, cmfb1))
+## loop1 (int1 (sc1, ota1, sre1, cmfb1))
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | pm_int1_dm: met on the schematic: 72.424 deg (at least 60) at sf_cold<br>pm_int1_cm: met on the schematic: 90.155 deg (at least 50) at sf_cold | pm_dm_p1_deg = 72.42, pm_dm_p1_unity_mhz = 71.95, pm_dm_p2_deg = 89.43, pm_dm_p2_unity_mhz = 37.24, pm_dm_rst_peak_db = -26.82, pm_dm_deg = 72.42, pm_cm_p1_deg = 91.81, pm_cm_p1_unity_mhz = 12.22, pm_cm_p2_deg = 90.16, pm_cm_p2_unity_mhz = 11.14, pm_cm_rst_peak_db = -26.58, pm_cm_deg = 90.16 |
-| fs_cold | pm_int1_dm: met on the schematic: 71.412 deg (at least 60) at fs_cold<br>pm_int1_cm: met on the schematic: 89.599 deg (at least 50) at fs_cold | pm_dm_p1_deg = 71.41, pm_dm_p1_unity_mhz = 78.78, pm_dm_p2_deg = 90.4, pm_dm_p2_unity_mhz = 40.64, pm_dm_rst_peak_db = -16.83, pm_dm_deg = 71.41, pm_cm_p1_deg = 92.83, pm_cm_p1_unity_mhz = 13.6, pm_cm_p2_deg = 89.6, pm_cm_p2_unity_mhz = 11.78, pm_cm_rst_peak_db = -18.93, pm_cm_deg = 89.6 |
-| ff_hot_lv | pm_int1_dm: met on the schematic: 73.569 deg (at least 60) at ff_hot_lv<br>pm_int1_cm: met on the schematic: 90.982 deg (at least 50) at ff_hot_lv | pm_dm_p1_deg = 73.57, pm_dm_p1_unity_mhz = 70.98, pm_dm_p2_deg = 90.52, pm_dm_p2_unity_mhz = 36.82, pm_dm_rst_peak_db = -30.89, pm_dm_deg = 73.57, pm_cm_p1_deg = 92.34, pm_cm_p1_unity_mhz = 12.41, pm_cm_p2_deg = 90.98, pm_cm_p2_unity_mhz = 10.91, pm_cm_rst_peak_db = -37.78, pm_cm_deg = 90.98 |
-| ss_cold_rclow | pm_int1_dm: met on the schematic: 67.243 deg (at least 60) at ss_cold_rclow<br>pm_int1_cm: met on the schematic: 88.219 deg (at least 50) at ss_cold_rclow | pm_dm_p1_deg = 67.24, pm_dm_p1_unity_mhz = 111.6, pm_dm_p2_deg = 92.69, pm_dm_p2_unity_mhz = 63.52, pm_dm_rst_peak_db = -15.19, pm_dm_deg = 67.24, pm_cm_p1_deg = 94.21, pm_cm_p1_unity_mhz = 17.19, pm_cm_p2_deg = 88.22, pm_cm_p2_unity_mhz = 14.9, pm_cm_rst_peak_db = -16.79, pm_cm_deg = 88.22 |
-| ff_hot_rchigh | pm_int1_dm: met on the schematic: 74.523 deg (at least 60) at ff_hot_rchigh<br>pm_int1_cm: met on the schematic: 90.74 deg (at least 50) at ff_hot_rchigh | pm_dm_p1_deg = 74.52, pm_dm_p1_unity_mhz = 56.28, pm_dm_p2_deg = 88.9, pm_dm_p2_unity_mhz = 28.24, pm_dm_rst_peak_db = -41.05, pm_dm_deg = 74.52, pm_cm_p1_deg = 91.72, pm_cm_p1_unity_mhz = 10.92, pm_cm_p2_deg = 90.74, pm_cm_p2_unity_mhz = 9.396, pm_cm_rst_peak_db = -45.32, pm_cm_deg = 90.74 |
+| sf_cold | pm_int1_dm: met on the schematic: 75.699 deg (at least 60) at sf_cold<br>pm_int1_cm: met on the schematic: 90.271 deg (at least 50) at sf_cold | pm_dm_p1_deg = 75.7, pm_dm_p1_unity_mhz = 56.6, pm_dm_p2_deg = 89.62, pm_dm_p2_unity_mhz = 31.06, pm_dm_rst_peak_db = -27.03, pm_dm_deg = 75.7, pm_cm_p1_deg = 91.59, pm_cm_p1_unity_mhz = 10.84, pm_cm_p2_deg = 90.27, pm_cm_p2_unity_mhz = 10.42, pm_cm_rst_peak_db = -26.86, pm_cm_deg = 90.27 |
+| fs_cold | pm_int1_dm: met on the schematic: 75.059 deg (at least 60) at fs_cold<br>pm_int1_cm: met on the schematic: 89.916 deg (at least 50) at fs_cold | pm_dm_p1_deg = 75.06, pm_dm_p1_unity_mhz = 61.88, pm_dm_p2_deg = 91.08, pm_dm_p2_unity_mhz = 34.12, pm_dm_rst_peak_db = -16.73, pm_dm_deg = 75.06, pm_cm_p1_deg = 92.5, pm_cm_p1_unity_mhz = 12.06, pm_cm_p2_deg = 89.92, pm_cm_p2_unity_mhz = 11.05, pm_cm_rst_peak_db = -19.04, pm_cm_deg = 89.92 |
+| ff_hot_lv | pm_int1_dm: met on the schematic: 76.577 deg (at least 60) at ff_hot_lv<br>pm_int1_cm: met on the schematic: 91.024 deg (at least 50) at ff_hot_lv | pm_dm_p1_deg = 76.58, pm_dm_p1_unity_mhz = 56.03, pm_dm_p2_deg = 90.46, pm_dm_p2_unity_mhz = 30.72, pm_dm_rst_peak_db = -30.92, pm_dm_deg = 76.58, pm_cm_p1_deg = 92.1, pm_cm_p1_unity_mhz = 10.99, pm_cm_p2_deg = 91.02, pm_cm_p2_unity_mhz = 10.21, pm_cm_rst_peak_db = -37.84, pm_cm_deg = 91.02 |
+| ss_cold_rclow | pm_int1_dm: met on the schematic: 72.448 deg (at least 60) at ss_cold_rclow<br>pm_int1_cm: met on the schematic: 88.751 deg (at least 50) at ss_cold_rclow | pm_dm_p1_deg = 72.45, pm_dm_p1_unity_mhz = 85.98, pm_dm_p2_deg = 93.48, pm_dm_p2_unity_mhz = 51.77, pm_dm_rst_peak_db = -15.2, pm_dm_deg = 72.45, pm_cm_p1_deg = 93.65, pm_cm_p1_unity_mhz = 15.04, pm_cm_p2_deg = 88.75, pm_cm_p2_unity_mhz = 13.91, pm_cm_rst_peak_db = -16.91, pm_cm_deg = 88.75 |
+| ff_hot_rchigh | pm_int1_dm: met on the schematic: 77.206 deg (at least 60) at ff_hot_rchigh<br>pm_int1_cm: met on the schematic: 90.764 deg (at least 50) at ff_hot_rchigh | pm_dm_p1_deg = 77.21, pm_dm_p1_unity_mhz = 45.26, pm_dm_p2_deg = 89.01, pm_dm_p2_unity_mhz = 24.01, pm_dm_rst_peak_db = -41, pm_dm_deg = 77.21, pm_cm_p1_deg = 91.57, pm_cm_p1_unity_mhz = 9.763, pm_cm_p2_deg = 90.76, pm_cm_p2_unity_mhz = 8.841, pm_cm_rst_peak_db = -45.36, pm_cm_deg = 90.76 |
 
 ## gain (ota1)
 
@@ -43,15 +43,15 @@ corner. Misses are kept. Made by `python3 benches/crossings.py -j 5`.
 | ss_cold_rclow | ota1_gain: met on the schematic: 66.6252 dB (at least 66) at ss_cold_rclow | gain_db = 66.63 |
 | ff_hot_rchigh | ota1_gain: missed on the schematic: 64.5866 dB (at least 66) at ff_hot_rchigh | gain_db = 64.59 |
 
-## loop2 (int2 (ota2, cmfb2))
+## loop2 (int2 (sc2, ota2, cmfb2))
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | pm_int2_cm: met on the schematic: 87.006 deg (at least 50) at sf_cold<br>pm_int2_dm: met on the schematic: 76.409 deg (at least 60) at sf_cold | pm_dm_p1_deg = 76.41, pm_dm_p1_unity_mhz = 99.01, pm_dm_p2_deg = 95.46, pm_dm_p2_unity_mhz = 30.48, pm_dm_reset_peak_db = -29.88, pm_dm_deg = 76.41, pm_cm_p1_deg = 87.01, pm_cm_p1_unity_mhz = 44.31, pm_cm_p2_deg = 91.19, pm_cm_p2_unity_mhz = 22.32, pm_cm_reset_peak_db = -24.23, pm_cm_deg = 87.01 |
-| fs_cold | pm_int2_cm: met on the schematic: 85.079 deg (at least 50) at fs_cold<br>pm_int2_dm: met on the schematic: 76.443 deg (at least 60) at fs_cold | pm_dm_p1_deg = 76.44, pm_dm_p1_unity_mhz = 90.94, pm_dm_p2_deg = 98.37, pm_dm_p2_unity_mhz = 28.41, pm_dm_reset_peak_db = -20.26, pm_dm_deg = 76.44, pm_cm_p1_deg = 85.08, pm_cm_p1_unity_mhz = 47.3, pm_cm_p2_deg = 91.96, pm_cm_p2_unity_mhz = 21.97, pm_cm_reset_peak_db = -14.89, pm_cm_deg = 85.08 |
-| ff_hot_lv | pm_int2_cm: met on the schematic: 87.976 deg (at least 50) at ff_hot_lv<br>pm_int2_dm: met on the schematic: 78.564 deg (at least 60) at ff_hot_lv | pm_dm_p1_deg = 78.56, pm_dm_p1_unity_mhz = 101.1, pm_dm_p2_deg = 94.9, pm_dm_p2_unity_mhz = 30, pm_dm_reset_peak_db = -34.34, pm_dm_deg = 78.56, pm_cm_p1_deg = 87.98, pm_cm_p1_unity_mhz = 48.76, pm_cm_p2_deg = 91.2, pm_cm_p2_unity_mhz = 22.96, pm_cm_reset_peak_db = -34.2, pm_cm_deg = 87.98 |
-| ss_cold_rclow | pm_int2_cm: met on the schematic: 85.378 deg (at least 50) at ss_cold_rclow<br>pm_int2_dm: met on the schematic: 76.559 deg (at least 60) at ss_cold_rclow | pm_dm_p1_deg = 76.56, pm_dm_p1_unity_mhz = 122.5, pm_dm_p2_deg = 108.4, pm_dm_p2_unity_mhz = 48.21, pm_dm_reset_peak_db = -18.96, pm_dm_deg = 76.56, pm_cm_p1_deg = 85.38, pm_cm_p1_unity_mhz = 68.76, pm_cm_p2_deg = 96.41, pm_cm_p2_unity_mhz = 36.51, pm_cm_reset_peak_db = -13.79, pm_cm_deg = 85.38 |
-| ff_hot_rchigh | pm_int2_cm: met on the schematic: 87.7 deg (at least 50) at ff_hot_rchigh<br>pm_int2_dm: met on the schematic: 79.555 deg (at least 60) at ff_hot_rchigh | pm_dm_p1_deg = 79.56, pm_dm_p1_unity_mhz = 82.28, pm_dm_p2_deg = 92.32, pm_dm_p2_unity_mhz = 23.14, pm_dm_reset_peak_db = -44.52, pm_dm_deg = 79.56, pm_cm_p1_deg = 87.7, pm_cm_p1_unity_mhz = 42.05, pm_cm_p2_deg = 90.39, pm_cm_p2_unity_mhz = 18.96, pm_cm_reset_peak_db = -41.72, pm_cm_deg = 87.7 |
+| sf_cold | pm_int2_cm: met on the schematic: 87.088 deg (at least 50) at sf_cold<br>pm_int2_dm: met on the schematic: 82.449 deg (at least 60) at sf_cold | pm_dm_p1_deg = 82.45, pm_dm_p1_unity_mhz = 41.15, pm_dm_p2_deg = 92.51, pm_dm_p2_unity_mhz = 16.5, pm_dm_reset_peak_db = -32.24, pm_dm_deg = 82.45, pm_cm_p1_deg = 87.09, pm_cm_p1_unity_mhz = 27.66, pm_cm_p2_deg = 89.82, pm_cm_p2_unity_mhz = 20.13, pm_cm_reset_peak_db = -23.64, pm_cm_deg = 87.09 |
+| fs_cold | pm_int2_cm: met on the schematic: 86.477 deg (at least 50) at fs_cold<br>pm_int2_dm: met on the schematic: 82.778 deg (at least 60) at fs_cold | pm_dm_p1_deg = 82.78, pm_dm_p1_unity_mhz = 42.67, pm_dm_p2_deg = 96.05, pm_dm_p2_unity_mhz = 17.31, pm_dm_reset_peak_db = -21.75, pm_dm_deg = 82.78, pm_cm_p1_deg = 86.48, pm_cm_p1_unity_mhz = 34.33, pm_cm_p2_deg = 91.34, pm_cm_p2_unity_mhz = 23.82, pm_cm_reset_peak_db = -12.79, pm_cm_deg = 86.48 |
+| ff_hot_lv | pm_int2_cm: met on the schematic: 87.515 deg (at least 50) at ff_hot_lv<br>pm_int2_dm: met on the schematic: 83.706 deg (at least 60) at ff_hot_lv | pm_dm_p1_deg = 83.71, pm_dm_p1_unity_mhz = 39.27, pm_dm_p2_deg = 92.22, pm_dm_p2_unity_mhz = 15.42, pm_dm_reset_peak_db = -38.2, pm_dm_deg = 83.71, pm_cm_p1_deg = 87.52, pm_cm_p1_unity_mhz = 29.79, pm_cm_p2_deg = 89.84, pm_cm_p2_unity_mhz = 20.74, pm_cm_reset_peak_db = -34.47, pm_cm_deg = 87.52 |
+| ss_cold_rclow | pm_int2_cm: met on the schematic: 86.122 deg (at least 50) at ss_cold_rclow<br>pm_int2_dm: met on the schematic: 82.149 deg (at least 60) at ss_cold_rclow | pm_dm_p1_deg = 82.15, pm_dm_p1_unity_mhz = 53.14, pm_dm_p2_deg = 101.7, pm_dm_p2_unity_mhz = 24.5, pm_dm_reset_peak_db = -20.4, pm_dm_deg = 82.15, pm_cm_p1_deg = 86.12, pm_cm_p1_unity_mhz = 43.38, pm_cm_p2_deg = 93.6, pm_cm_p2_unity_mhz = 32.93, pm_cm_reset_peak_db = -9.263, pm_cm_deg = 86.12 |
+| ff_hot_rchigh | pm_int2_cm: met on the schematic: 87.369 deg (at least 50) at ff_hot_rchigh<br>pm_int2_dm: met on the schematic: 84.163 deg (at least 60) at ff_hot_rchigh | pm_dm_p1_deg = 84.16, pm_dm_p1_unity_mhz = 33.31, pm_dm_p2_deg = 90.92, pm_dm_p2_unity_mhz = 12.49, pm_dm_reset_peak_db = -49.07, pm_dm_deg = 84.16, pm_cm_p1_deg = 87.37, pm_cm_p1_unity_mhz = 26.49, pm_cm_p2_deg = 89.29, pm_cm_p2_unity_mhz = 17.53, pm_cm_reset_peak_db = -42.29, pm_cm_deg = 87.37 |
 
 ## quant (quant)
 
