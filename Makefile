@@ -50,8 +50,12 @@ sweep-sre:
 
 # model SNDR against level and DC transfer with the tt parameters of the model bench, recorded in
 # doc/model_sweep.md with its CSV and plots (needs matplotlib); too long for CI
+# signoff sim exits non-zero when a row is missed (the SNDR row is open), so the sweep goes on
+# when the model bench wrote its parameters; the run folder is emptied first, so they are this run's.
 sweep-model:
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sweep_model
+	rm -rf build/sweep_model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sweep_model \
+		|| test -s build/sweep_model/spec/model/tt/params.svh
 	$(PYTHON) model/sweep.py build/sweep_model/spec/model/tt/params.svh
 	$(PYTHON) doc/plots_sweep.py doc/model_sweep.csv doc/plots
 

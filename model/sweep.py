@@ -22,7 +22,7 @@ TT_PARAMS = "build/sweep_model/spec/model/tt/params.svh"
 IDEAL_PARAMS = "model/ideal/params.svh"
 PRODUCER = "signoff sim signoff/dsm.toml model --corner tt"
 
-# sine record and tone of the model bench
+# sine record and the tone of the level sweep (one tone; the model bench takes the lowest of five)
 RECORD = 65536
 TONE_HZ = 2e3
 LEVELS = list(range(-100, -10, 5)) + list(range(-10, 1))
@@ -232,8 +232,8 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
         "the 1-bit quantizer, with the control logic from the RTL) is run over its input range in two",
         "sweeps: the SNDR against the level of a sine, and the ones density against a DC input. Every",
         "figure here is from the model, with tt parameters from",
-        f"`{PRODUCER}` (block runs with ota1, sre1 and cmfb1 extracted from",
-        "their layouts, the other blocks schematic), and the ideal parameter set of the model for",
+        f"`{PRODUCER}` (block runs with both integrators' leaves extracted",
+        "from their layouts, the quantizer and bias schematic), and the ideal parameter set of the model for",
         "comparison. Only the tt corner was run, and no transistor run of the whole modulator was made",
         "for this record.",
         "",
@@ -250,14 +250,14 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
         "",
         "## SNDR against level",
         "",
-        f"Each point is a coherent sine of {tone} cycles in a {RECORD}-cycle record ({tone_hz:.2f} Hz), as in the",
-        "model bench, with the bits read from decision 32 after reset onwards. The SNDR is taken over the 8 kHz band with",
+        f"Each point is a coherent sine of {tone} cycles in a {RECORD}-cycle record ({tone_hz:.2f} Hz), one tone",
+        "(the model bench takes the lowest of five), with the bits read from decision 32 after reset onwards. The SNDR is taken over the 8 kHz band with",
         "the Blackman-Harris window of the spectrum measurement. Because the tone is below the noise at",
         "the lowest levels, the signal bin is taken from the stimulus rather than searched for. Levels",
         "are in dBFS of the ±0.8 V differential full scale.",
         "",
         f"The peak SNDR is {tt['peak_db']:.2f} dB at {tt['peak_level']:d} dBFS, and at -3 dBFS it is",
-        f"{tt['at_minus3_db']:.2f} dB, the same figure as the model bench. The dynamic range is {tt['dr_db']:.1f} dB: a line of",
+        f"{tt['at_minus3_db']:.2f} dB at this tone. The dynamic range is {tt['dr_db']:.1f} dB: a line of",
         f"unity slope through the points from {tt['fit_levels'][0]:d} to {tt['fit_levels'][1]:d} dBFS reaches 0 dB SNDR at",
         f"{-tt['dr_db']:.1f} dBFS. The free slope of those points is {tt['slope']:.3f} dB per dB. Near 0 dB SNDR the",
         "window's main lobe holds noise as well as the tone, so those points read high and are left out",

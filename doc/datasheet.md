@@ -181,9 +181,9 @@ and each then follows its own limit cycle. Both streams are kept in the chain's 
 (bits.txt).
 
 SNDR against input level and the DC transfer in the model, at tt, are in doc/model_sweep.md
-(`make sweep-model`, too long for CI, last run with the core alone drawn). The peak SNDR there is
-83.3 dB at -4 dBFS, and the SNDR of this loop at -3 dBFS depends on the tone by a few dB, the
-ideal parameter set included.
+(`make sweep-model`, too long for CI, run by hand with both integrators drawn). At its one tone
+(1.97 kHz) the peak SNDR is 84.1 dB at -4 dBFS and the dynamic range 89.0 dB, and the SNDR of this
+loop at -3 dBFS depends on the tone by a few dB, the ideal parameter set included.
 
 ## Logic
 
