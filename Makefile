@@ -29,7 +29,10 @@ main: setup all
 # The configurations run side by side, because the modulator's whole-circuit runs set the wall time
 # and the others would otherwise wait for them; each report is printed once all have ended. The
 # others run at a lower priority, so that the modulator's short runs clear first and its
-# whole-circuit runs start early; the cores those leave idle then take the others.
+# whole-circuit runs start early; the cores those leave idle then take the others. With fewer cores
+# than eight the five whole-circuit runs fill every core, a lower priority then starves the others
+# past signoff's time-out (the drawn leaves' loop2 at ff_cold did not finish in 30 minutes on two
+# cores), so there every configuration runs at the same priority.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
@@ -37,7 +40,7 @@ test: all
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build/reports; pids=""; \
 	for config in $(CONFIGS); do \
-		priority=10; [ $$config = $(CONFIG) ] && priority=0; \
+		priority=10; [ $$config = $(CONFIG) ] || [ $$(nproc) -lt 8 ] && priority=0; \
 		nice -n $$priority $(SIGNOFF) run $$config > build/reports/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
