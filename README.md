@@ -115,7 +115,8 @@ the second run), which also lists the crossings where ota1's gain budget is miss
 at ff, 1.7 V, 125 C).
 
 The noise figure is an estimate from .noise plus kT/C and folding (ngspice has no periodic noise
-analysis). CI took 28.7 minutes on 8 cores and the time given in the CI time notes on 2 cores.
+analysis). CI took 28.7 minutes on 8 cores. On 2 cores it took 75.0 minutes but failed on a
+time-out of one run, which the CI time notes explain; the mend has not yet been timed on 2 cores.
 
 ## Tools and commands
 

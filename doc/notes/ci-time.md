@@ -12,6 +12,7 @@ core count.
 | a81c6b5 and later | core (ota1, sre1, cmfb1) | 8 | 25.5 to 29.3 min | |
 | the same | core | 2 | 69.6 min | 137 min |
 | a61b5ee | both integrators | 8 | 28.7 min | 160.5 min (9489 s + 140 s) |
+| a61b5ee | both integrators | 2 | 75.0 min, failed | 145.1 min (8598 s + 107 s) |
 
 The five whole-circuit runs still set the time. On 8 cores they start about one minute in, run
 side by side for about 25 minutes and are followed by the modulator's faults (82 s). The drawn
@@ -22,3 +23,13 @@ which was not timed item by item: the second integrator's loop bench on Magic's 
 five corners (one such run took 75 s of CPU at ff_cold), the transfer bench, the seven leaves' DRC
 and LVS, the faults that now rebuild the layout, the summing-node run and the model bench's five
 tones at every corner, and the extracted sc1 and sc2 in every modulator bench. No row was dropped.
+
+The 2-core run of a61b5ee ended in 75.0 minutes, but it failed: the drawn leaves' loop2 at
+ff_cold had not finished after signoff's 30-minute time-out. That configuration ran at a lower
+priority (nice 10) than the modulator's, and on two cores the modulator's whole-circuit runs held
+both cores for most of the hour, so it got almost no CPU (on 8 cores the same run took 5.5 minutes
+of wall time and, alone, 75 s of CPU). Every other row and fault of that run gave the same figures
+as the 8-core run. The lower priority now applies only on eight cores or more, where the five
+whole-circuit runs leave cores free, so the 8-core run is unchanged. A 2-core run of the mended
+commit was started but could not end within the working session; what it had done by then is in
+the closing record of this change, and the next 2-core measurement is still owed.
