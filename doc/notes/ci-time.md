@@ -30,6 +30,5 @@ priority (nice 10) than the modulator's, and on two cores the modulator's whole-
 both cores for most of the hour, so it got almost no CPU (on 8 cores the same run took 5.5 minutes
 of wall time and, alone, 75 s of CPU). Every other row and fault of that run gave the same figures
 as the 8-core run. The lower priority now applies only on eight cores or more, where the five
-whole-circuit runs leave cores free, so the 8-core run is unchanged. A 2-core run of the mended
-commit was started but could not end within the working session; what it had done by then is in
-the closing record of this change, and the next 2-core measurement is still owed.
+whole-circuit runs leave cores free, so the 8-core run is unchanged. The mend has not yet been
+timed in a whole 2-core run.
