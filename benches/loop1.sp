@@ -39,7 +39,7 @@ vrst rst 0 {onr*vdd}
 vrstb rstb 0 {(1-onr)*vdd}
 
 * integrator with the loop opened at the OTA outputs (x) ahead of everything they drive (y)
-xcore vdd 0 inp inn yp yn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota gp gn vdd xp xn cmfb int1_core
+xcore vdd 0 inp inn yp yn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota gp gn vdd xp xn cmfb vcm vcm int1_core
 xsre vdd 0 gp gn yp yn ib_sre sre1
 
 * Tian probes: voltage injection from x to y, current injection into x

@@ -39,7 +39,7 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 * p2 loop, opened at the OTA outputs for its crossover
-xcore vdd 0 inp inn yp yn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota gp gn vdd xp xn cmfb int1_core
+xcore vdd 0 inp inn yp yn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota gp gn vdd xp xn cmfb vcm vcm int1_core
 xsre vdd 0 gp gn yp yn ib_sre sre1
 vprp yp xp dc 0 ac 0
 vprn yn xn dc 0 ac 0

@@ -82,8 +82,8 @@ rbrns rns brn 20
 rrnb rnbs rnb 20
 rbrnb rnbs brnb 20
 
-xdut vdd 0 inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre int1
-xbare vdd 0 binp binn boutp boutn brefp brefn bvcm bvcmi bp1 bp1b bp1d bp1db bp2 bp2b bp2d bp2db brp brpb brn brnb rst rstb bib_ota bib_sre int1_bare
+xdut vdd 0 inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre inp inn int1_levels
+xbare vdd 0 binp binn boutp boutn brefp brefn bvcm bvcmi bp1 bp1b bp1d bp1db bp2 bp2b bp2d bp2db brp brpb brn brnb rst rstb bib_ota bib_sre binp binn int1_bare
 
 * next stage: Cs2 of the second integrator, sampling in p1
 xlcp lbp ltp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -49,11 +49,11 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n dout dsm
 
 * Without .ic these nodes start wherever the operating point puts them, and in silicon a long
 * reset leaves them where leakage does. The reset must bring them back from either rail.
-.ic v(xdut.xint1.cmfb)={rail*vdd} v(xdut.xint2.cmfb)={rail*vdd}
+.ic v(xdut.xint1.xint.cmfb)={rail*vdd} v(xdut.xint2.cmfb)={rail*vdd}
 
 .tran 5n {8*period}
 .save v(vdd) v(vcm) v(xdut.rst) v(xdut.p1) v(xdut.q) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-+ v(xdut.xint1.cmfb) v(xdut.xint2.cmfb)
++ v(xdut.xint1.xint.cmfb) v(xdut.xint2.cmfb)
 
 .control
 run
@@ -91,6 +91,6 @@ let in_p2 = release + 100e-9
 meas tran q_p2_level find v(xdut.q) at=$&in_p2
 let release_q = q_p2_level gt half
 print cm_int1_mv cm_int2_mv v2_mv cm_int2_decide_mv first_q first_decision_ok release_q
-wrdata reset.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.xint1.cmfb) v(xdut.xint2.cmfb) v(xdut.rst) v(xdut.p1) v(xdut.q)
+wrdata reset.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.xint1.xint.cmfb) v(xdut.xint2.cmfb) v(xdut.rst) v(xdut.p1) v(xdut.q)
 .endc
 .end

@@ -68,7 +68,7 @@ rrpb rpbs rpb 20
 rrns rns rn 20
 rrnb rnbs rnb 20
 
-xdut vdd 0 inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre int1
+xdut vdd 0 inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre inp inn int1_levels
 
 * next stage: Cs2 of the second integrator, sampling in p1
 xlcp lbp ltp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

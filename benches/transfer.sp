@@ -82,7 +82,7 @@ rrnb rnbs rnb 20
 rrst rsts rst 20
 rrstb rstbs rstb 20
 
-xsc1 vdd 0 inp1 inn1 outp1 outn1 refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb gp1 gn1 cmfb1 vbref sc1
+xsc1 vdd 0 inp1 inn1 outp1 outn1 refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb gp1 gn1 cmfb1 vbref vcm vcm sc1
 xsc2 vdd 0 inp2 inn2 outp2 outn2 refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb sump2 sumn2 cmfb2 vbref sc2
 
 .control

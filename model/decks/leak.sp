@@ -28,7 +28,7 @@ vo1n o1n 0 {0.9 - vod/2}
 vs1p s1p 0 0.77
 vs1n s1n 0 0.77
 vc1 cm1 0 0.7
-xsc1 vdd 0 vcm vcm o1p o1n refp refn vcm vcmi p1 p1b p1 p1b p2 p2b p2 p2b rp rpb rn rnb rst rstb s1p s1n cm1 vbref sc1
+xsc1 vdd 0 vcm vcm o1p o1n refp refn vcm vcmi p1 p1b p1 p1b p2 p2b p2 p2b rp rpb rn rnb rst rstb s1p s1n cm1 vbref vcm vcm sc1
 
 vo2p o2p 0 {0.9 + vod/2}
 vo2n o2n 0 {0.9 - vod/2}

@@ -31,7 +31,7 @@ xbias vdd 0 vcm vcmi ib_ota1 ib_sre1 ib_ota2 bias
 * own cmfb input sits at its ib node, where the output common mode is at VCM.
 vg1p gp1 0 dc 0.77 ac 0.5 180
 vg1n gn1 0 dc 0.77 ac 0.5
-xsc1 vdd 0 vcm vcm vcm vcm refp refn vcm vcmi p1 p1b p1 p1b p2 p2b p2 p2b rp rpb rn rnb rst rstb gp1 gn1 vbref vbref sc1
+xsc1 vdd 0 vcm vcm vcm vcm refp refn vcm vcmi p1 p1b p1 p1b p2 p2b p2 p2b rp rpb rn rnb rst rstb gp1 gn1 vbref vbref vcm vcm sc1
 xota1 vdd 0 gp1 gn1 vcm vcm ib_ota1 ib_ota1 ota1
 xsre1 vdd 0 gp1 gn1 vcm vcm ib_sre1 sre1
 
@@ -45,7 +45,7 @@ vo1p o1p 0 dc 0.9 ac 0.5
 vo1n o1n 0 dc 0.9 ac 0.5 180
 vh1p h1p 0 0.77
 vh1n h1n 0 0.77
-xci1 vdd 0 vcm vcm o1p o1n vcm vcm vcm vcmi p1 p1b p1 p1b p2 p2b p2 p2b rp rpb rn rnb rst rstb h1p h1n vbref vbref sc1
+xci1 vdd 0 vcm vcm o1p o1n vcm vcm vcm vcmi p1 p1b p1 p1b p2 p2b p2 p2b rp rpb rn rnb rst rstb h1p h1n vbref vbref vcm vcm sc1
 vo2p o2p 0 dc 0.9 ac 0.5
 vo2n o2n 0 dc 0.9 ac 0.5 180
 vh2p h2p 0 0.77
