@@ -489,7 +489,7 @@ module logic_tb;
                         FIRST, release_run + 1, first_bits[release_run], reference + 1, first_bits[reference]));
       if (counted[release_run] > 0) begin
         density = 1.0 * ones[release_run] / counted[release_run];
-        expected = 0.5 * (1.0 + release_input[release_run]);
+        expected = 0.5 + 0.375 * release_input[release_run];
         check(DECISION, density >= expected - DENSITY_TOLERANCE && density <= expected + DENSITY_TOLERANCE,
               $sformatf("ones density %.3f after release %0d, input %.2f of full scale", density,
                         release_run + 1, release_input[release_run]));

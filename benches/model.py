@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: parameters from block simulations at the corner, then a -3 dBFS sine in the model."""
+"""Model bench: parameters from block simulations at the corner, then sines at -3 dBFS and full scale in the model."""
 
 import sys
 from pathlib import Path
@@ -9,8 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import spectrum  # noqa: E402
 from model import characterise, simulate  # noqa: E402
 
-LEVEL_DBFS = -3
+LEVELS_DBFS = {"": -3, "full_scale_": 0}
 RECORD = 65536
+# Full scale of the input sits at 3/4 of the DAC level (b1/a1), so levels are read against it.
+CONVERSION_GAIN = 0.75
 
 # The SNDR of this loop at -3 dBFS moves by a dB or more with the tone, so the figure is the lowest
 # over tones spread evenly across the band: at 1 kHz the harmonics up to the eighth fall in band,
@@ -25,17 +27,20 @@ def main():
     characterise.write_params(params, folder / "params.svh", corner)
 
     executable = simulate.compile_model(folder, folder)
-    tones = {}
-    for frequency in TONES_HZ:
-        tone = spectrum.coherent_bin(frequency, RECORD)
-        bits = simulate.run_model(executable, folder / f"sine_bits_{tone}.txt", RECORD,
-                                  amplitude=10 ** (LEVEL_DBFS / 20), tone=tone)
-        tones[tone] = spectrum.analyse(spectrum.bits_to_levels([int(bit) for bit in bits]), spectrum.RATE,
-                                       spectrum.BAND, tone)
-    worst = min(tones, key=lambda tone: tones[tone]["sndr_db"])
+    results = {}
+    for prefix, level in LEVELS_DBFS.items():
+        tones = {}
+        for frequency in TONES_HZ:
+            tone = spectrum.coherent_bin(frequency, RECORD)
+            bits = simulate.run_model(executable, folder / f"sine_bits_{prefix}{tone}.txt", RECORD,
+                                      amplitude=10 ** (level / 20), tone=tone)
+            tones[tone] = spectrum.analyse(spectrum.bits_to_levels([int(bit) for bit in bits]), spectrum.RATE,
+                                           spectrum.BAND, tone, full_scale=CONVERSION_GAIN)
+        results[prefix] = tones
 
     figures = {
         "a1": params["A1"],
+        "b1": params["B1"],
         "ap1": params["AP1"],
         "cp1_ff": params["cp1"] * 1e15,
         "a2": params["A2"],
@@ -58,11 +63,13 @@ def main():
         "hysteresis_mv": params["QUANT_HYSTERESIS"] * 1e3,
         "noise_uv": params["noise_uv"],
     }
-    for tone, result in tones.items():
-        figures[f"sndr_bin{tone}_db"] = result["sndr_db"]
-        figures[f"signal_bin{tone}_dbfs"] = result["signal_dbfs"]
-    figures["tone_bin"] = worst
-    figures["sndr_db"] = tones[worst]["sndr_db"]
+    for prefix, tones in results.items():
+        for tone, result in tones.items():
+            figures[f"sndr_{prefix}bin{tone}_db"] = result["sndr_db"]
+            figures[f"signal_{prefix}bin{tone}_dbfs"] = result["signal_dbfs"]
+        worst = min(tones, key=lambda tone: tones[tone]["sndr_db"])
+        figures[f"{prefix}tone_bin"] = worst
+        figures[f"sndr_{prefix}db"] = tones[worst]["sndr_db"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

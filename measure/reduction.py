@@ -20,10 +20,14 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True, help="time of the step, s")
     parser.add_argument("--tolerance", type=float, required=True, help="settling band, V")
     parser.add_argument("--end", type=float, help="ignore both records after this time, s")
+    parser.add_argument("--step", type=float, help="size of the step both records must make, V (1%% tolerance)")
     args = parser.parse_args(argv)
 
-    t_with, t_without = (settling.from_file(path, args.start, args.tolerance, args.end)
-                         for path in (args.with_file, args.without_file))
+    (t_with, step_with), (t_without, step_without) = (
+        settling.from_file(path, args.start, args.tolerance, args.end, args.step)
+        for path in (args.with_file, args.without_file))
+    print(f"step_with_v = {step_with:.5f}")
+    print(f"step_without_v = {step_without:.5f}")
     print(f"settle_with_ns = {t_with * 1e9:.4f}")
     print(f"settle_without_ns = {t_without * 1e9:.4f}")
     print(f"reduction_pct = {reduction_pct(t_with, t_without):.3f}")

@@ -40,13 +40,31 @@ def settling_time(time, value, start, tolerance, final=None):
     return crossing - start
 
 
-def from_file(path, start, tolerance, end=None):
-    """Settling time of the one vector in a wrdata file, read up to `end` where given."""
+def step_size(time, value, start):
+    """Size of the step: the record's last value against its value at start."""
+    time, value = wrdata.waveform(time, value, 10)
+    if not time[0] <= start < time[-1]:
+        raise ValueError("start lies outside the record")
+    return float(value[-1] - np.interp(start, time, value))
+
+
+def check_step(size, expected, share=0.01):
+    """A settling time means nothing on another step, so a step off by more than share fails."""
+    if not abs(abs(size) - expected) <= share * expected:
+        raise ValueError(f"the step was {size:.4f} V, not {expected} V within {100 * share:g}%")
+
+
+def from_file(path, start, tolerance, end=None, step=None):
+    """Settling time of the one vector in a wrdata file, read up to `end` where given, and the
+    step's size; with step given, a step of another size fails."""
     time, (value,) = wrdata.read(path, 1)
     if end is not None:
         keep = time <= end
         time, value = time[keep], value[keep]
-    return settling_time(time, value, start, tolerance)
+    size = step_size(time, value, start)
+    if step is not None:
+        check_step(size, step)
+    return settling_time(time, value, start, tolerance), size
 
 
 def main(argv=None):
@@ -55,10 +73,13 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True, help="time of the step, s")
     parser.add_argument("--tolerance", type=float, required=True, help="settling band, V")
     parser.add_argument("--end", type=float, help="ignore the record after this time, s")
+    parser.add_argument("--step", type=float, help="size of the step the bench must make, V (1%% tolerance)")
     parser.add_argument("--name", default="settle_ns")
     args = parser.parse_args(argv)
 
-    print(f"{args.name} = {from_file(args.file, args.start, args.tolerance, args.end) * 1e9:.4f}")
+    settle, size = from_file(args.file, args.start, args.tolerance, args.end, args.step)
+    print(f"step_v = {size:.5f}")
+    print(f"{args.name} = {settle * 1e9:.4f}")
     return 0
 
 

@@ -25,6 +25,7 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/lib
 SETTLE_START = 731.42e-9
 SETTLE_END = 969e-9
 SETTLE_BAND = 80e-6
+SETTLE_STEP = 0.8
 # p2 width of the settle bench, the window each integrator settles in
 WINDOW = 240e-9
 
@@ -36,6 +37,7 @@ BLOCK_DECKS = {
     "int2_loop": ROOT / "model/decks/int2_loop.sp",
     "noise": ROOT / "benches/noise.sp",
     "sumcap": ROOT / "model/decks/sumcap.sp",
+    "transfer": ROOT / "benches/transfer.sp",
 }
 
 
@@ -162,12 +164,21 @@ def capacitors():
     """Ratios and integrating capacitors of the positive halves. The capacitors are built of equal
     units, so their area ratios are their charge ratios."""
     sc1, sc2 = ROOT / "spice/sc1.spice", ROOT / "spice/sc2.spice"
-    cs1 = capacitor_area(sc1, "sc1", ("tsp", "bsp"))
+    cs1_input = capacitor_area(sc1, "sc1", ("tsp", "bsp"))
+    cs1 = cs1_input + capacitor_area(sc1, "sc1", ("tsp", "bdp"))
     ci1 = capacitor_area(sc1, "sc1", ("gn", "outp"))
     cs2 = capacitor_area(sc2, "sc2", ("topp", "botsp"))
     cd2 = capacitor_area(sc2, "sc2", ("topp", "botdp"))
     ci2 = capacitor_area(sc2, "sc2", ("sump", "outp"))
-    return {"A1": cs1 / ci1, "CI1": ci1 * MIM_DENSITY, "A2": cs2 / ci2, "B2": cd2 / ci2, "CI2": ci2 * MIM_DENSITY}
+    return {"A1": cs1 / ci1, "B1": cs1_input / ci1, "CI1": ci1 * MIM_DENSITY, "A2": cs2 / ci2, "B2": cd2 / ci2, "CI2": ci2 * MIM_DENSITY}
+
+
+def charge_ratios(text):
+    """Charge ratios of both integrators from the transfer run, as the corner's cells move charge."""
+    ratios = {name.upper(): printed(text, name) for name in ("a1", "b1", "a2", "b2")}
+    if not all(0 < value < 1 for value in ratios.values()) or not ratios["B1"] < ratios["A1"]:
+        raise SimulationError(f"the transfer run gave ratios out of range: {ratios}")
+    return ratios
 
 
 # block figures
@@ -280,6 +291,7 @@ def settling_terms(folder):
     settle_s = settling.settling_time(time[measured], value[measured], SETTLE_START, SETTLE_BAND)
     tau = tail_constant(time, value, SETTLE_START, SETTLE_END)
     step = abs(np.interp(SETTLE_END, time, value) - np.interp(SETTLE_START, time, value))
+    settling.check_step(step, SETTLE_STEP)
     return {"TAU1": tau, "SLEW1": slew_for(settle_s, step, tau, SETTLE_BAND), "settle_ns": settle_s * 1e9}
 
 
@@ -304,6 +316,8 @@ def noise_terms(folder, temp):
 def characterise(run_folder, header, netlist, temp, niceness=0):
     params = {"PERIOD": PERIOD, "WINDOW": WINDOW}
     params.update(capacitors())
+    _, text = simulate("transfer", run_folder, header, netlist, niceness)
+    params.update(charge_ratios(text))
 
     _, text = simulate("sumcap", run_folder, header, netlist, niceness)
     params.update(summing_parasitics(text, params))
@@ -335,11 +349,12 @@ def characterise(run_folder, header, netlist, temp, niceness=0):
 UNITS = {
     "PERIOD": "clock period, s",
     "WINDOW": "integration window of p2 (settle bench), s",
-    "A1": "Cs1/Ci1 (sc1 netlist)",
+    "A1": "Cs1/Ci1, all four units as the DAC moves them (transfer run: sc1 as configured)",
+    "B1": "Cs1's three input units over Ci1 (transfer run: sc1 as configured)",
     "AP1": "summing-node parasitic over Ci1 in p2 (sumcap run: sc1, ota1 and sre1 as configured)",
     "CI1": "Ci1 from its area, F",
-    "A2": "Cs2/Ci2 (sc2 netlist)",
-    "B2": "Cd2/Ci2 (sc2 netlist)",
+    "A2": "Cs2/Ci2 (transfer run: sc2 as configured)",
+    "B2": "Cd2/Ci2 (transfer run: sc2 as configured)",
     "AP2": "summing-node parasitic over Ci2 in p2 (sumcap run: sc2 and ota2 as configured)",
     "CI2": "Ci2 from its area, F",
     "CLIP1": "ota1 output where its gain falls below 40 dB (gain sweep), differential V",

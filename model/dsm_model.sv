@@ -1,7 +1,7 @@
 // Real-number model of the modulator's analog part: two delaying switched-capacitor
 // integrators and the 1-bit quantizer, driven by the logic's phases and DAC selects.
 // Each integrator moves once a cycle, at the end of p2, by its charge-transfer equation
-// with finite gain, incomplete settling, reset-switch leakage and clipping; the quantizer
+// (the input on B1, the DAC on A1) with finite gain, incomplete settling, reset-switch leakage and clipping; the quantizer
 // decides at the rising edge of p1. Parameters come from params.svh, written per corner
 // from block simulations (model/characterise.py) or the ideal set in model/ideal.
 module dsm_model (
@@ -103,7 +103,7 @@ module dsm_model (
       gain = gain1(v1);
       g = 1.0 / (1.0 + (1.0 + A1 + AP1) / gain);
       pole = (1.0 + (1.0 + AP1) / gain) * g;
-      target = pole * v1 + g * A1 * (u_sampled - y);
+      target = pole * v1 + g * (B1 * u_sampled - A1 * y);
       target = target - settling_error(target - v1, TAU1, SLEW1, WINDOW);
       target = target - (LEAK1_I0 + LEAK1_G * v1) * PERIOD / CI1;
       v1_next = clip(target, CLIP1);

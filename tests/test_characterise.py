@@ -95,6 +95,7 @@ def test_garbled_leak_run_fails():
 def test_ratios_of_the_integrators():
     ratios = characterise.capacitors()
     assert ratios["A1"] == pytest.approx(0.25)
+    assert ratios["B1"] == pytest.approx(0.1875)
     assert ratios["A2"] == pytest.approx(0.5)
     assert ratios["B2"] == pytest.approx(0.25)
     assert ratios["B2"] == pytest.approx(2 * ratios["A1"] * ratios["A2"])
@@ -113,6 +114,22 @@ def test_extra_unit_moves_the_ratio(tmp_path):
     assert cs / ci == pytest.approx(0.75)
     with pytest.raises(ValueError):
         characterise.capacitor_area(netlist, "net", ("topp", "botdp"))
+
+
+def transfer_text(a1=0.2501, b1=0.1876, a2=0.501, b2=0.2501):
+    return f"a1 = {a1}\nb1 = {b1}\na2 = {a2}\nb2 = {b2}\n"
+
+
+def test_charge_ratios_read_each_figure():
+    ratios = characterise.charge_ratios(transfer_text())
+    assert ratios == {"A1": 0.2501, "B1": 0.1876, "A2": 0.501, "B2": 0.2501}
+
+
+@pytest.mark.parametrize("text", ["", transfer_text().replace("b1", "c1"), transfer_text(b1=0.2502),
+                                  transfer_text(a2=-0.5), transfer_text(a1="nan")])
+def test_missing_or_garbled_ratios_fail(text):
+    with pytest.raises((characterise.SimulationError, ValueError)):
+        characterise.charge_ratios(text)
 
 
 # summing-node parasitics

@@ -31,10 +31,16 @@ def ideal(tmp_path_factory):
     return build(folder), folder
 
 
-@pytest.mark.parametrize("dc", [0.3, -0.3, 0.6])
+@pytest.mark.parametrize("dc", [0.3, -0.3, 0.6, 1.0])
 def test_ideal_density_follows_input(ideal, dc):
+    # the input enters on three of the four Cs1 units, so full scale gives 0.375 of the density range
     executable, folder = ideal
-    assert density(executable, folder, dc) == pytest.approx((1 + dc) / 2, abs=0.01)
+    assert density(executable, folder, dc) == pytest.approx(0.5 + 0.375 * dc, abs=0.01)
+
+
+def test_input_units_set_the_gain(tmp_path):
+    executable = build(tmp_path, B1=0.25)
+    assert density(executable, tmp_path, 0.4) == pytest.approx(0.7, abs=0.01)
 
 
 def test_first_decision_after_reset_is_one(ideal):
@@ -45,8 +51,8 @@ def test_first_decision_after_reset_is_one(ideal):
 
 
 def test_offset_at_the_input_moves_density(tmp_path):
-    # a leak current into Ci1 acts as an input offset of I*T/Cs1
-    executable = build(tmp_path, LEAK1_I0=-0.05 * 1.5e-12 / 488.28125e-9)
+    # a leak current into Ci1 acts as a DAC-referred offset of I*T/Cs1, with Cs1 = 2 pF
+    executable = build(tmp_path, LEAK1_I0=-0.05 * 2e-12 / 488.28125e-9)
     assert density(executable, tmp_path, 0.0, record=1024) == pytest.approx(0.5 + 0.05 / 0.8 / 2, abs=0.01)
 
 

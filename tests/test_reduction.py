@@ -6,9 +6,9 @@ import pytest
 from measure import reduction
 
 
-def write_step(path, tau, start=20e-9, end=600e-9):
+def write_step(path, tau, start=20e-9, end=600e-9, height=0.8):
     time = np.linspace(0, end, 60001)
-    value = np.where(time < start, -0.4, -0.4 + 0.8 * (1 - np.exp(-(time - start) / tau)))
+    value = np.where(time < start, -0.4, -0.4 + height * (1 - np.exp(-(time - start) / tau)))
     np.savetxt(path, np.column_stack([time, value]))
 
 
@@ -41,3 +41,13 @@ def test_missing_file_fails(tmp_path):
     write_step(tmp_path / "with.txt", 5e-9)
     with pytest.raises(FileNotFoundError):
         reduction.main([str(tmp_path / "with.txt"), str(tmp_path / "absent.txt"), "--start", "20e-9", "--tolerance", "80e-6"])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_either_record_with_the_wrong_step_fails(tmp_path, order):
+    right, wrong = tmp_path / "right.txt", tmp_path / "wrong.txt"
+    write_step(right, 5e-9)
+    write_step(wrong, 10e-9, height=0.7)
+    files = [str(right), str(wrong)] if order == 0 else [str(wrong), str(right)]
+    with pytest.raises(ValueError):
+        reduction.main(files + ["--start", "20e-9", "--tolerance", "80e-6", "--step", "0.8"])

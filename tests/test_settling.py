@@ -53,5 +53,31 @@ def test_command_line(tmp_path, capsys):
     path = tmp_path / "settle.txt"
     np.savetxt(path, np.column_stack([time, value]))
     settling.main([str(path), "--start", "20e-9", "--tolerance", "80e-6"])
-    name, _, number = capsys.readouterr().out.strip().partition(" = ")
-    assert name == "settle_ns" and float(number) == pytest.approx(10 * math.log(1e4), rel=0.01)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(10 * math.log(1e4), rel=0.01)
+    assert float(figures["step_v"]) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_step_size_and_sign():
+    time, value = step()
+    assert settling.step_size(time, value, 20e-9) == pytest.approx(0.8, rel=1e-3)
+    time, value = step(sign=-1)
+    assert settling.step_size(time, value, 20e-9) == pytest.approx(-0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("height", [0.7, 0.4, 1.6, 0.81])
+def test_wrong_step_fails(tmp_path, height):
+    time, value = step(height=height)
+    path = tmp_path / "settle.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    with pytest.raises(ValueError):
+        settling.main([str(path), "--start", "20e-9", "--tolerance", "80e-6", "--step", "0.8"])
+
+
+def test_step_within_one_percent_passes(tmp_path, capsys):
+    time, value = step(height=0.795, sign=-1)
+    path = tmp_path / "settle.txt"
+    np.savetxt(path, np.column_stack([time, value]))
+    settling.main([str(path), "--start", "20e-9", "--tolerance", "80e-6", "--step", "0.8"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["step_v"]) == pytest.approx(-0.795, rel=1e-3)

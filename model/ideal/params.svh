@@ -3,9 +3,10 @@
 localparam real PERIOD = 488.28125e-9;   // clock period, s
 localparam real WINDOW = 240e-9;         // integration window of p2, s
 
-localparam real A1 = 0.25;               // Cs1/Ci1
+localparam real A1 = 0.25;               // Cs1/Ci1, all four units (DAC)
+localparam real B1 = 0.1875;             // input units of Cs1 over Ci1
 localparam real AP1 = 0.0;               // summing-node parasitic over Ci1
-localparam real CI1 = 6e-12;             // Ci1, F
+localparam real CI1 = 8e-12;             // Ci1, F
 localparam real A2 = 0.5;                // Cs2/Ci2
 localparam real B2 = 0.25;               // Cd2/Ci2
 localparam real AP2 = 0.0;               // summing-node parasitic over Ci2
