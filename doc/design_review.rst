@@ -243,6 +243,42 @@ exercises it. A row whose check does not exist yet says so.
        moves the loop away from overload.
      - model at every corner, each tone printed (sndr, open); the tone
        set's note with its attempts
+   * - DR19
+     - At 4.096 MHz a phase leaves about 113 ns after dead time and lag
+       (sf, -40 C, 1.7 V), and the first integrator's worst mismatch
+       sample settled in 111.3 ns at ss_cold with the input common mode
+       at VCM - 0.1 V. The tail is the CMFB node's recovery, which
+       mismatch makes differential.
+     - blocks the high-resolution mode
+     - Open. It comes with the modes: a high-resolution settling row
+       over 16 samples at ss_cold and ss_hot with the input common mode
+       at VCM +- 0.1 V, and a shorter CMFB tail or more drive in that
+       mode. The drive now scales by 4/3 with Cs1 (DR27).
+     - not built yet (the modes)
+   * - DR20
+     - Tying vn to VSS in power-down turns the start-up pull-up fully
+       on: with st free it fights the clamp with hundreds of
+       microamps, with st clamped it still draws about 1.1 uA at tt.
+     - blocks the power-down current
+     - Open. It comes with the modes: a PMOS switch in series with the
+       start-up leg, off in power-down, and st clamped low.
+     - not built yet (power-down current at tt and ff_cold)
+   * - DR21
+     - The VCMI divider stays connected in power-down and draws 2.0 uA
+       from the VCM pin at tt.
+     - misses the power-down current
+     - Open. It comes with the modes: the divider is opened in
+       power-down, and the row sums VDD, VCM, VREFP and VREFN.
+     - not built yet (power-down current at every corner)
+   * - DR22
+     - A wake-up count sized at 2.048 MHz gives 1.95 us at 4.096 MHz,
+       under the 2.19 us bias start-up at ss_hot, and the start-up after
+       power-down begins with VCMI on about 21 pF.
+     - blocks the wake-up at 4.096 MHz
+     - Open. It comes with the modes: twelve cycles counted at
+       4.096 MHz, the wake-up measured from PD falling at both rates,
+       and LP changes passed through reset.
+     - not built yet (wake-up rows, logic bench)
    * - DR23
      - On 2 cores CI took 69.6 minutes with 137 minutes of CPU, most of
        it in the five whole-circuit runs, and the work to come adds to

@@ -63,8 +63,8 @@ def dc_transfer(data, out):
         error.plot(column(rows, "input")[clipped], column(rows, "density_error")[clipped] * 1e3, "x", color="r",
                    markersize=5)
         density.plot([], [], "x", color="r", label="tt, clipped")
-    line = np.array([-1, 1])
-    density.plot(line, (1 + line) / 2, color="k", linewidth=0.5, label="(1 + x)/2")
+    line = np.array([-1.5, 1.5])
+    density.plot(line, 0.5 + 0.375 * line, color="k", linewidth=0.5, label="0.5 + 0.375 x")
     density.set_ylabel("ones density")
     density.set_title("DC transfer, model (tt from signoff sim model)", fontsize=10)
     density.legend(fontsize=8)

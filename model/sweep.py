@@ -25,15 +25,25 @@ PRODUCER = "signoff sim signoff/dsm.toml model --corner tt"
 # sine record and the tone of the level sweep (one tone; the model bench takes the lowest of five)
 RECORD = 65536
 TONE_HZ = 2e3
-LEVELS = list(range(-100, -10, 5)) + list(range(-10, 1))
+LEVELS = list(range(-100, -10, 5)) + list(range(-10, 2))
 CLIP_CHECK_FROM = -10
 
 # DC points, each counted over DC_RECORD decisions after the bench's usual 32 of warm-up
-DC_INPUTS = np.round(np.linspace(-1, 1, 81), 3)
+DC_INPUTS = np.round(np.linspace(-1.5, 1.5, 121), 3)
 DC_RECORD = 4096
 OVERLOAD_ERROR = 0.01
 DOC_DC_STEP = 0.1
 STUCK_BITS = 8
+
+# The input enters on three of the four Cs1 units, so the density moves by 0.375 per full scale and
+# a full-scale sine sits at 0.75 of the DAC level.
+CONVERSION_GAIN = 0.375
+INPUT_SHARE = 0.75
+
+
+def ideal_density(x):
+    return 0.5 + CONVERSION_GAIN * x
+
 
 # low-level points for the unity-slope fit of the dynamic range
 FIT_BELOW_DBFS = -30
@@ -78,7 +88,7 @@ def sine_run(folder, executable, level, tone):
     bits = simulate.run_model(executable, folder / f"sine_{level:d}.txt", RECORD,
                               amplitude=10 ** (level / 20), tone=tone)
     result = spectrum.analyse(spectrum.bits_to_levels(bits_array(bits)), spectrum.RATE, spectrum.BAND, tone,
-                              require_tone=False)
+                              full_scale=INPUT_SHARE, require_tone=False)
     return bits, result
 
 
@@ -290,7 +300,7 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
         "## DC transfer",
         "",
         f"Each of the {DC_INPUTS.size} DC inputs from -1 to +1 of full scale is counted over {DC_RECORD} decisions",
-        "after the usual 32 of warm-up, and its ones density is compared with the ideal (1 + x)/2.",
+        "after the usual 32 of warm-up, and its ones density is compared with the ideal 0.5 + 0.375 x.",
         f"The modulator is taken as overloaded where the density is off by more than {OVERLOAD_ERROR}.",
         "Clipping is found as for the sine, by the comparison with the output limits removed.",
         "",
@@ -316,7 +326,7 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
             continue
         row = dc_tt[dc_value]
         clipped = {None: "not checked", True: "yes", False: "no"}[row["clipped"]]
-        lines.append(f"| {dc_value:+.1f} | {(1 + dc_value) / 2:.4f} | {row['density']:.5f} | {row['error']:+.5f} | "
+        lines.append(f"| {dc_value:+.1f} | {ideal_density(dc_value):.4f} | {row['density']:.5f} | {row['error']:+.5f} | "
                      f"{clipped} | {dc_ideal[dc_value]['error']:+.5f} |")
     lines += [
         "",
@@ -385,7 +395,7 @@ def main(argv=None):
             bits, density = results[(name, "dc", float(x))]
             reference = results[("tt_unclipped", "dc", float(x))] if name == "tt" else None
             stuck = min(bits.count("0"), bits.count("1")) < STUCK_BITS
-            dc[name].append({"dc": float(x), "density": density, "error": density - (1 + x) / 2,
+            dc[name].append({"dc": float(x), "density": density, "error": density - ideal_density(x),
                              "clipped": None if reference is None or stuck else bits != reference[0],
                              "unclipped_density": None if reference is None else reference[1]})
 
