@@ -227,35 +227,40 @@ proc capacitor_array {top side rows codes spine {shield {}}} {
 
 # sc1: bottom-plate switches, pmos over nmos, then the top-plate switches and the resets
 proc sc1 {} {
-    set ports {vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb gp gn cmfb vbref}
-    set inner {tsp tsn bsp bsn}
+    set ports {vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb gp gn cmfb vbref dacp dacn}
+    set inner {tsp tsn bsp bsn bdp bdn}
 
-    # bottom-plate switches: one diffusion a side, the reference switches in two fingers
-    foreach {type model w rail on rpos rneg} {p pfet_01v8_lvt 4 vdd p1db rpb rnb n nfet_01v8_lvt 2 vss p1d rp rn} {
+    # Bottom-plate switches: one diffusion for each bottom plate, the reference switches in two
+    # fingers. The DAC-only units' switches are half the width of the input units'.
+    foreach {type model w l rail on rpos rneg} {p pfet_01v8_lvt 4 0.35 vdd p1db rpb rnb n nfet_01v8_lvt 2 0.15 vss p1d rp rn} {
+        set half [expr {$w / 2}]
         set bottom($type) [list $type [list [list 0 tap $rail] \
-            [list 0.4 dev $model $w [expr {$type eq "p" ? 0.35 : 0.15}] {inp bsp refp bsp refn bsp} [list $on $rpos $rpos $rneg $rneg]] \
+            [list 0.4 dev $model $w $l {inp bsp refp bsp refn bsp} [list $on $rpos $rpos $rneg $rneg]] \
             [list 0.4 tap $rail] \
-            [list 0.4 dev $model $w [expr {$type eq "p" ? 0.35 : 0.15}] {bsn refp bsn refn bsn inn} [list $rneg $rneg $rpos $rpos $on]] \
+            [list 0.4 dev $model $half $l {dacp bdp refp bdp refn bdp} [list $on $rpos $rpos $rneg $rneg]] \
+            [list 0.5 dev $model $half $l {bdn refp bdn refn bdn dacn} [list $rneg $rneg $rpos $rpos $on]] \
+            [list 0.4 tap $rail] \
+            [list 0.4 dev $model $w $l {bsn refp bsn refn bsn inn} [list $rneg $rneg $rpos $rpos $on]] \
             [list 0.4 tap $rail]]]
     }
 
     # top-plate switches: vcmi on p1, the summing node on p2 in two fingers
     set upper [list p [list {0 tap vdd} \
-        {0.4 dev pfet_01v8_lvt 4 0.35 {vcmi tsp gn tsp} {p1b p2b p2b}} \
-        {0.5 dev pfet_01v8_lvt 4 0.35 {tsn gp tsn vcmi} {p2b p2b p1b}} {0.4 tap vdd} \
+        {0.4 dev pfet_01v8_lvt 6 0.35 {vcmi tsp gn tsp} {p1b p2b p2b}} \
+        {0.5 dev pfet_01v8_lvt 6 0.35 {tsn gp tsn vcmi} {p2b p2b p1b}} {0.4 tap vdd} \
         [list 0.4 dev pfet_01v8 10 0.15 [concat [shared vcm {outp outp}] [lrange [shared vcm {outn outn}] 1 end]] [lrepeat 8 rstb]] \
         {0.4 tap vdd}]]
     set lower [list n [list {0 tap vss} \
         [list 0.4 dev nfet_01v8 12 0.15 [shared vcmi {gn gn}] [lrepeat 4 rst]] \
-        {0.5 dev nfet_01v8_lvt 2 0.15 {vcmi tsp gn tsp} {p1 p2 p2}} {0.4 tap vss} \
-        {0.4 dev nfet_01v8_lvt 2 0.15 {tsn gp tsn vcmi} {p2 p2 p1}} \
+        {0.5 dev nfet_01v8_lvt 3 0.15 {vcmi tsp gn tsp} {p1 p2 p2}} {0.4 tap vss} \
+        {0.4 dev nfet_01v8_lvt 3 0.15 {tsn gp tsn vcmi} {p2 p2 p1}} \
         [list 0.5 dev nfet_01v8 12 0.15 [shared vcmi {gp gp}] [lrepeat 4 rst]] {0.4 tap vss} \
         [list 0.4 dev nfet_01v8 10 0.15 [concat [shared vcm {outp outp}] [lrange [shared vcm {outn outn}] 1 end]] [lrepeat 8 rst]] \
         {0.5 dev nfet_01v8 4 0.15 {vbref cmfb} rst} {0.4 tap vss}]]
 
     set wired [lsearch -all -inline -not -regexp $ports {^p2db?$}]
     build sc1 [list $bottom(p) $bottom(n) $upper $lower] {} [concat $wired $inner]
-    set spine [spines sc1 {vss gn gp tsp tsn outp outn bsp bsn} $ports]
+    set spine [spines sc1 {vss gn gp tsp tsn outp outn bsp bsn bdp bdn} $ports]
 
     # p2d and p2db drive nothing here; their pins sit on stubs above the rows
     foreach net {p2d p2db} x {0 400} {
@@ -264,11 +269,17 @@ proc sc1 {} {
         label $net c m2
     }
 
-    # Common centroid: each side's four Ci1 units form two pairs mirrored through the centre of
-    # the 2 x 5 array (first and last column, second and fourth), so their centroid is its centre.
-    # Cs1p and Cs1n stand one above the other in the middle column.
-    set codes {Ip {gn outp} In {gp outn} Sp {tsp bsp} Sn {tsn bsn}}
-    capacitor_array sc1 27.24 {{Ip In Sp Ip In} {In Ip Sn In Ip}} $codes $spine
+    # Common centroid of each side's three parts: each side's DAC-only unit (Dp, Dn) lies next to
+    # the centre, and its three input units and its sixteen Ci1 units have their centroid on it,
+    # so Cs1, its input part and Ci1 follow a linear gradient together. The n side is the p side
+    # turned through the centre of the 4 x 10 array.
+    set codes {Ip {gn outp} In {gp outn} Sp {tsp bsp} Sn {tsn bsn} Dp {tsp bdp} Dn {tsn bdn}}
+    capacitor_array sc1 15.66 {
+        {Ip Ip Ip Ip Sp In Ip Ip Ip In}
+        {Ip In Ip In Dp Sp Sn Ip In Ip}
+        {In Ip In Sp Sn Dn Ip In Ip In}
+        {Ip In In In Ip Sn In In In In}
+    } $codes $spine
     save_gds sc1
 }
 
