@@ -1,4 +1,4 @@
-Charge transfer of sc1 and sc2 around ideal amplifiers: a1, a2, b2 and the settling of each transfer
+Charge transfer of sc1 and sc2 around ideal amplifiers: a1, b1, a2, b2 and the settling of each transfer
 .include ../spice/sc1.spice
 .include ../spice/sc2.spice
 
@@ -34,10 +34,12 @@ eon2 outn2 mid 0 amp2 1
 vcm1 cmfb1 0 0.7
 vcm2 cmfb2 0 0.7
 
-* inputs: sc1 samples VCM, so each transfer is its DAC step alone; sc2 samples +-0.4 V differential
-* behind 300 ohm, as from ota1
-rinp1 vcm inp1 50
-rinn1 vcm inn1 50
+* inputs: both cells sample +-0.4 V differential, sc1 behind 50 ohm and sc2 behind 300 ohm, as
+* from ota1; sc1's DAC-only units sample VCM
+vin1p vin1p 0 pwl(0 1.1 {3*half+100n} 1.1 {3*half+101n} 0.7)
+rinp1 vin1p inp1 50
+vin1n vin1n 0 pwl(0 0.7 {3*half+100n} 0.7 {3*half+101n} 1.1)
+rinn1 vin1n inn1 50
 vin2p vin2p 0 pwl(0 1.1 {3*half+100n} 1.1 {3*half+101n} 0.7)
 rinp2 vin2p inp2 300
 vin2n vin2n 0 pwl(0 0.7 {3*half+100n} 0.7 {3*half+101n} 1.1)
@@ -45,8 +47,8 @@ rinn2 vin2n inn2 300
 
 * Three cycles after a reset in p1: p2 with rp, p2 with rn, then p2 with rp held for 2 us, whose
 * end stands for the settled value of the last transfer. At 125 C the summing nodes' leakage over
-* those 2 us adds some tens of ppm, which the figure keeps. sc2's input turns from +0.4 V to
-* -0.4 V in the second p2, while its sampling switches are open.
+* those 2 us adds some tens of ppm, which the figure keeps. Both inputs turn from +0.4 V to -0.4 V
+* in the second p2, while the sampling switches are open.
 .param long=2u
 vp1 p1s 0 pwl(0 {vdd} 238n {vdd} 239n 0 {2*half-1n} 0 {2*half} {vdd} {2*half+238n} {vdd} {2*half+239n} 0
 + {4*half-1n} 0 {4*half} {vdd} {4*half+238n} {vdd} {4*half+239n} 0)
@@ -107,7 +109,9 @@ meas tran f2 find vod2 at=3.215e-6
 * the switches inject, the same in every cycle, drops out.
 let step1_1 = e1_1 - b1_1
 let step1_3 = e1_3 - b1_3
+let step1_5 = e1_5 - b1_5
 let a1 = abs(step1_1 - step1_3)/1.6
+let b1 = abs(step1_1 - step1_5)/0.8
 let step2_1 = e2_1 - b2_1
 let step2_3 = e2_3 - b2_3
 let step2_5 = e2_5 - b2_5
@@ -117,6 +121,6 @@ let b2 = abs(step2_1 - step2_3)/1.6
 * error of the last transfer at the end of the phase against its settled value
 let settle1_ppm = 1e6*abs(e1_5 - f1)/abs(f1 - b1_5)
 let settle2_ppm = 1e6*abs(e2_5 - f2)/abs(f2 - b2_5)
-print a1 a2 b2 settle1_ppm settle2_ppm
+print a1 b1 a2 b2 settle1_ppm settle2_ppm
 .endc
 .end
