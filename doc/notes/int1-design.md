@@ -1,8 +1,8 @@
 # First integrator
 
-The first integrator is a fully differential switched-capacitor integrator with bottom-plate sampling. Its amplifier is ota1, a folded cascode with an NMOS LVT input pair, and in parallel with it sits sre1, a Nagaraj slew-rate enhancer with a boosting capacitor CB between the sources of its complementary input pairs (the enhancer paper, Section 3.4). cmfb1 is a switched-capacitor common-mode feedback whose sense capacitors Cc are fixed and whose refresh capacitors Cs are charged between VCM and the reference in p1. All capacitors are kit MIM capacitors. Cs1, Ci1, the ten transmission gates and the reset switches, which pin the OTA inputs at VCMI, the outputs at VCM and the CMFB node at its reference, form one leaf cell, sc1, so int1 is sc1, ota1, sre1 and cmfb1.
+The first integrator is a fully differential switched-capacitor integrator with bottom-plate sampling. Its amplifier is ota1, a folded cascode with an NMOS LVT input pair, and in parallel with it sits sre1, a Nagaraj slew-rate enhancer with a boosting capacitor CB between the sources of its complementary input pairs (the enhancer paper, Section 3.4). cmfb1 is a switched-capacitor common-mode feedback whose sense capacitors Cc are fixed and whose refresh capacitors Cs are charged between VCM and the reference in p1. All capacitors are kit MIM capacitors. Cs1, Ci1, the sixteen transmission gates and the reset switches, which pin the OTA inputs at VCMI, the outputs at VCM and the CMFB node at its reference, form one leaf cell, sc1, so int1 is sc1, ota1, sre1 and cmfb1.
 
-In p1 the top plate of Cs1 sits at VCMI and its bottom plate follows the input. In p2 the top plate joins the OTA input and the bottom plate goes to refp or refn by rp or rn. The p-side sampling capacitor feeds the OTA's inverting input, whose Ci1 goes to outp, so a positive input gives a positive v1 step, as the difference equations ask.
+Cs1 is four 0.5 pF units a side on one top plate, and Ci1 is sixteen, so a1 = 1/4. In p1 the top plate sits at VCMI, the bottom plate of three units follows the input and that of the fourth, the DAC-only unit, follows its own level (dacp, dacn). In p2 the top plate joins the OTA input and all four bottom plates go to refp or refn by rp or rn. The input is therefore sampled at b1 = 3/16, three quarters of the DAC's a1. int1 ties dacp and dacn to VCM, and int1_levels brings them out, so that the settle and reduction testbenches can tie them to the input and keep the 0.8 V step. The p-side sampling capacitor feeds the OTA's inverting input, whose Ci1 goes to outp, so a positive input gives a positive v1 step, as the difference equations ask.
 
 ## Ports
 
@@ -11,6 +11,7 @@ In p1 the top plate of Cs1 sits at VCMI and its bottom plate follows the input. 
 | int1 | vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota ib_sre | parameters k = 30 and cb = 0.5 (pF) pass to sre1 |
 | int1_bare | as int1 | the same integrator without sre1, for the reduction testbench; ib_sre is sunk by a dummy diode |
 | int1_core | int1's ports, then gp gn vdd_ota ota_outp ota_outn cmfb | shared body; int1 passes outp and outn as ota_outp and ota_outn, the loop testbench keeps them apart |
+| sc1 | vdd vss inp inn outp outn refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb gp gn cmfb vbref dacp dacn | dacp and dacn are the p1 levels of the DAC-only units |
 | ota1 | vdd vss inp inn outp outn cmfb ib | ib sinks 10 uA into the unit diode; its voltage is also the CMFB reference |
 | sre1 | vdd vss inp inn outp outn ib | parameters k (mirror ratio) and cb (pF) |
 | cmfb1 | outp outn cmfb vcm vbref p1 p1b p2 p2b vdd vss | vbref is ota1's ib node |
@@ -39,6 +40,10 @@ The noise testbench at tt and 125 C gives:
 A per-device breakdown of the band term (10 Hz to 10 kHz, on a copy of the testbench) gives 5.4 uV for each sink, 3.2 uV for each PMOS source and 2.6 uV for each input device, with every other device below 0.3 uV. With l = 0.5 um sinks at a low overdrive, each sink gave 17.4 uV and the total was 31.6 uV. The attempts are listed in "First integrator: attempts" (Noise).
 
 sre1 takes 10 uA into an eight-unit diode. Its tails are four units (Itail = 5 uA) and its shunt sources three units (Ith = 3.75 uA, 3/4 of Itail), so the static current is 10.7 uA, 5.9% of ota1's at tt. Both pairs are LVT, because the PMOS pair has to fit below its tail with the inputs at 0.77 V at ss_cold and 1.7 V. The output mirrors are standard-Vt (PMOS l = 0.25 um), because an LVT mirror of k = 30 leaks tens of nA at tt and microamps at ff_hot. k = 30 and CB = 0.5 pF come from the sweep in doc/sweep_sre.md. Larger values help at tt but overshoot at ss_cold.
+
+### Switched capacitors
+
+The input units' switches keep their earlier sizes, because three 0.5 pF units load them as the single 1.5 pF unit did. The DAC-only unit's switches are half as wide for a third of that load, and the top-plate switches grew by 3/2 for the 2 pF of all four units. In the drawn sc1 all forty units form one 4 x 10 common-centroid array (see the layout notes). Each side's DAC-only unit is next to the centre, and that side's three input units and sixteen Ci1 units have their centroid on it, so b1/a1 = 3/4 holds under a linear gradient. Around ideal amplifiers (`signoff sim signoff/core.toml transfer`, extracted sc1, all five corners) a1 is 0.24999 and b1 is 0.18753 to 0.18758, which puts b1/a1 within 0.04% of 3/4, and the transfer settles to 1.5 ppm or better. The cell is 238.3 um by 88.2 um (21029 um2). In the modulator's settle testbench at tt (`signoff sim signoff/dsm.toml settle`, merged extraction), settling is 74.1 ns.
 
 cmfb1 uses Cc = Cs = 100 fF per side, so a common-mode error halves each p2. The sinks of ota1 are four copies of the ib diode, so the CMFB node sits within about 10 mV of its reference at every corner. The long sinks load the CMFB node with about 0.27 pF each, which cuts the divider from the outputs to the sink gates to about a quarter in p1.
 

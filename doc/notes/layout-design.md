@@ -116,27 +116,38 @@ the bias diffusion's last dummy is tied to bpc. cmfb2 is drawn as cmfb1, with it
 
 ## Switched-capacitor cells
 
-sc1 holds Cs1 (one unit) and Ci1 (four units) a side, all 1.5 pF MIM units of 27.24 um, its ten
-transmission gates and its reset switches. sc2 holds Cs2 (two), Cd2 (one) and Ci2 (four) units a
+sc1 holds Cs1 (four units) and Ci1 (sixteen units) a side, all 0.5 pF MIM units of 15.66 um, its
+sixteen transmission gates and its reset switches. Three units of each Cs1 sample the input on
+their bottom plate (bsp, bsn), and the fourth, the DAC-only unit, samples its own level from dacp
+or dacn (bdp, bdn). Each bottom plate has its own diffusion of switches in the bottom rows, and
+the DAC-only unit's switches are half as wide as the input units'. sc2 holds Cs2 (two), Cd2 (one) and Ci2 (four) units a
 side of 0.1 pF (6.92 um), its transmission gates and reset switches. The switches stand in rows
 from `build` left of the capacitor array. The top plate (capm) of every unit is on the summing
 side (gn, gp, tsp, tsn in sc1 and sump, sumn, topp, topn in sc2), and the bottom plate (metal3)
 on the switched side or, for Ci, on the OTA output.
 
-The arrays, with each unit's side (p, n) and capacitor, D a 2 um dummy strip and X a dummy unit:
+The arrays, with each unit's side (p, n) and capacitor (I for Ci, S for the input units of Cs, D for
+the DAC units, which are Cd2 in sc2), a bare D a 2 um dummy strip and X a dummy unit:
 
 ```
-sc1                              sc2
- .  D   D   D   D   D   .         D  D   D   D   D  D
- D  Ip  In  Sp  Ip  In  D         D  Ip  Sp  Dp  Ip D
- D  In  Ip  Sn  In  Ip  D         D  In  Sn  X   In D
- .  D   D   D   D   D   .         D  In  Dn  Sn  In D
-                                  D  Ip  X   Sp  Ip D
-                                  D  D   D   D   D  D
+sc1                                                  sc2
+ .  D   D   D   D   D   D   D   D   D   D   .         D  D   D   D   D  D
+ D  Ip  Ip  Ip  Ip  Sp  In  Ip  Ip  Ip  In  D         D  Ip  Sp  Dp  Ip D
+ D  Ip  In  Ip  In  Dp  Sp  Sn  Ip  In  Ip  D         D  In  Sn  X   In D
+ D  In  Ip  In  Sp  Sn  Dn  Ip  In  Ip  In  D         D  In  Dn  Sn  In D
+ D  Ip  In  In  In  Ip  Sn  In  In  In  In  D         D  Ip  X   Sp  Ip D
+ .  D   D   D   D   D   D   D   D   D   D   .         D  D   D   D   D  D
 ```
 
-In sc1 each side's Ci1 units form two pairs mirrored through the centre, so Ci1p and Ci1n share
-the array's centroid, and Cs1p and Cs1n sit one above the other in the middle column. In sc2
+sc1 places all forty units in one array. Each side's DAC-only unit stands next to the centre, and
+its three input units and its sixteen Ci1 units have their centroid exactly on that unit. Cs1,
+its input part and Ci1 of a side therefore share one centroid, so a linear gradient moves a1 and
+b1 alike and b1/a1 = 3/4 holds. The n side is the p side turned through the array's centre. A
+single DAC unit a side rules out a checkerboard, because the units of one side would then have
+their centroid at the centre, where no unit stands. Of the placements with these centroids and
+the half-turn symmetry, the one drawn has the fewest neighbours of the same side (22 of 66
+pairs) and keeps the eight Cs1 units in a block at the centre. Rows 1 and 2 carry four top-plate
+straps (gn, gp, tsp, tsn) and the outer rows three. In sc2
 each row holds one side alone, and every Ci2 and Cs2 group has its centroid at the centre of the
 array. Cd2 (one unit a side) lies next to it. Each dummy strip and dummy unit has its plates shorted
 together and to vss, so LVS drops them, and a ring of strips costs far less area than a ring of
@@ -154,13 +165,28 @@ top plate.
 
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| sc1 | 198.6 | 69.5 | 13800 |
+| sc1 | 238.3 | 88.2 | 21029 |
 | sc2 | 85.6 | 59.3 | 5073 |
 | ota2 | 54.6 | 36.9 | 2016 |
 | cmfb2 | 29.3 | 22.3 | 652 |
 
-The charge ratios of the extracted cells, from the transfer testbench around ideal amplifiers
-(`signoff sim signoff/core.toml transfer`, Magic's extraction as it is), are within 0.3% of
-1/4, 1/2 and 1/4 at every corner. Magic adds a parasitic across each MIM unit from its top
-plate to its own bottom plate, about 4.4% of a 1.5 pF unit and 5% of a 0.1 pF unit. It scales
-with the unit's area, so the ratios keep it, but every absolute capacitor reads that much high.
+The charge ratios of the extracted cells come from the transfer testbench around ideal
+amplifiers (`signoff sim signoff/core.toml transfer --corner X`, Magic's extraction as it is).
+a2 and b2 are within 0.3% of 1/2 and 1/4 at every corner. For the 4 x 10 sc1 (runs on the tree of commit ab6acbe, one
+run folder a corner):
+
+| Corner | a1 | b1 | b1/a1 | settle1_ppm |
+|---|---|---|---|---|
+| tt | 0.24999 | 0.18756 | 0.75024 | 0 |
+| ss_hot | 0.24999 | 0.18755 | 0.75021 | 0.36 |
+| ss_cold | 0.24999 | 0.18753 | 0.75015 | 0 |
+| ff_cold | 0.24999 | 0.18757 | 0.75029 | 0 |
+| ff_hot | 0.24999 | 0.18758 | 0.75033 | 1.45 |
+
+The schematic gives a1 = 0.24999 and b1 = 0.18752 at tt. settle1_ppm reads 0 at tt and at the
+cold corners, where the end of the phase and the end of the 2 us phase give the same value, and at
+the hot corners the small figure is most likely the summing nodes' leakage over the longer phase. Magic adds a parasitic across each MIM unit from
+its top plate to its own bottom plate, about 22.8 fF (4.6%) of a 0.5 pF unit and 5% of a 0.1 pF
+unit. It scales with the unit's area, so the ratios keep it, but every absolute capacitor reads
+that much high. The largest wrong-sign couplings in sc1, from one side's output to the other
+side's summing node, are 8.6 fF (outp to gp) and 8.0 fF (outn to gn), about 0.1% of Ci1.

@@ -68,3 +68,16 @@ sinks made single 2.8 um devices by hand, the same run gave 12.9 mV, which locat
 sinks are now four 0.9 um fingers a side (3.6 um), in the layout and in the schematic, which gives
 them as nf = 4 so that the schematic sees the fingers' own width. The row's worst case is 21.7 mV
 (ss_cold), and the schematic gives -16.6 mV there.
+
+## sc1 with the input on three of four Cs1 units
+
+**Planted fault on the old array.** The planted fault `sc1_ci_top_to_output` no longer applied
+once sc1's array became 4 x 10, because it edited the row list of the old 2 x 5 array. It was
+regenerated against the new array, where it straps the top-left Ci1p unit to outp, and LVS of sc1
+still fails on it (Ci1p 3678.5 um2 in the layout against 3923.8 um2 in the schematic).
+
+**No checkerboard.** A checkerboard of p and n units was the first placement considered and was
+ruled out on paper. It cannot give each side's single DAC-only unit the centroid of its side,
+because a checkerboard puts that centroid at the array's centre, between four units. The array drawn keeps the exact
+centroids and accepts 22 neighbour pairs of the same side. The redrawn cell was clean in Magic's
+and KLayout's DRC and matched in LVS on its first build.
