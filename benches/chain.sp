@@ -49,6 +49,10 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n dout dsm
 * millivolts of the run without it, about the run's own error.
 .options bypass=1
 
+* KLU in place of the default sparse solver took 30% off the tt run with the same density and
+* power (chain-time notes). This deck runs no .noise, which KLU would break.
+.options klu
+
 * A 5 ns print step lets the step control pick the step; 1 ns capped it at 1 ns (four times slower).
 * A 20 ns cap in place of the default 5 ns lets the settled half-phases take longer steps: over
 * 60 cycles at ff_cold it took 14% off the run, with the same bits, v1 within 0.34 mV and v2 within

@@ -234,3 +234,25 @@ faults that run the model bench end sooner.
 
 In the CI run of a81c6b5, with both changes, the whole-circuit runs took 21.4 (ss_hot) to 25.1
 (ff_cold) minutes of wall time, the faults 1.6 minutes after them, and CI 27.9 minutes.
+
+## The KLU solver
+
+The matrix of the whole modulator is small and very sparse, and ngspice's KLU solver refactors it
+faster than the default sparse solver. We ran the chain testbench at tt on one dedicated core
+each, with sc1 drawn in its four-unit form and the rest of the leaves as in commit d73b3f8
+(extracted and merged), once as committed and once with `.options klu`, through
+`signoff sim signoff/dsm.toml chain --corner tt` under `/usr/bin/time -v` (the model's block
+simulations run beside the transistor run on the same core in both).
+
+| Solver | Wall time | CPU time | Density | Power | Model delta |
+|---|---|---|---|---|---|
+| sparse | 14.3 min | 853 s | 0.61328 | 0.51238 mW | 0 |
+| KLU | 10.0 min | 598 s | 0.61328 | 0.51240 mW | 0 |
+
+The first transistor decision that differs is cycle 151. Up to it, sampled at the same instant of
+every cycle away from the edges, v1 agrees within 0.27 mV and v2 within 8.4 mV. The v2 difference
+grows steadily from zero at about 0.085 mV a cycle, because the second integrator accumulates the
+two solvers' small differences in charge until the loop corrects them, which it does only through
+a decision. After the first differing decision the bit sequences part, as any run of a loop does
+on a numerical difference, and the density over 256 cycles stays the same. The chain testbench
+now runs with KLU. The noise testbench keeps the sparse solver, because KLU breaks `.noise`.
