@@ -1,0 +1,63 @@
+ota2 DC gain over its output range, with its integrator's load
+.include ../spice/ota2.spice
+.include ../spice/bias.spice
+
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+
+* bias block; ib_ota and ib_sre into diodes like ota1's and sre1's
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xdiode1 ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdiode2 ib_sre ib_sre 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Open loop at AC, closed at DC: inductors feed each output back to the opposite input, shifted
+* down by VCM - VCMI and by half the differential output asked for, and 1 F holds the inputs at AC.
+.param vod=0
+xota vdd 0 gp gn op on cmfb ib_ota2 ota2
+vin gp agp dc 0 ac 1
+cagp agp 0 1
+cgn gn 0 1
+bshp shp 0 v = v(op) - v(vcm) + v(vcmi) - vod/2
+bshn shn 0 v = v(on) - v(vcm) + v(vcmi) + vod/2
+lfp shp gn 1e9
+lfn shn agp 1e9
+
+* Common-mode loop on the sink gates with a gain of 100, so the outputs sit within a millivolt of
+* VCM and each reaches VCM +- vod/2. cmfb2 itself leaves the offset of the sinks' current on them.
+bcm bcm 0 v = v(ib_ota2) + 100*((v(op) + v(on))/2 - v(vcm))
+lcm bcm cmfb 1e9
+
+* load of the integrator output: Ci2 in series with Cs2 and Cd2, and the quantizer
+xclp op 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcln on 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+.nodeset v(ib_ota2)=0.7 v(cmfb)=0.7
+
+.control
+* A failed operating point must end the run: without these two lines ngspice would fall back to a
+* transient operating point and go on to print a gain from a state that solves nothing.
+set strict_errorhandling
+optran 1 1 1 0 10u 0
+
+* output from VCM - 0.31 V to VCM + 0.31 V on each side, 13 points
+set lowest = 1000
+let index = 0
+while index < 13
+  let target = -0.62 + 0.62*index/6
+  alterparam vod = $&target
+  reset
+  op
+  let side = v(op) - v(vcm)
+  set output = $&side
+  ac lin 1 10 10
+  let gain = db(mag(v(op) - v(on)))
+  echo output $output gain $&gain
+  if gain < $lowest
+    set lowest = $&gain
+  end
+  let index = index + 1
+end
+let gain_db = $lowest
+print gain_db
+.endc
+.end

@@ -10,7 +10,7 @@ The p side of Cs2 and Cd2 feeds sump, the OTA's inverting input, whose Ci2 retur
 
 ## OTA
 
-ota2 is a folded cascode with an NMOS LVT input pair (w = 4 um, l = 0.5 um, weak inversion, 8 uA each). Everything is derived from the 10 uA that the bias block sinks into the diode xmb0 on ib. The tail carries 16 uA, each PMOS source about 13 uA, and each output branch about 5 uA. The supply current at tt is 46 uA including the 10 uA of ib.
+ota2 is a folded cascode with an NMOS LVT input pair (w = 4 um, l = 0.5 um, weak inversion, 8 uA each). Everything is derived from the 10 uA that the bias block sinks into the diode xmb0 on ib. Each ratioed device is built of the same fingers as the devices it sets, and the schematic gives every one of them its nf, so the schematic and the layout put the same finger width into the models. The NMOS bias, the tail and the sinks are 1 um by 1 um fingers of about 2 uA each, and the PMOS diode and the sources are 2 um by 1 um fingers of about 3 uA each. The PMOS diode xmb5 sits under a replica of the cascodes (xmb7, at their current per finger), so its drain is at the sources' drain voltage and the sources carry twice its current at every corner. The supply current at tt is about 45 uA including the 10 uA of ib.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -20,18 +20,36 @@ ota2 is a folded cascode with an NMOS LVT input pair (w = 4 um, l = 0.5 um, weak
 | cmfb | input | gate of the NMOS sinks, driven by cmfb2 |
 | ib | input | 10 uA bias current into the NMOS diode; its voltage is also the CMFB reference vbref |
 
-The cascode gates come from weak diodes. The PMOS cascode diode (xmb6, w = 0.42 um, l = 1.4 um) leaves about 0.2 V across the PMOS sources at tt, which keeps the cascodes saturated at VCM + 0.31 V at ss_hot and 1.7 V. A 50 fF MIM capacitor on each output sets the hold-phase crossover.
+| Device | Fingers | Finger w × l (um) | Current at tt | Role |
+|---|---|---|---|---|
+| xmb0 | 5 | 1 × 1 | 10 uA | diode on ib |
+| xmb1 | 3 | 1 × 1 | 5.9 uA | feeds the PMOS diode |
+| xmb2 | 1 | 1 × 1 | 2.0 uA | feeds the PMOS cascode diode xmb6 |
+| xmt | 9 | 1 × 1 | 15.9 uA | tail |
+| xm9p, xm9n | 2 | 1 × 1 | 3.9 uA | sinks |
+| xmb5 | 2 | 2 × 1 | 5.9 uA | PMOS diode |
+| xmb7 | 3 | 2 × 0.5 | 5.9 uA | replica cascode over xmb5 |
+| xmb4 | 1 | 2 × 1 | 3.1 uA | feeds the NMOS cascode diode xmb3 |
+| xm3p, xm3n | 4 | 2 × 1 | 11.8 uA | sources |
+| xm5p, xm5n | 2 | 2 × 0.5 | 3.9 uA | PMOS cascodes |
+| xm7p, xm7n | 2 | 1 × 0.5 | 3.9 uA | NMOS cascodes |
+| xm1p, xm1n | 4 | 1 × 0.5 (LVT) | 7.9 uA | input pair |
 
-DC gain with an ideal common-mode loop, over ±0.31 V per output around VCM, from a scratch sweep (not a testbench):
+The currents come from a scratch operating point of the schematic at tt and 1.8 V with the outputs at VCM. The tail has nine fingers for 16 uA rather than eight. Its drain sits at 0.17 V against the diode's 0.71 V, and there a finger gives about 10% less than the diode's. With nine, a scratch run of the same schematic at all five corners with a unity common-mode loop (as cmfb2 closes it) put cmfb 4.6 to 8.8 mV above the ib diode, so cmfb2 leaves the output common mode that far above VCM.
 
-| Corner | Supply | ib | Lowest gain |
+The cascode gates come from weak diodes. The PMOS cascode diode (xmb6, w = 0.42 um, l = 1.4 um) leaves 0.23 V across the sources at tt and 0.31 V at ss_hot, which keeps the cascodes saturated at VCM + 0.31 V there. At ss_cold it leaves 0.15 V, just under the sources' saturation voltage, which costs about a dB of gain. A 50 fF MIM capacitor on each output sets the hold-phase crossover.
+
+The gain2 testbench measures the DC gain over the output range (`signoff sim signoff/core.toml gain2 --corner CORNER`, about 2 s a corner). ib comes from the bias block. Inductors close the DC loop from each output to the opposite input, shifted to ask for a differential output, and 1 F capacitors hold the inputs at AC. A common-mode loop of gain 100 on cmfb holds the outputs within a millivolt of VCM, so each output reaches exactly VCM ± 0.31 V at the ends of the 13-point sweep. The figure is the least gain over the sweep. A failed operating point ends the run with no figure, because ngspice would otherwise fall back to a transient operating point and print a gain from it. The ota2_gain row asks for 50 dB at every corner.
+
+| Corner | Supply | Least gain, extracted | Least gain, schematic |
 |---|---|---|---|
-| tt | 1.7 V | 10 uA | 61.0 dB |
-| ss_cold | 1.7 V | 6 uA | 62.9 dB |
-| ss_cold | 1.7 V | 10 uA | 59.8 dB |
-| ss_hot | 1.7 V | 10 uA | 55.0 dB |
-| ff_cold | 1.7 V | 10 uA | 60.5 dB |
-| ff_hot | 1.7 V | 10 uA | 56.6 dB |
+| tt | 1.8 V | 63.3 dB | 63.3 dB |
+| ss_hot | 1.7 V | 56.6 dB | 57.4 dB |
+| ss_cold | 1.7 V | 59.1 dB | 58.5 dB |
+| ff_cold | 1.9 V | 61.9 dB | 62.3 dB |
+| ff_hot | 1.9 V | 63.9 dB | 63.9 dB |
+
+The extracted column is Magic's extraction of ota2 as it is, which the core configuration simulates, and the schematic column is the same bench with `--schematic`. At every corner the gain is least at the ends of the range. At ss_hot it falls from 66.1 dB at VCM to 62.1 dB at ±0.26 V and 56.6 dB at ±0.31 V, where the PMOS cascodes reach the edge of saturation.
 
 ## Common-mode feedback
 
@@ -43,36 +61,16 @@ During reset, p1 is held high and the reset switches tie each summing node to VC
 
 The loop2 testbench (`signoff sim signoff/dsm.toml loop2 --corner CORNER --out build/int2`, about 12 s a corner) opens the loop at the OTA outputs with Tian's probe in the p1, p2 and reset configurations, with the switches held by DC levels, the quantizer on the outputs, and v1 driven through 300 ohm. The charge on the capacitors has no DC solution, so the testbench sets the CMFB node and the summing nodes to the steady state of the clocked circuit through 1 GH inductors. Each configuration is a separate copy with its own references, and ib comes from a bias block of its own in each copy.
 
-| Corner | DM p1 | DM p2 | DM reset | CM p1 | CM p2 | CM reset |
+| Corner | DM p1 | DM p2 | DM reset peak | CM p1 | CM p2 | CM reset peak |
 |---|---|---|---|---|---|---|
-| tt | 76.6° (116 MHz) | 95.1° (33 MHz) | 76.8° (111 MHz) | 87.7° | 91.5° | 87.6° |
-| ss_cold | 76.7° (106 MHz) | 110.1° (36 MHz) | 76.4° (108 MHz) | 85.2° | 98.4° | 87.7° |
-| ss_hot | 77.9° (93 MHz) | 102.5° (27 MHz) | 78.4° (89 MHz) | 88.3° | 95.0° | 88.3° |
-| ff_cold | 75.1° (139 MHz) | 90.7° (41 MHz) | 74.9° (133 MHz) | 87.0° | 89.5° | 87.2° |
-| ff_hot | 76.8° (112 MHz) | 91.7° (32 MHz) | 77.2° (104 MHz) | 87.8° | 90.0° | 87.8° |
+| tt | 77.6° (47.5 MHz) | 90.0° (19.1 MHz) | −40.3 dB | 86.6° (23.8 MHz) | 89.2° (15.1 MHz) | −34.8 dB |
+| ss_cold | 79.7° (36.3 MHz) | 98.4° (14.8 MHz) | −22.9 dB | 85.9° (21.9 MHz) | 92.2° (13.7 MHz) | −17.2 dB |
+| ff_cold | 78.1° (54.9 MHz) | 87.8° (22.9 MHz) | −54.8 dB | 86.7° (26.5 MHz) | 88.3° (18.1 MHz) | −45.1 dB |
 
-The lowest margins are 74.9° differential (ff_cold, reset) and 85.2° common mode (ss_cold, p1), against 60° and 50°.
+These runs (`signoff sim signoff/core.toml loop2 --corner CORNER`) use the extraction of sc2, ota2 and cmfb2 as it is. In reset the loop gain stays below 1, so that configuration has no crossover and its peak is given. The lowest margins are 77.6° differential and 85.9° common mode, against 60° and 50°. The hot corners have not been run on this drawing. The modulator's configuration, which simulates the merged extraction, gives the same 77.6° and 86.6° at tt (`signoff sim signoff/dsm.toml loop2 --corner tt`). Before the bias was redrawn the extracted ota2 gave 82.7° and 87.2° at tt.
 
-Outside signoff, the same deck was also run at the crossings of the specification's ranges, all at 1.7 V: sf and fs at −40 C gave 76.7° and 76.3° differential and 86.9° and 84.3° common mode, ff at 125 C gave 76.5° and 87.8°, and ss_cold with the 6 uA that the bias block gives there gave 73.8° and 85.7°.
+Outside signoff, the same deck was also run on the schematic at the crossings of the specification's ranges, before the bias was redrawn, all at 1.7 V: sf and fs at −40 C gave 76.7° and 76.3° differential and 86.9° and 84.3° common mode, ff at 125 C gave 76.5° and 87.8°, and ss_cold with the 6 uA that the bias block gives there gave 73.8° and 85.7°.
 
 ## Drawn
 
-sc2, ota2 and cmfb2 are drawn leaves (see the layout notes), and every bench simulates their
-extraction. The drawn fingers are narrower than the schematic's single devices in several places
-(ota2's sources in 2 um fingers, its tail in 2 um, the bias mirror in 1.25 um, the sinks in
-0.9 um), and at these widths the kit's models give each finger a current per micron of its own.
-For the sinks that moved the common-mode balance enough to miss the reset row, so they were
-resized and the schematic now gives them as nf = 4. The sources and bias devices have not been
-gone over in the same way yet: with them drawn, ota2's least gain within ±0.62 V differential is
-51.6 dB at tt and 37.4 dB at ss_hot, and its output stops at 0.50 V differential there, against
-62.6 dB, 55.9 dB and 0.80 V when ota2 was a schematic. Scratch runs of the model bench at ss_hot,
-each with one group of the merged extraction put back to the schematic's single devices, located
-it: with the PMOS sources (xm3p, xm3n) as single 8 um devices the least gain is 50.7 dB and the
-output reaches 0.70 V; the tail gives 40.9 dB and 0.60 V; the bias mirror, the cascodes and the
-input pair each move the gain by about 1 dB or less. A 2 um source finger carries another current
-per micron than the single 2.3 um diode xmb5 that sets it, which moves the folding branches'
-current against the sinks' and takes the output headroom at ss_hot (the currents were not
-printed in these runs). The model takes the measured
-curve at each corner, and no row rests on it alone, but the next pass over ota2 should draw xmb5
-and xmb4 in the sources' 2 um fingers, give every ratioed device nf in the schematic, and retune
-the ratios.
+sc2, ota2 and cmfb2 are drawn leaves (see the layout notes), and every bench simulates their extraction. In ota2 the fingers of the layout are the fingers of the schematic, so Magic's extraction and the schematic give the same currents and the gain within 0.8 dB of each other (table above). DRC and LVS of ota2 and cmfb2 pass in the core configuration (`signoff run signoff/core.toml --only drc,lvs`), and ota2 is 53.8 um by 37.2 um (2000 um2). The earlier drawing, with single bias devices setting finger arrays, lost range at ss_hot (see the second integrator's failures notes, "Range lost at ss_hot in the drawing").

@@ -11,3 +11,5 @@
 **Dead operating point at sf and −40 C.** With the CMFB setter written as v(ib) plus the output error, the solver found a state with ib and cmfb near −0.8 V. The CMFB switches, whose gates sat far above those nodes, conducted and carried the 10 uA of ib into the setter, and the loop gain was below 1 in every configuration. A `.nodeset` on ib and cmfb did not move it. The setter now uses max(v(ib), 0.4 V). The floor never acts in the normal state, where ib sits between 0.64 and 0.75 V. Seen in a scratch run of the loop deck at sf, −40 C and 1.7 V.
 
 **Hold-phase margin.** Without output capacitors the p1 differential loop crossed at 212 MHz with 65.6° at tt and 63.7° at ff_cold. A 50 fF MIM capacitor on each output brought these to 74° and 72°, and the larger quantizer input pair later to 76.5° and 75°.
+
+**Range lost at ss_hot in the drawing.** The PMOS sources were drawn as 2 um fingers while the diode that set them (xmb5) was one 2.3 um device, and the tail's 2 um fingers were set by a diode of 1.25 um fingers. The kit's models give a narrow finger a current per micron of its own, so the drawn sources carried 16 uA instead of 12.6 uA, the output branches 8.4 uA instead of 4.8 uA, and the larger overdrives of the cascodes and sinks took the headroom. At ss_hot the least gain over ±0.31 V per output was 36.2 dB on the extracted ota2, and 36.5 dB on the schematic with the drawn fingers given as nf, against 56.9 dB on the schematic of single devices (first version of the gain2 testbench and a scratch copy of it, both with a unity common-mode loop). The bias devices are now drawn in the fingers of the devices they set (1 um by 1 um for xmb0, xmb1, xmb2, the tail and the sinks, 2 um by 1 um for xmb5, xmb4 and the sources), the schematic gives each its nf, and xmb5 sits under a replica cascode (xmb7) so that it sees the sources' drain voltage. The tail went to nine fingers and the sinks to two a side to hold the current balance. The least gain on the extracted ota2 is now 56.6 dB at ss_hot and at least 59.1 dB at the other corners. The currents are from scratch operating points of the schematic at tt.

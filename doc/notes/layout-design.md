@@ -106,13 +106,16 @@ Magic's extraction as it is.
 ## Second integrator's amplifier and CMFB
 
 ota2 is drawn as ota1 is, in five rows: the PMOS sources (xm3p, xm3n as ABBA by drain strip in
-2 um fingers with a dummy at each end, then the bias diodes xmb5 and xmb4), the PMOS cascodes
-(xm5p, xm5n, xm5p with one, two and one fingers), the NMOS cascodes with the tail, the input
-pair and the sinks with the bias mirror. The input pair is one diffusion of eight 1 um fingers,
+2 um fingers with a dummy at each end, then xmb4 and xmb5 in one diffusion of the same fingers),
+the PMOS cascodes (xm5p, xm5n, xm5p with one, two and one fingers, then the replica cascode xmb7
+in three of the same fingers), the NMOS cascodes with the tail in nine 1 um fingers, the input
+pair, and the sinks with the bias mirror. The input pair is one diffusion of eight 1 um fingers,
 gated inp, inn, inn, inp, inp, inn, inn, inp around shared tail strips, with foldn drains at both
-ends and no dummies. The sinks xm9p and xm9n are ABBA with a dummy at each end, and xmb0, xmb1
-and xmb2 share 1.25 um fingers. xmb4, xmb5 and xmb6 have sizes of their own and stand alone, and
-the bias diffusion's last dummy is tied to bpc. cmfb2 is drawn as cmfb1, with its own sizes.
+ends and no dummies. The sinks xm9p and xm9n are ABBA in 1 um fingers between two dummies, and
+xmb0, xmb1 and xmb2 are the same 1 um fingers over two diffusions. Every bias device thus has the
+finger of the devices it sets. Only the weak diodes xmb3 and xmb6 have sizes of their own. Each
+dummy has all its terminals on one net (vss, bpc or sinkp), since LVS drops only such devices.
+cmfb2 is drawn as cmfb1, with its own sizes.
 
 ## Switched-capacitor cells
 
@@ -167,7 +170,7 @@ top plate.
 |---|---|---|---|
 | sc1 | 238.3 | 88.2 | 21029 |
 | sc2 | 85.6 | 59.3 | 5073 |
-| ota2 | 54.6 | 36.9 | 2016 |
+| ota2 | 53.8 | 37.2 | 2000 |
 | cmfb2 | 29.3 | 22.3 | 652 |
 
 The charge ratios of the extracted cells come from the transfer testbench around ideal
