@@ -51,6 +51,8 @@ The gain2 testbench measures the DC gain over the output range (`signoff sim sig
 
 The extracted column is Magic's extraction of ota2 as it is, which the core configuration simulates, and the schematic column is the same bench with `--schematic`. At every corner the gain is least at the ends of the range. At ss_hot it falls from 66.1 dB at VCM to 62.1 dB at ±0.26 V and 56.6 dB at ±0.31 V, where the PMOS cascodes reach the edge of saturation.
 
+Beyond the row's range, a scratch copy of the bench on the schematic swept to ±0.40 V per output (0.8 V differential, about v2 at full scale) gave 53.8 dB at ±0.33 V and 42.9 dB at ±0.40 V at ss_hot, and at least 57.1 dB at ±0.40 V at the other corners.
+
 ## Common-mode feedback
 
 cmfb2 has a fixed Cc = 40 fF from each output to cmfb and a Cs = 20 fF per side that is charged to vcm − vbref on p1 and laid across Cc on p2. Its ports are outp, outn, cmfb, vcm, vbref, p1, p1b, p2, p2b, vdd and vss. vbref is ota2's own ib node, so the sinks carry their share of current when cmfb equals the diode voltage. The output common mode then sits off VCM by the mismatch between the two, which is −3 mV at tt and −32 mV at ss_cold with 6 uA of bias. Each cycle removes about a third of a common-mode error, so a start from a wrong charge on Cc takes about 15 cycles to settle to 1 mV.
