@@ -55,7 +55,7 @@ Beyond the row's range, a scratch copy of the bench on the schematic swept to ±
 
 ## Common-mode feedback
 
-cmfb2 has a fixed Cc = 40 fF from each output to cmfb and a Cs = 20 fF per side that is charged to vcm − vbref on p1 and laid across Cc on p2. Its ports are outp, outn, cmfb, vcm, vbref, p1, p1b, p2, p2b, vdd and vss. vbref is ota2's own ib node, so the sinks carry their share of current when cmfb equals the diode voltage. The output common mode then sits off VCM by the mismatch between the two, which is −3 mV at tt and −32 mV at ss_cold with 6 uA of bias. Each cycle removes about a third of a common-mode error, so a start from a wrong charge on Cc takes about 15 cycles to settle to 1 mV.
+cmfb2 has a fixed Cc = 40 fF from each output to cmfb and a Cs = 20 fF per side that is charged to vcm − vbref on p1 and laid across Cc on p2. Its ports are outp, outn, cmfb, vcm, vbref, p1, p1b, p2, p2b, vdd and vss. vbref is ota2's own ib node, so the sinks carry their share of current when cmfb equals the diode voltage. The output common mode then sits off VCM by the mismatch between the two, which is +4.6 to +8.8 mV over the five corners in the scratch run given under OTA. Each cycle removes about a third of a common-mode error, so a start from a wrong charge on Cc takes about 15 cycles to settle to 1 mV.
 
 During reset, p1 is held high and the reset switches tie each summing node to VCMI, each output to VCM and the CMFB node to ota2's ib node, so Ci2 and Cc hold their operating charge and nothing floats (see the reset notes).
 
