@@ -38,6 +38,9 @@ cdout dout 0 20f
 .save v(vdd) v(clk) v(q) v(rst_n) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 + v(rp) v(rpb) v(rn) v(rnb) v(rst) v(rstb) v(rstq) v(dout) i(vsup)
 
+* KLU took a sixth off the tt run with every figure the same to four digits.
+.options klu
+
 .control
 * Keep the maximum step at 0.2 ns: with 1 ns the flip-flops lost their first edges after reset at ff_hot.
 tran 20p 5.5u 0 0.2n

@@ -289,3 +289,69 @@ exercises it. A row whose check does not exist yet says so.
        with each change of the benches. The drawn leaves are merged by
        parallel finger in the whole-circuit runs.
      - CI wall time on 8 and 2 cores with the CPU total (CI time notes)
+   * - DR24
+     - With the input and the DAC sharing Cs1, a -3 dBFS tone sits at
+       0.707 of the DAC level, where the loop's own third harmonic
+       (-82 dBc in the ideal loop) lands near the top of the band. The
+       ideal loop gave 78.2 dB at its worst tone and the model 78.9 dB
+       at 2.47 kHz at tt, and a full-scale input overloaded the loop
+       (72.3 dB at -1 dBFS, 48.4 dB at 0 dBFS in the level sweep).
+     - misses sndr; full scale unusable
+     - The input is sampled on three of the four Cs1 units, so b1 is
+       3/4 of a1 and the ones density is 0.5 + 0.375 x. The fourth unit
+       has its own p1 level, which int1 ties to VCM. The model takes b1
+       and a1 from the transfer run at the corner, the chain and the
+       logic testbench expect the new density, and the level sweep runs
+       to +1 dBFS.
+     - sndr over the tone set at every corner; sndr_full_scale (0 dBFS,
+       at least 74 dB, model); b1 on sc1 (drawn leaves); the level
+       sweep (model sweep record)
+   * - DR25
+     - With the fourth unit's p1 level at VCM the settle testbench cannot
+       make the 0.8 V step inside the rails (0.70 V at most at 1.7 V),
+       so settling would read fast and the model's settling terms would
+       be fitted to the wrong step.
+     - settling row measured on another step
+     - sc1 has ports for the fourth unit's p1 level. The settle and
+       reduction testbenches tie them to the input, and each fails unless
+       the step it made is 0.8 V within 1%.
+     - settle, reduction (step_v printed); unit tests of the step check
+   * - DR26
+     - Most of ota1's in-band flicker came from the NMOS sinks (63%),
+       and widening the pair and the sources alone left 20.5 to 21 uV
+       after the input's 4/3 referral.
+     - margin of noise and sndr
+     - The sinks are treated with the pair and the sources, and the
+       noise testbench prints each term referred to the input through
+       the input's share of Cs1.
+     - noise at 125 C, noise_budget (at most 20 uV)
+   * - DR27
+     - The 0.8 V step moves 6.4 pC with Cs1 at 2 pF instead of 4.8 pC,
+       while the enhancer's burst grows only with the kick.
+     - erodes settling at ss_cold; blocks the high-resolution mode
+     - The first integrator's drive scales by 4/3: ota1's tail, sources
+       and sinks, and the enhancer's currents and CB. The enhancer sweep
+       was rerun at tt and ss_cold on the 0.8 V step.
+     - settle at every corner with 80 samples, reduction, sre_static; the
+       enhancer sweep record
+   * - DR28
+     - Drawn ota2 lost range at ss_hot (37.4 dB of gain within
+       +-0.62 V differential, against 55.9 dB as a schematic), because
+       its PMOS sources were drawn in 2 um fingers while the diode that
+       sets them was a single device. With the input at 3/4 of the DAC,
+       v2 reaches 0.78 V at full scale.
+     - margin of sndr at full scale
+     - The bias devices are drawn in the fingers of the devices they
+       set, every ratioed device has its nf in the schematic, and a gain
+       testbench holds the gain over the range.
+     - ota2_gain (at least 50 dB over +-0.31 V per output, every corner,
+       extracted ota2)
+   * - DR29
+     - CI took 94.4 minutes on 2 cores and 35.7 minutes on 8, over the
+       30-minute aim, with the five whole-circuit runs at about 60% of
+       the CPU.
+     - CI time
+     - The whole-circuit testbench runs on the KLU solver, which took
+       30% off its tt run with the same density, power and model delta.
+       The noise testbench keeps the sparse solver.
+     - both CI wall times with the CPU total (CI time notes)

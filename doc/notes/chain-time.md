@@ -256,3 +256,9 @@ two solvers' small differences in charge until the loop corrects them, which it 
 a decision. After the first differing decision the bit sequences part, as any run of a loop does
 on a numerical difference, and the density over 256 cycles stays the same. The chain testbench
 now runs with KLU. The noise testbench keeps the sparse solver, because KLU breaks `.noise`.
+
+The phases testbench (the logic on its switch loads, 5.5 us at a 0.2 ns maximum step) took 102 s
+at tt with the sparse solver through `signoff sim`, and its deck run alone with `.options klu`
+took 84 s with every figure the same to four digits (dead time 3.786 ns, lags 2.383 and 2.362 ns,
+edge 0.6055 ns, supply current 10.24 uA). It now runs with KLU. Device bypass moved the dead time
+by 0.08 ns and the p2 lag by 0.13 ns, so we left it out there.
