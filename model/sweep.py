@@ -279,7 +279,10 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
         + (", so the scatter belongs to the loop and not to the tt parameters." if spread["ideal"] >= spread["tt"] / 2
            else "."),
         "",
-        f"Above the peak the SNDR falls to {sine_tt[-1]['sndr_db']:.1f} dB at -1 dBFS and {sine_tt[0]['sndr_db']:.1f} dB at 0 dBFS.",
+        f"Above the peak the SNDR falls to {sine_tt[-1]['sndr_db']:.1f} dB at -1 dBFS, {sine_tt[0]['sndr_db']:.1f} dB at 0 dBFS",
+        f"and {sine_tt[1]['sndr_db']:.1f} dB at +1 dBFS. The input is sampled on three of the four Cs1 units, so the",
+        f"conversion gain is {CONVERSION_GAIN} of the density range per full scale and a full-scale sine reaches",
+        f"{INPUT_SHARE} of the DAC level. The loop overloads only beyond the DC limits given under DC transfer.",
         f"The clipping column compares each run from {CLIP_CHECK_FROM} dBFS up with the same run with the",
         "output limits removed, and a run whose bits differ from those has clipped.",
         (f"The tt set clips at {', '.join(f'{level:d}' for level in sine_clipped)} dBFS only." if sine_clipped
@@ -299,8 +302,8 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
         "",
         "## DC transfer",
         "",
-        f"Each of the {DC_INPUTS.size} DC inputs from -1 to +1 of full scale is counted over {DC_RECORD} decisions",
-        "after the usual 32 of warm-up, and its ones density is compared with the ideal 0.5 + 0.375 x.",
+        f"Each of the {DC_INPUTS.size} DC inputs from {DC_INPUTS[0]:+.1f} to {DC_INPUTS[-1]:+.1f} of full scale is counted over {DC_RECORD} decisions",
+        f"after the usual 32 of warm-up, and its ones density is compared with the ideal 0.5 + {CONVERSION_GAIN} x.",
         f"The modulator is taken as overloaded where the density is off by more than {OVERLOAD_ERROR}.",
         "Clipping is found as for the sine, by the comparison with the output limits removed.",
         "",
