@@ -7,13 +7,15 @@ PDK. Full scale is ±0.8 V differential from an external reference, the supply i
 the temperature range is -40 to 125 C. A decimation filter follows later.
 
 Both integrators delay by one clock (Boser-Wooley form), so the noise transfer function is
-(1 - z^-1)^2. The first integrator pairs a folded-cascode OTA with a Nagaraj slew-rate enhancer
-whose complementary input pairs are joined at their sources by a boosting capacitor CB. The
+(1 - z^-1)^2. The input is sampled on three of the four 0.5 pF units of Cs1, and the DAC moves all
+four, so the ones density is 0.5 + 0.375 of the input in full scales, and a full-scale input
+reaches three quarters of the DAC level, where the loop does not overload. The first integrator
+pairs a folded-cascode OTA with a Nagaraj slew-rate enhancer whose complementary input pairs are joined at their sources by a boosting capacitor CB. The
 capacitor makes the enhancer fire early even though its static current is only about 6% of the
 OTA's, and the enhancer cuts off fully once the output has settled. Everything else is plain.
 
 ```
-           Cs1/Ci1 = 1/4          Cs2/Ci2 = 1/2, Cd2/Ci2 = 1/4
+      Cs1/Ci1 = 1/4, input 3/16   Cs2/Ci2 = 1/2, Cd2/Ci2 = 1/4
  VINP ──►┌───────────────┐ v1 ┌────────────────┐ v2 ┌──────────────┐ q
  VINN ──►│ int1          ├───►│ int2           ├───►│ quant        ├──┬──► logic ──► DOUT
          │ sc1           │    │ sc2            │    │ StrongARM+SR │  │

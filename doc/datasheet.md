@@ -1,7 +1,9 @@
 # dsm datasheet
 
 dsm converts a differential voltage into a 1-bit stream at 2.048 MHz whose ones density follows
-the input: a density of (1 + u/FS)/2, where u is VINP - VINN and FS is 0.8 V. The stream is meant
+the input: a density of 0.5 + 0.375·u/FS, where u is VINP - VINN and FS is 0.8 V. The input is
+sampled on three of the four units of the first integrator's DAC capacitor, so a full-scale input
+reaches three quarters of the DAC level and is converted without overload. The stream is meant
 for a decimation filter with an oversampling ratio of 128, which gives a signal band of 8 kHz.
 
 ## Pins
@@ -10,7 +12,7 @@ for a decimation filter with an oversampling ratio of 128, which gives a signal 
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VINP, VINN | analog input | differential input, ±0.8 V full scale, sampled on 1.5 pF per side |
-| VREFP, VREFN | reference | 1.3 V and 0.5 V from the platform's reference, switched onto 1.5 pF each cycle |
+| VREFP, VREFN | reference | 1.3 V and 0.5 V from the platform's reference, switched onto 2 pF per side each cycle |
 | VCM | reference | 0.9 V, common mode of the references, the outputs of both integrators and VCMI |
 | CLK | digital input | 2.048 MHz, 50% duty; high is the sampling phase p1, low the integrating phase p2 |
 | RST_N | digital input | asynchronous reset, active low |

@@ -4,11 +4,11 @@ The model (model/dsm_model.sv) stands for the analog part of the modulator: both
 
 ## Equations
 
-With u the input sampled at the end of p1, y = ±(VREFP − VREFN) the DAC level picked by rp or rn in p2, and v1, v2 the differential outputs, each cycle does:
+With u the input sampled at the end of p1 on the three input units of Cs1, y = ±(VREFP − VREFN) the DAC level picked by rp or rn in p2 on all four units, and v1, v2 the differential outputs, each cycle does:
 
 | Step | Equation | Parameters |
 |---|---|---|
-| int1 charge transfer | v1' = p1·v1 + g1·a1·(u − y), with g1 = 1/(1 + (1 + a1 + ap1)/A1) and p1 = (1 + (1 + ap1)/A1)·g1 | a1, ap1, A1(v1) |
+| int1 charge transfer | v1' = p1·v1 + g1·(b1·u − a1·y), with g1 = 1/(1 + (1 + a1 + ap1)/A1) and p1 = (1 + (1 + ap1)/A1)·g1 | a1, b1, ap1, A1(v1) |
 | int1 settling | v1' −= ε(v1' − v1), the error left after slewing at SR1 and then a single pole τ1 in the window | τ1, SR1, window |
 | int1 leakage | v1' −= (I0 + G·v1)·T/Ci1 | reset-switch off current |
 | int1 clipping | v1' limited to ±CLIP1 | gain sweep |
@@ -24,7 +24,8 @@ model/characterise.py runs these block simulations at the corner, through signof
 
 | Parameter | Source |
 |---|---|
-| a1, a2, b2, Ci1, Ci2 | capacitor areas between the nodes of sc1 and sc2 in their schematics (equal unit capacitors, so area ratios are charge ratios); the drawn cells hold each ratio within 1% in the transfer bench |
+| a1, b1, a2, b2 | benches/transfer.sp: sc1 and sc2 as the corner's netlist holds them (drawn cells extracted) around ideal amplifiers, each step's charge over Ci; b1 is the three input units of Cs1, a1 all four as the DAC moves them |
+| Ci1, Ci2 | capacitor areas in the schematics of sc1 and sc2 |
 | ap1, ap2 | model/decks/sumcap.sp: each summing node driven in antiphase in p2 with the outputs held, less Ci and the switched-in capacitors, which a second run of the cell alone gives; so the OTA's and the enhancer's inputs and the extracted wiring of sc1 and sc2 are in it |
 | A1(v), CLIP1 | model/decks/gain.sp: ota1 with sre1, DC-closed and AC-open, output swept over ±1 V differential; CLIP is where the gain first falls below 40 dB |
 | A2(v), CLIP2 | the same deck, ota2 |
@@ -40,13 +41,13 @@ Note that the reset switches tie the summing nodes to VCMI and the outputs to VC
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| model | the block simulations above, then a −3 dBFS sine at 2 kHz (bin 63 of 65536, coherent, 4-term Blackman-Harris window) | sndr_db, every parameter |
+| model | the block simulations above, then coherent sines at −3 dBFS and at 0 dBFS at five tones (1, 2.5, 4, 5.5 and 7 kHz, bins 31, 79, 127, 175 and 223 of 65536, 4-term Blackman-Harris window) | sndr_db and sndr_full_scale_db (each the lowest of its five tones), each tone's SNDR, every parameter |
 | chain | the whole circuit on transistors (+0.3 FS DC, 32 cycles after reset, then 256 counted) and, beside it, the block simulations; then the model from the transistors' reset state with the same stimulus and the same DOUT read instants | density_err, power_mw, model_delta, bits_differ |
 | logic | the logic with the model (ideal parameters) in a self-checking testbench | failures |
 
 Each bench makes its own parameters, because benches share no results. The chain bench keeps both bit streams side by side in bits.txt of its run folder.
 
-The SNDR of this loop at −3 dBFS depends on the tone and even on the last digits of its amplitude. With the ideal parameter set (model/ideal) the model testbench gives 82.9 dB at bin 63 and 84.5 dB at bin 131 of the same 65536-cycle record at exactly −3 dBFS, and 82.0 dB at bin 63 with the amplitude 0.00005 dB higher (0.70795 of full scale). So the figure is a property of the quantization pattern as much as of the circuit, and a difference of a dB between corners means little. We keep the 2 kHz tone, whose second and third harmonics fall inside the band.
+The SNDR of this loop at −3 dBFS depends on the tone and even on the last digits of its amplitude. With the ideal parameter set (model/ideal) and the input still sharing the DAC capacitor (b1 = a1), the model testbench gave 82.9 dB at bin 63 and 84.5 dB at bin 131 of the same 65536-cycle record at exactly −3 dBFS, and 82.0 dB at bin 63 with the amplitude 0.00005 dB higher (0.70795 of full scale). So the figure is a property of the quantization pattern as much as of the circuit, and a difference of a dB between corners means little. For this reason the model bench takes the lowest SNDR over five tones fixed across the band.
 
 ## Limits of the model
 

@@ -10,7 +10,7 @@ of the whole modulator was made for this record.
 
 Made by `make sweep-model`, which runs that simulation and then `python3 model/sweep.py
 build/sweep_model/spec/model/tt/params.svh` and `python3 doc/plots_sweep.py`. The data are in
-model_sweep.csv beside this document. The sweep itself took 3.7 minutes on 2 processes.
+model_sweep.csv beside this document. The sweep itself took 3.6 minutes on 2 processes.
 
 ## Parameters
 
@@ -20,16 +20,16 @@ with its noise seed (1), so every run repeats exactly.
 | Parameter | tt | Ideal set | Unit |
 |---|---|---|---|
 | ota1 gain, least over its gain table | 59.9 | 200 | dB |
-| ota2 gain, least over its gain table | 36.6 | 200 | dB |
+| ota2 gain, least over its gain table | 54.4 | 200 | dB |
 | int1 output limit (CLIP1) | 1.000 | 10 | V |
-| int2 output limit (CLIP2) | 0.898 | 10 | V |
-| int1 time constant (TAU1) | 4.234 | 0.001 | ns |
-| int1 slew rate (SLEW1) | 27.1 | 1e6 | V/µs |
-| int2 time constant (TAU2) | 9.181 | 0.001 | ns |
+| int2 output limit (CLIP2) | 0.999 | 10 | V |
+| int1 time constant (TAU1) | 5.429 | 0.001 | ns |
+| int1 slew rate (SLEW1) | 19.8 | 1e6 | V/µs |
+| int2 time constant (TAU2) | 8.322 | 0.001 | ns |
 | reset-switch leakage of int1 and int2 | 0.00 | 0 | pA |
 | comparator offset | 0.074 | 0 | µV |
 | comparator hysteresis | 386.1 | 0 | µV |
-| input noise per sample (INPUT_NOISE) | 167.9 | 0 | µV rms |
+| input noise per sample (INPUT_NOISE) | 163.3 | 0 | µV rms |
 
 ## SNDR against level
 
@@ -39,100 +39,111 @@ is taken over the 8 kHz band with the Blackman-Harris window of the spectrum mea
 the tone is below the noise at the lowest levels, the signal bin is taken from the stimulus rather
 than searched for. Levels are in dBFS of the ±0.8 V differential full scale.
 
-The peak SNDR is 84.09 dB at -4 dBFS, and at -3 dBFS it is 81.87 dB at this tone. The dynamic range
-is 89.0 dB: a line of unity slope through the points from -80 to -35 dBFS reaches 0 dB SNDR at -89.0
-dBFS. The free slope of those points is 0.959 dB per dB. Near 0 dB SNDR the window's main lobe holds
+The peak SNDR is 84.22 dB at -2 dBFS, and at -3 dBFS it is 83.47 dB at this tone. The dynamic range
+is 87.8 dB: a line of unity slope through the points from -80 to -30 dBFS reaches 0 dB SNDR at -87.8
+dBFS. The free slope of those points is 0.969 dB per dB. Near 0 dB SNDR the window's main lobe holds
 noise as well as the tone, so those points read high and are left out of the fit.
 
-Over those levels the noise in the band (signal less SNDR) moves between -91.5 and -86.3 dBFS, so
+Over those levels the noise in the band (signal less SNDR) moves between -91.1 and -84.2 dBFS, so
 single steps of the curve can be steeper or flatter than 1 dB per dB. The noise of the ideal set
-moves by 5.5 dB over the same levels, against 5.2 dB at tt, so the scatter belongs to the loop and
+moves by 9.4 dB over the same levels, against 6.9 dB at tt, so the scatter belongs to the loop and
 not to the tt parameters.
 
-Above the peak the SNDR falls to 72.3 dB at -1 dBFS and 48.4 dB at 0 dBFS. The clipping column
+Above the peak the SNDR falls to 82.9 dB at -1 dBFS and 81.5 dB at 0 dBFS. The clipping column
 compares each run from -10 dBFS up with the same run with the output limits removed, and a run whose
-bits differ from those has clipped. The tt set clips at 0 dBFS only.
+bits differ from those has clipped. No run of the tt set clips.
 
 | Level (dBFS) | Signal, tt (dBFS) | Noise, tt (dBFS) | SNDR, tt (dB) | SNDR, ideal set (dB) | Clipped, tt |
 |---|---|---|---|---|---|
-| -100 | -98.09 | -91.75 | -6.34 | -17.69 | not checked |
-| -95 | -94.04 | -92.02 | -2.02 | -11.51 | not checked |
-| -90 | -89.50 | -91.58 | 2.07 | -0.84 | not checked |
-| -85 | -84.76 | -90.86 | 6.10 | 3.80 | not checked |
-| -80 | -79.89 | -91.53 | 11.64 | 8.39 | not checked |
-| -75 | -74.95 | -86.93 | 11.97 | 12.60 | not checked |
-| -70 | -69.97 | -89.61 | 19.64 | 19.09 | not checked |
-| -65 | -64.99 | -90.36 | 25.37 | 23.55 | not checked |
-| -60 | -60.00 | -90.79 | 30.79 | 33.07 | not checked |
-| -55 | -54.99 | -87.97 | 32.98 | 34.38 | not checked |
-| -50 | -50.00 | -87.96 | 37.96 | 39.19 | not checked |
-| -45 | -45.00 | -86.33 | 41.33 | 46.07 | not checked |
-| -40 | -40.00 | -88.59 | 48.59 | 51.20 | not checked |
-| -35 | -35.00 | -89.55 | 54.55 | 58.01 | not checked |
-| -30 | -30.00 | -90.04 | 60.04 | 63.20 | not checked |
-| -25 | -25.00 | -90.26 | 65.26 | 67.36 | not checked |
-| -20 | -20.00 | -90.06 | 70.06 | 73.96 | not checked |
-| -15 | -15.00 | -89.53 | 74.53 | 78.16 | not checked |
-| -10 | -10.00 | -89.89 | 79.89 | 82.20 | no |
-| -9 | -9.00 | -90.36 | 81.36 | 82.01 | no |
-| -8 | -8.00 | -88.29 | 80.29 | 83.86 | no |
-| -7 | -7.00 | -88.43 | 81.43 | 83.54 | no |
-| -6 | -6.00 | -88.63 | 82.63 | 84.95 | no |
-| -5 | -5.00 | -88.78 | 83.78 | 83.86 | no |
-| -4 | -4.00 | -88.09 | 84.09 | 84.68 | no |
-| -3 | -3.00 | -84.87 | 81.87 | 82.87 | no |
-| -2 | -2.00 | -81.45 | 79.45 | 78.47 | no |
-| -1 | -1.00 | -73.33 | 72.33 | 71.93 | no |
-| 0 | -0.00 | -48.44 | 48.44 | 45.77 | yes |
+| -100 | -98.15 | -91.93 | -6.22 | -18.24 | not checked |
+| -95 | -94.04 | -91.40 | -2.64 | -15.02 | not checked |
+| -90 | -89.54 | -91.90 | 2.36 | -5.05 | not checked |
+| -85 | -84.76 | -90.79 | 6.03 | 1.97 | not checked |
+| -80 | -79.87 | -91.13 | 11.26 | 5.25 | not checked |
+| -75 | -74.94 | -85.09 | 10.15 | 7.77 | not checked |
+| -70 | -69.97 | -87.54 | 17.57 | 14.82 | not checked |
+| -65 | -64.98 | -89.95 | 24.97 | 22.27 | not checked |
+| -60 | -59.99 | -88.84 | 28.85 | 29.30 | not checked |
+| -55 | -54.99 | -87.13 | 32.14 | 32.47 | not checked |
+| -50 | -49.99 | -87.70 | 37.71 | 38.16 | not checked |
+| -45 | -45.00 | -84.21 | 39.21 | 37.15 | not checked |
+| -40 | -40.00 | -87.80 | 47.80 | 49.29 | not checked |
+| -35 | -35.00 | -87.71 | 52.71 | 56.51 | not checked |
+| -30 | -30.00 | -88.22 | 58.22 | 58.89 | not checked |
+| -25 | -25.00 | -89.52 | 64.52 | 67.08 | not checked |
+| -20 | -20.00 | -87.66 | 67.66 | 70.23 | not checked |
+| -15 | -15.00 | -89.86 | 74.86 | 77.34 | not checked |
+| -10 | -10.00 | -87.74 | 77.74 | 79.81 | no |
+| -9 | -9.00 | -87.37 | 78.37 | 81.08 | no |
+| -8 | -8.00 | -88.38 | 80.38 | 81.55 | no |
+| -7 | -7.00 | -88.54 | 81.54 | 83.03 | no |
+| -6 | -6.00 | -88.83 | 82.83 | 83.36 | no |
+| -5 | -5.00 | -88.07 | 83.07 | 85.00 | no |
+| -4 | -4.00 | -86.58 | 82.58 | 85.84 | no |
+| -3 | -3.00 | -86.47 | 83.47 | 85.32 | no |
+| -2 | -2.00 | -86.22 | 84.22 | 85.47 | no |
+| -1 | -1.00 | -83.90 | 82.90 | 83.23 | no |
+| 0 | 0.00 | -81.52 | 81.52 | 81.82 | no |
+| 1 | 1.00 | -74.74 | 75.75 | 76.17 | no |
 
 ![SNDR against input level, model](plots/sndr_level.png)
 
 ## DC transfer
 
-Each of the 81 DC inputs from -1 to +1 of full scale is counted over 4096 decisions after the usual
-32 of warm-up, and its ones density is compared with the ideal (1 + x)/2. The modulator is taken as
-overloaded where the density is off by more than 0.01. Clipping is found as for the sine, by the
+Each of the 121 DC inputs from -1 to +1 of full scale is counted over 4096 decisions after the usual
+32 of warm-up, and its ones density is compared with the ideal 0.5 + 0.375 x. The modulator is taken
+as overloaded where the density is off by more than 0.01. Clipping is found as for the sine, by the
 comparison with the output limits removed.
 
-With the tt set the density stays within 0.01 of ideal over the whole sweep, from -1.000 to +1.000
-FS, so by that measure the modulator does not overload. Inside that range the largest error is
-0.00029, or 1.2 counts of 4096, and the density rises at every step. The largest error of the ideal
-set is 0.00029, so at this record length the error is that of the count and not of the tt
-parameters.
+With the tt set the density stays within 0.01 of ideal from -1.350 to +1.350 FS and overloads at
+-1.375 FS and +1.375 FS. Inside that range the largest error is 0.00625, or 25.6 counts of 4096, and
+the density rises at every step. The largest error of the ideal set is 0.00625, so at this record
+length the error is that of the count and not of the tt parameters.
 
-The integrators clip from -0.825 FS and from +0.900 FS on. Clipping changes the bits but moves the
+The integrators clip from -1.100 FS and from +1.200 FS on. Clipping changes the bits but moves the
 density by at most 0.00024 against the runs without output limits. The comparison can only show
 clipping that changes a bit, so it is not made where fewer than 8 bits of the record differ from the
-rest (-1.000, +1.000 FS). Every point is in the CSV, and the table shows every 0.1 FS.
+rest (-1.500, -1.475, -1.450, -1.425, -1.400, -1.375, -1.350, +1.350, +1.375, +1.400, +1.425,
++1.450, +1.475, +1.500 FS). Every point is in the CSV, and the table shows every 0.1 FS.
 
 | DC input (FS) | Ideal density | Density, tt | Error, tt | Clipped, tt | Error, ideal set |
 |---|---|---|---|---|---|
-| -1.0 | 0.0000 | 0.00000 | +0.00000 | not checked | +0.00000 |
-| -0.9 | 0.0500 | 0.05029 | +0.00029 | yes | +0.00029 |
-| -0.8 | 0.1000 | 0.10010 | +0.00010 | no | +0.00010 |
-| -0.7 | 0.1500 | 0.14990 | -0.00010 | no | -0.00010 |
-| -0.6 | 0.2000 | 0.20020 | +0.00020 | no | -0.00005 |
-| -0.5 | 0.2500 | 0.25000 | +0.00000 | no | +0.00000 |
-| -0.4 | 0.3000 | 0.30005 | +0.00005 | no | +0.00005 |
-| -0.3 | 0.3500 | 0.34985 | -0.00015 | no | -0.00015 |
-| -0.2 | 0.4000 | 0.40015 | +0.00015 | no | +0.00015 |
-| -0.1 | 0.4500 | 0.44995 | -0.00005 | no | -0.00005 |
-| +0.0 | 0.5000 | 0.50024 | +0.00024 | no | +0.00000 |
-| +0.1 | 0.5500 | 0.55005 | +0.00005 | no | +0.00005 |
-| +0.2 | 0.6000 | 0.59985 | -0.00015 | no | -0.00015 |
-| +0.3 | 0.6500 | 0.64990 | -0.00010 | no | +0.00015 |
-| +0.4 | 0.7000 | 0.69995 | -0.00005 | no | -0.00005 |
-| +0.5 | 0.7500 | 0.75000 | +0.00000 | no | +0.00000 |
-| +0.6 | 0.8000 | 0.79980 | -0.00020 | no | +0.00005 |
-| +0.7 | 0.8500 | 0.85010 | +0.00010 | no | +0.00010 |
-| +0.8 | 0.9000 | 0.89990 | -0.00010 | no | -0.00010 |
-| +0.9 | 0.9500 | 0.94971 | -0.00029 | yes | -0.00029 |
-| +1.0 | 1.0000 | 0.99976 | -0.00024 | not checked | +0.00000 |
+| -1.5 | -0.0625 | 0.00000 | +0.06250 | not checked | +0.06250 |
+| -1.4 | -0.0250 | 0.00000 | +0.02500 | not checked | +0.02500 |
+| -1.3 | 0.0125 | 0.01245 | -0.00005 | yes | -0.00029 |
+| -1.2 | 0.0500 | 0.05005 | +0.00005 | yes | +0.00029 |
+| -1.1 | 0.0875 | 0.08740 | -0.00010 | yes | -0.00010 |
+| -1.0 | 0.1250 | 0.12524 | +0.00024 | no | +0.00000 |
+| -0.9 | 0.1625 | 0.16235 | -0.00015 | no | +0.00010 |
+| -0.8 | 0.2000 | 0.19971 | -0.00029 | no | -0.00005 |
+| -0.7 | 0.2375 | 0.23755 | +0.00005 | no | +0.00005 |
+| -0.6 | 0.2750 | 0.27490 | -0.00010 | no | -0.00010 |
+| -0.5 | 0.3125 | 0.31250 | +0.00000 | no | +0.00000 |
+| -0.4 | 0.3500 | 0.35010 | +0.00010 | no | -0.00015 |
+| -0.3 | 0.3875 | 0.38745 | -0.00005 | no | -0.00005 |
+| -0.2 | 0.4250 | 0.42505 | +0.00005 | no | +0.00005 |
+| -0.1 | 0.4625 | 0.46265 | +0.00015 | no | +0.00015 |
+| +0.0 | 0.5000 | 0.50000 | +0.00000 | no | +0.00000 |
+| +0.1 | 0.5375 | 0.53735 | -0.00015 | no | -0.00015 |
+| +0.2 | 0.5750 | 0.57495 | -0.00005 | no | -0.00005 |
+| +0.3 | 0.6125 | 0.61255 | +0.00005 | no | +0.00005 |
+| +0.4 | 0.6500 | 0.65015 | +0.00015 | no | +0.00015 |
+| +0.5 | 0.6875 | 0.68726 | -0.00024 | no | +0.00000 |
+| +0.6 | 0.7250 | 0.72510 | +0.00010 | no | +0.00010 |
+| +0.7 | 0.7625 | 0.76245 | -0.00005 | no | -0.00005 |
+| +0.8 | 0.8000 | 0.80005 | +0.00005 | no | +0.00005 |
+| +0.9 | 0.8375 | 0.83740 | -0.00010 | no | -0.00010 |
+| +1.0 | 0.8750 | 0.87500 | +0.00000 | no | +0.00000 |
+| +1.1 | 0.9125 | 0.91260 | +0.00010 | no | +0.00010 |
+| +1.2 | 0.9500 | 0.94995 | -0.00005 | yes | -0.00029 |
+| +1.3 | 0.9875 | 0.98755 | +0.00005 | yes | +0.00029 |
+| +1.4 | 1.0250 | 1.00000 | -0.02500 | not checked | -0.02500 |
+| +1.5 | 1.0625 | 1.00000 | -0.06250 | not checked | -0.06250 |
 
 ![DC transfer, model](plots/dc_transfer.png)
 
 ## Ideal parameter set
 
-With the ideal set the peak SNDR is 84.95 dB at -6 dBFS, 82.87 dB at -3 dBFS and the dynamic range
-90.2 dB, against 84.09, 81.87 and 89.0 dB at tt. Its density stays within 0.01 of ideal from -1.000
-to +1.000 FS.
+With the ideal set the peak SNDR is 85.84 dB at -4 dBFS, 85.32 dB at -3 dBFS and the dynamic range
+87.7 dB, against 84.22, 83.47 and 87.8 dB at tt. Its density stays within 0.01 of ideal from -1.350
+to +1.350 FS.
