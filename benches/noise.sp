@@ -1,4 +1,4 @@
-First integrator noise estimate: OTA input noise from .noise, p2 loop crossover
+First integrator noise estimate: OTA input noise from .noise, its split by device, p2 loop crossover
 .include ../spice/tgate.spice
 .include ../spice/sc1.spice
 .include ../spice/ota1.spice
@@ -88,6 +88,12 @@ xnln non 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 noise v(nop,non) vnin dec 20 1 100meg
 setplot noise1
 wrdata inoise.txt inoise_spectrum
+
+* the signal band again, with each device's share for the split by group
+noise v(nop,non) vnin dec 5 1 10k 1
+setplot noise3
+set filetype = ascii
+write band.raw
 
 save xp xn yp yn i(vprp) i(vprn)
 

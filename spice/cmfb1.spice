@@ -2,12 +2,12 @@
 .subckt cmfb1 outp outn cmfb vcm vbref p1 p1b p2 p2b vdd vss
 
 * fixed sense capacitors
-xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ Cc 100 fF: a third of the sink gate load, keeps the divider near 0.3
-xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ as xccp
+xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ Cc 200 fF: the l = 3 um sinks load the node with 1.6 pF, so this keeps the divider near 0.2
+xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ as xccp
 
 * refreshed capacitors: vcm to vbref in p1, across Cc in p2
-xcsp tp bp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ Cs equal to Cc: error halves every cycle
-xcsn tn bn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ as xcsp
+xcsp tp bp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ Cs equal to Cc: error halves every cycle
+xcsn tn bn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ as xcsp
 
 * transmission gates, as tgate with wn = 0.5 and wp = 1
 xs1pn tp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tp to vcm in p1; LVT, minimum l: on at mid-rail at ss_cold, 1.7 V
