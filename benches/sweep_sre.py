@@ -18,7 +18,7 @@ from crossings import load, write_config
 ROOT = Path(__file__).resolve().parent.parent
 LINE = re.compile(r"^reduction (\S+): (.*)$")
 MIRROR = re.compile(r"^(xmo[pn][12] .* )m=30( .*)$", re.MULTILINE)
-CAP = re.compile(r"^(xcb .* )w=15\.66 l=15\.66( .*)$", re.MULTILINE)
+CAP = re.compile(r"^(xcb .* )w=[0-9.]+ l=[0-9.]+( .*)$", re.MULTILINE)
 
 
 def variant(k, cb, folder):
@@ -28,7 +28,7 @@ def variant(k, cb, folder):
     side = math.sqrt(cb * 500) - 0.15
     text, caps = CAP.subn(rf"\g<1>w={side:.2f} l={side:.2f}\g<2>", text)
     if mirrors != 4 or caps != 1:
-        sys.exit("spice/sre1.spice no longer has four m=30 output mirrors and one 0.5 pF CB")
+        sys.exit("spice/sre1.spice no longer has four m=30 output mirrors and one square CB")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sre1.spice").write_text(text)
     return folder / "sre1.spice"
@@ -60,7 +60,7 @@ def run(k, cb, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--k", default="10,20,30,40")
-    parser.add_argument("--cb", default="0.1,0.25,0.5,1", help="pF")
+    parser.add_argument("--cb", default="0.1,0.25,0.5,0.67,1", help="pF")
     parser.add_argument("--out", default="build/sweep_sre")
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--record", default="doc/sweep_sre.md")
