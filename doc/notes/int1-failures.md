@@ -18,3 +18,7 @@
 
 **Margin lost to long PMOS sources.** PMOS sources at l = 1.5 um (w = 136 um) cut the noise of each source from 4.4 to 2.7 uV but took the differential margin at ss_cold from 64.3 to 60.7 degrees, with the crossover unchanged. At l = 1 um (w = 106.4 um) the sources give 3.2 uV and the margin is 62.8 degrees with the input gm at 0.95 mS.
 
+
+**Bias copies off their ratio after the 4/3 resize.** The first cut of the resize drew the ib diode as three 3 um by 3 um sink fingers and its copies xmb1 and xmb2 as one 4.5 um finger each ("one and a half sink fingers"). The narrow fingers of the diode made the copies carry 5.46 uA instead of 4.49 uA (ss_hot), so the PMOS sources ran 22% more current a finger, bnc rose by 70 mV and bpc fell by 50 mV. The NMOS cascode of the low output left saturation (0.13 V across it against 0.14 V of saturation voltage) and the gain row fell from 58.1 to 53.5 dB at ss_hot (schematic). Widening the weak diodes by the same 1.2 brought back 56.6 dB, still short. The copies are now two sink fingers each, the bp diode three source fingers, so every ratio is a whole number of its diode's fingers and the sources run at the earlier current a finger: 59.4 dB (59.1 dB extracted). Seen in the gain bench at ss_hot, with operating points from a copy of its deck.
+
+**Noise split counted each device twice.** The first split by device group summed every vector of a device in the band rawfile, its total as well as its parts (flicker, channel, gate and body resistances), and each group came out 1.41 times too large, so the groups added up to more than the band term. The split now takes only the totals (a vector whose name, less its last part, is no other vector), and the groups add up to the band term within 0.01 uV.

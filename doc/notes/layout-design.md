@@ -29,24 +29,34 @@ one channel only.
 
 | Cell | Rows, top to bottom | Capacitors |
 |---|---|---|
-| ota1 | PMOS sources (two rows), PMOS cascodes and xmb6, NMOS cascodes with the tail and xmb8, input pair, sinks with xmb0 to xmb3 | xccp, xccn (19.9 um square) |
-| sre1 | PMOS bias with the PMOS pair, PMOS output mirrors, NMOS output mirrors, NMOS bias with the NMOS pair | CB (15.66 um square) |
-| cmfb1 | the PMOS halves of the eight transmission gates, then the NMOS halves | xccp, xccn, xcsp, xcsn (6.9 um square) |
+| ota1 | PMOS sources (three rows, xmb5 at the end of the third), PMOS cascodes and xmb6, NMOS cascodes with the tail and xmb8, input pair, sinks (two rows, the second ending in xmb0 to xmb3) | xccp, xccn (23 um square) |
+| sre1 | PMOS bias with the PMOS pair, PMOS output mirrors, NMOS output mirrors, NMOS bias with the NMOS pair | CB (18.11 um square) |
+| cmfb1 | the PMOS halves of the eight transmission gates, then the NMOS halves | xccp, xccn, xcsp, xcsn (9.8 um square) |
 
 The load capacitor side of ota1 is the script's `cload`. It follows the schematic's xccp and xccn.
 
 ## Matching
 
 - **ota1 input pair.** One diffusion holds xm1p, xm1n and xm1p with 5, 10 and 5 fingers of
-  10 um, sharing their tail strips, so both devices have their centroid in the middle. The ends
+  13.4 um, sharing their tail strips, so both devices have their centroid in the middle. The ends
   are foldn drains, so the pair has no dummies: a dummy there would load the folding node.
-- **PMOS sources.** xm3p and xm3n alternate by drain strip (two fingers to a drain) in two rows.
-  The bias diodes xmb4, xmb5 and xmb7 are in the middle of the rows. Each row is split by an
-  n-tap, and each half has a dummy finger at both ends with gate, source and drain on vdd.
-- **Cascodes.** The PMOS cascodes are xm5p, xm5n, tap, xm5n, xm5p in halves of six fingers, and
-  the NMOS cascodes xm7p, xm7n, xm7p with two, four and two fingers.
-- **Sinks.** xm9p and xm9n are drawn as ABBA by drain strip, followed by xmb0, which has the
-  sinks' finger. A dummy closes each end (on vss at one end and on ib at the other).
+- **PMOS sources.** xm3p and xm3n alternate by drain strip (two fingers to a drain) in three
+  rows, eight drains of each side to a row (48 fingers a side). The bias copies xmb4 and xmb7 are
+  in the middle of the first row. Each row is split by an n-tap, and each half has a dummy finger
+  at both ends with gate, source and drain on vdd; the longest half is 20 fingers (26 um), so no
+  p-diffusion lies 15 um or more from a tap. The bp diode xmb5 has three source fingers, which
+  cannot share the two-fingers-to-a-drain pattern, so it stands in its own diffusion after the
+  last tap of the third row.
+- **Cascodes.** The PMOS cascodes are xm5p, xm5n, tap, xm5n, xm5p in halves of eight fingers, and
+  the NMOS cascodes xm7p, xm7n, xm7p with two, four and two fingers of 5.4 um. The tail has twelve
+  fingers of 4 um next to them.
+- **Sinks.** xm9p and xm9n (16 fingers of 3 um by 3 um a side) are drawn in eight pieces, two
+  drains (four fingers) to a piece with a dummy on vss at each end and a p-tap between pieces, so
+  no diffusion lies more than about 10 um from a tap. The first row runs AB BA BA AB and the
+  second BA AB AB BA, so both sides have their centroid in the middle of the pair of rows. The
+  second row ends in the bias sinks, all in the sinks' finger: xmb1 and xmb2 (two fingers each)
+  in one diffusion behind a vss dummy, the ib diode xmb0 (three fingers) in another that ends in
+  a dummy shorted on ib, then the weak diode xmb3.
 - **Enhancer mirrors.** Each mirror row has two halves. A half interleaves pairs of output
   fingers of both sides (eight of one side, seven of the other) and ends in the diode finger on
   the inner side. The two diodes therefore sit at the centre of the row with a tap between them.
@@ -67,35 +77,47 @@ pex check).
 
 | Cell | Width (um) | Height (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
-| ota1 | 102.4 | 61.4 | 6286 | 666 |
-| sre1 | 74.5 | 29.9 | 2226 | 333 |
-| cmfb1 | 31.9 | 35.2 | 1121 | 100 |
+| ota1 | 165.6 | 76.4 | 12651 | 1138 |
+| sre1 | 76.9 | 31.1 | 2389 | 352 |
+| cmfb1 | 34.8 | 46.8 | 1626 | 125 |
 
-The largest wiring loads on signal nodes are about 110 fF on each folding node of ota1 and
-about 45 fF on each mirror node of sre1 (dn1, dn2, dp1, dp2).
+These are the core resized for Cs1 = 2 pF (first-integrator notes, Sizing). Before it, ota1 was
+102.4 um by 61.4 um (6286 um2, 666 fF), sre1 2226 um2 and cmfb1 1121 um2. ota1 doubled mostly
+through its sinks: 32 fingers of 3 um by 3 um in eight tapped pieces make two rows 105 um long.
+The largest wiring loads on signal nodes are about 200 fF on each folding node of ota1 (110 fF
+before; the third source row and the longer rows), about 120 fF on each output and 90 fF on the
+CMFB node, and about 45 fF on each mirror node of sre1 (dn1, dn2, dp1, dp2).
 
 ## Results
 
-The extracted figures come from `signoff run -j 2 signoff/core.toml` (SIGNOFF PASS), and the
-schematic figures from `signoff sim -j 2 signoff/core.toml loop1 residual --schematic`. Both ran
-on the same working tree, with ota1's load capacitors at 0.8 pF. The worst corner is over tt,
-ss_hot, ss_cold, ff_cold and ff_hot, and over 16 samples for the residual.
+For the core resized for Cs1 = 2 pF, the extracted figures come from `signoff sim -j 3
+signoff/core.toml loop1 residual` and the schematic figures from the same with `--schematic`
+(every leaf a schematic there, sc1 too); DRC and LVS from `signoff run` on a copy of core.toml
+whose library lists only ota1, sre1 and cmfb1, `--only drc,lvs` (both pass). The worst corner is
+over tt, ss_hot, ss_cold, ff_cold and ff_hot, and over 16 samples for the residual. The residual
+at tt is the worst of its 16 samples.
 
 | Row | Specification | Schematic tt | Extracted tt | Schematic worst | Extracted worst |
 |---|---|---|---|---|---|
-| pm_int1_dm | ≥ 60° | 73.4° | 71.7° | 70.5° (ff_cold) | 68.8° (ff_cold) |
-| pm_int1_cm | ≥ 50° | 90.8° | 90.8° | 89.0° (ss_cold) | 88.5° (ss_cold) |
-| sre_residual | ≤ 200 nA | 0.051 nA | 0.043 nA | 11.1 nA (ff_hot) | 6.8 nA (ff_hot) |
+| pm_int1_dm | ≥ 60° | 71.5° | 73.5° | 69.1° (ff_cold) | 71.8° (ff_cold) |
+| pm_int1_cm | ≥ 50° | 89.3° | 89.7° | 86.0° (ss_cold) | 86.3° (ss_cold) |
+| sre_residual | ≤ 200 nA | 0.057 nA | 0.044 nA | 14.7 nA (ff_hot) | 9.6 nA (ff_hot) |
+
+The crossing where pm_int1_dm was once missed (ss, 1.7 V, −40 C, passives low) gives 71.3°
+extracted. Before the resize (0.8 pF load capacitors) the extracted rows were 71.7° and 68.8°
+(ff_cold), 90.8° and 88.5° (ss_cold), and 0.043 nA and 6.8 nA (ff_hot).
 
 The residual is lower extracted because each of the 30 output units has its own mismatch draw
-there, while the schematic's m = 30 copies share one. DRC (KLayout and Magic) and LVS are clean
-on all three cells. The planted fault `pair_finger_swapped` (one xm1p finger drained into foldp)
-is caught by lvs on ota1.
+there, while the schematic's m = 30 copies share one. The planted faults are redone for the
+redrawn script and both are caught (a configuration holding only these two faults, `--only
+faults`): `pair_finger_swapped` (one xm1p finger drained into foldp) by lvs on ota1, and
+`sre_ith_low` (the enhancer's shunt sources at one unit, in the schematic and the script alike)
+by sre_residual, at 23 to 81 uA.
 
 ## Extracted netlists in the modulator's runs
 
-Magic extracts every finger and mirror unit as a transistor of its own (169 in ota1, 167 in
-sre1), which made the whole-circuit testbench 1.7 times slower than with the schematics. For the
+Magic extracts every finger and mirror unit as a transistor of its own (249 in ota1, 165 in
+sre1 since the resize), which made the whole-circuit testbench 1.7 times slower than with the schematics. For the
 modulator's configuration, `make merged` takes `signoff extract` of the three cells and merges
 the parallel fingers of each device into one instance with m (layout/merge.py). Models, sizes,
 junction totals and every extracted capacitor are kept, and the cells drop to 25, 28 and 20
