@@ -116,7 +116,7 @@ Extracted (merged):
 | ff_cold | 64.8 / 86.7 | 6.31 | 0.021 / 0.032 | 71.8 | 89.9 | 226.2 | 71.4 |
 | ff_hot | 60.0 / 79.6 | 6.29 | 3.3 / 21.9 | 73.2 | 90.4 | 330.9 | 64.7 |
 
-Reduction at tt is 48.2% on the schematic (55.4 ns with the enhancer, 106.8 ns without) and 55.3% extracted (55.7 ns, 124.6 ns), against 35% (stretch 45%). The noise at tt and 125 C is 18.28 uV on the schematic and 18.15 uV extracted (see Noise above). The input common-mode row (settle at VCM ± 0.1 V) gives 89.5 ns at worst on the schematic and 91.7 ns extracted, both at ss_cold. The whole modulator's supply power at tt and 1.8 V (chain bench, `signoff sim build/work.toml chain --corner tt`) is 0.608 mW with the core as schematic, against 0.512 mW before the resize and the 0.8 mW limit; the chain's density error there is 0.0008 and the model agrees (0).
+Reduction at tt is 48.2% on the schematic (55.4 ns with the enhancer, 106.8 ns without) and 55.3% extracted (55.7 ns, 124.6 ns), against 35% (stretch 45%). The noise at tt and 125 C is 18.28 uV on the schematic and 18.15 uV extracted (see Noise above). The input common-mode row (settle at VCM ± 0.1 V) gives 89.5 ns at worst on the schematic and 91.7 ns extracted, both at ss_cold. The whole modulator's supply power at tt and 1.8 V (chain bench, `signoff sim build/work.toml chain --corner tt`) is 0.608 mW with the core as schematic and 0.609 mW with it extracted (`signoff sim signoff/dsm.toml chain --corner tt`), against 0.512 mW before the resize and the 0.8 mW limit; the chain's density error there is 0.0008 and the model agrees (0). With the resized core extracted, the model bench (`signoff sim signoff/dsm.toml model`) gives an SNDR of 81.0 dB (ss_hot) to 82.7 dB at −3 dBFS and 77.0 to 78.0 dB at full scale over the five corners; the reset bench's rows hold at every corner with either rail start (int1's common mode within 18 mV).
 
 The earlier core on the same 2 pF step and benches gave 71.0 ns at tt and 101.5 ns at ss_cold nominal, and 121.2 and 171.7 ns at the worst of 16 samples there, so the resize removes about a quarter of the settling time at ss_cold. The worst mismatch sample at ss_cold (147 ns schematic, 139 ns extracted) is close to the settling limit, which binds only the nominal run; see Open points.
 
