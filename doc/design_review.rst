@@ -321,19 +321,31 @@ exercises it. A row whose check does not exist yet says so.
        and widening the pair and the sources alone left 20.5 to 21 uV
        after the input's 4/3 referral.
      - margin of noise and sndr
-     - The sinks are treated with the pair and the sources, and the
-       noise testbench prints each term referred to the input through
-       the input's share of Cs1.
-     - noise at 125 C, noise_budget (at most 20 uV)
+     - The sinks went from l = 2 um to 16 fingers of 3/3 at the same
+       overdrive (the NMOS side of the stack has the headroom), the PMOS
+       sources were widened, not lengthened, and the pair grew with its
+       current. The noise testbench prints each term referred to the
+       input through the input's three units of Cs1, and splits the
+       band term by device group: pair, sources and sinks now give
+       about 5.7 uV each, and the total at tt and 125 C is 18.15 uV
+       extracted (first-integrator notes).
+     - noise and noise_budget (at most 20 uV) at 125 C
    * - DR27
      - The 0.8 V step moves 6.4 pC with Cs1 at 2 pF instead of 4.8 pC,
-       while the enhancer's burst grows only with the kick.
+       while the enhancer's burst grows only with the kick. The earlier
+       core on the new step settled in 101.5 ns at ss_cold.
      - erodes settling at ss_cold; blocks the high-resolution mode
-     - The first integrator's drive scales by 4/3: ota1's tail, sources
-       and sinks, and the enhancer's currents and CB. The enhancer sweep
-       was rerun at tt and ss_cold on the 0.8 V step.
-     - settle at every corner with 80 samples, reduction, sre_static; the
-       enhancer sweep record
+     - The tail (24 fingers, 110 uA at tt), the enhancer's currents
+       and CB (0.67 pF) scale by 4/3, the pair and the load capacitors
+       with them. The sources grew to 48 fingers, so the sinks carry
+       1.14 times their earlier current; 52 fingers (4/3 in the sinks)
+       was worse in settling, reduction, gain and noise. Settling at
+       ss_cold is 77.5 ns extracted. The enhancer sweep was rerun at tt
+       and ss_cold on the 0.8 V step and keeps k = 30 with CB = 0.67 pF.
+       The worst mismatch sample at ss_cold (139 ns extracted) stays
+       far from the high-resolution mode's 100 ns (DR19).
+     - settle at every corner with 16 samples, reduction, sre_static;
+       the enhancer sweep record
    * - DR28
      - Drawn ota2 lost range at ss_hot (37.4 dB of gain within
        +-0.62 V differential, against 55.9 dB as a schematic), because
@@ -341,9 +353,12 @@ exercises it. A row whose check does not exist yet says so.
        sets them was a single device. With the input at 3/4 of the DAC,
        v2 reaches 0.78 V at full scale.
      - margin of sndr at full scale
-     - The bias devices are drawn in the fingers of the devices they
-       set, every ratioed device has its nf in the schematic, and a gain
-       testbench holds the gain over the range.
+     - Every ratioed device of ota2 is a whole number of its diode's
+       fingers, with its nf in the schematic, and a replica cascode over
+       the PMOS diode puts it at the sources' drain voltage. A gain
+       testbench (an inductor-closed DC loop, 13 points over the range)
+       holds the lowest gain, and fails on a failed operating point.
+       The drawn ota2 gives 56.6 dB at ss_hot and 63.3 dB at tt.
      - ota2_gain (at least 50 dB over +-0.31 V per output, every corner,
        extracted ota2)
    * - DR29

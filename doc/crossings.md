@@ -3,7 +3,7 @@
 Each block's shortest testbench, run once at the crossings of the specification's supply,
 temperature and process ranges, with the netlists of the sign-off configuration (both
 integrators' leaves extracted from their layouts, the quantizer, bias and logic schematic) and
-its rows that hold at every corner. Misses are kept. Made by `python3 benches/crossings.py -j 5`.
+its rows that hold at every corner. Misses are kept. Made by `python3 benches/crossings.py`.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -17,41 +17,41 @@ its rows that hold at every corner. Misses are kept. Made by `python3 benches/cr
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | settling_input_cm: met on the schematic: 88.7997 ns (at most 150) at sf_cold incm=0.1; 2 values from 68.599 to 88.8<br>settling: met on the schematic: 64.6348 ns (at most 150) at sf_cold<br>sre_static: met on the schematic: 5.708107 % (at most 10) at sf_cold | settle_ns = 64.63, ota_idle_ua = 134.6, sre_idle_ua = 7.683, sre_static_pct = 5.708, sre_residual_na = 0.01118, vod_before = -0.4003, vod_after = 0.3999<br>incm_-0.1: settle_ns = 68.6, ota_idle_ua = 134.7, sre_idle_ua = 6.551, sre_static_pct = 4.863, sre_residual_na = 0.02701, vod_before = -0.4002, vod_after = 0.4001<br>incm_0.1: settle_ns = 88.8, ota_idle_ua = 134.4, sre_idle_ua = 7.973, sre_static_pct = 5.931, sre_residual_na = 0.01917, vod_before = -0.4005, vod_after = 0.3998 |
-| fs_cold | settling_input_cm: met on the schematic: 71.9261 ns (at most 150) at fs_cold incm=0.1; 2 values from 66.618 to 71.926<br>settling: met on the schematic: 66.0099 ns (at most 150) at fs_cold<br>sre_static: met on the schematic: 6.195236 % (at most 10) at fs_cold | settle_ns = 66.01, ota_idle_ua = 141.7, sre_idle_ua = 8.781, sre_static_pct = 6.195, sre_residual_na = 0.03586, vod_before = -0.4008, vod_after = 0.4<br>incm_-0.1: settle_ns = 66.62, ota_idle_ua = 142, sre_idle_ua = 9.056, sre_static_pct = 6.378, sre_residual_na = 0.003886, vod_before = -0.4006, vod_after = 0.4001<br>incm_0.1: settle_ns = 71.93, ota_idle_ua = 141.1, sre_idle_ua = 7.677, sre_static_pct = 5.439, sre_residual_na = 0.02243, vod_before = -0.401, vod_after = 0.3997 |
-| ff_hot_lv | settling_input_cm: met on the schematic: 58.22 ns (at most 150) at ff_hot_lv incm=0.1; 2 values from 56.859 to 58.22<br>settling: met on the schematic: 56.9519 ns (at most 150) at ff_hot_lv<br>sre_static: met on the schematic: 5.977304 % (at most 10) at ff_hot_lv | settle_ns = 56.95, ota_idle_ua = 202.1, sre_idle_ua = 12.08, sre_static_pct = 5.977, sre_residual_na = 1.288, vod_before = -0.3999, vod_after = 0.3975<br>incm_-0.1: settle_ns = 56.86, ota_idle_ua = 202.2, sre_idle_ua = 12.17, sre_static_pct = 6.017, sre_residual_na = 1.491, vod_before = -0.3997, vod_after = 0.399<br>incm_0.1: settle_ns = 58.22, ota_idle_ua = 202, sre_idle_ua = 11.86, sre_static_pct = 5.873, sre_residual_na = 0.9015, vod_before = -0.4002, vod_after = 0.3935 |
-| ss_cold_rclow | settling_input_cm: met on the schematic: 62.5686 ns (at most 150) at ss_cold_rclow incm=-0.1; 2 values from 59.323 to 62.569<br>settling: met on the schematic: 53.1936 ns (at most 150) at ss_cold_rclow<br>sre_static: met on the schematic: 5.698072 % (at most 10) at ss_cold_rclow | settle_ns = 53.19, ota_idle_ua = 186.8, sre_idle_ua = 10.64, sre_static_pct = 5.698, sre_residual_na = 0.002754, vod_before = -0.4003, vod_after = 0.4<br>incm_-0.1: settle_ns = 62.57, ota_idle_ua = 187, sre_idle_ua = 9.888, sre_static_pct = 5.287, sre_residual_na = 0.02809, vod_before = -0.4001, vod_after = 0.4001<br>incm_0.1: settle_ns = 59.32, ota_idle_ua = 186.3, sre_idle_ua = 9.576, sre_static_pct = 5.141, sre_residual_na = 0.02759, vod_before = -0.4005, vod_after = 0.3998 |
-| ff_hot_rchigh | settling_input_cm: met on the schematic: 67.9391 ns (at most 150) at ff_hot_rchigh incm=0.1; 2 values from 65.3 to 67.939<br>settling: met on the schematic: 66.2372 ns (at most 150) at ff_hot_rchigh<br>sre_static: met on the schematic: 6.059311 % (at most 10) at ff_hot_rchigh | settle_ns = 66.24, ota_idle_ua = 170.3, sre_idle_ua = 10.32, sre_static_pct = 6.059, sre_residual_na = 1.283, vod_before = -0.4008, vod_after = 0.3998<br>incm_-0.1: settle_ns = 65.3, ota_idle_ua = 170.4, sre_idle_ua = 10.4, sre_static_pct = 6.099, sre_residual_na = 1.475, vod_before = -0.4007, vod_after = 0.4<br>incm_0.1: settle_ns = 67.94, ota_idle_ua = 170.2, sre_idle_ua = 10.18, sre_static_pct = 5.979, sre_residual_na = 0.9687, vod_before = -0.4009, vod_after = 0.3993 |
+| sf_cold | settling_input_cm: met on the schematic: 98.1533 ns (at most 150) at sf_cold incm=0.1; 2 values from 88.092 to 98.153<br>settling: met on the schematic: 86.0868 ns (at most 150) at sf_cold<br>sre_static: met on the schematic: 5.906909 % (at most 10) at sf_cold | step_v = 0.7998, settle_ns = 86.09, ota_idle_ua = 174.8, sre_idle_ua = 10.33, sre_static_pct = 5.907, sre_residual_na = 0.01652, vod_before = -0.4001, vod_after = 0.3998<br>incm_-0.1: step_v = 0.7999, settle_ns = 88.09, ota_idle_ua = 174.9, sre_idle_ua = 9.097, sre_static_pct = 5.2, sre_residual_na = 0.02917, vod_before = -0.3999, vod_after = 0.4001<br>incm_0.1: step_v = 0.7997, settle_ns = 98.15, ota_idle_ua = 174.7, sre_idle_ua = 10.37, sre_static_pct = 5.936, sre_residual_na = 0.02491, vod_before = -0.4003, vod_after = 0.3994 |
+| fs_cold | settling_input_cm: met on the schematic: 70.6997 ns (at most 150) at fs_cold incm=0.1; 2 values from 52.717 to 70.7<br>settling: met on the schematic: 53.0746 ns (at most 150) at fs_cold<br>sre_static: met on the schematic: 5.993311 % (at most 10) at fs_cold | step_v = 0.7999, settle_ns = 53.07, ota_idle_ua = 191.4, sre_idle_ua = 11.47, sre_static_pct = 5.993, sre_residual_na = 0.03496, vod_before = -0.4004, vod_after = 0.3997<br>incm_-0.1: step_v = 0.8, settle_ns = 52.72, ota_idle_ua = 191.6, sre_idle_ua = 11.99, sre_static_pct = 6.257, sre_residual_na = 0.0158, vod_before = -0.4002, vod_after = 0.4<br>incm_0.1: step_v = 0.7997, settle_ns = 70.7, ota_idle_ua = 190.9, sre_idle_ua = 10.12, sre_static_pct = 5.299, sre_residual_na = 0.03291, vod_before = -0.4007, vod_after = 0.3993 |
+| ff_hot_lv | settling_input_cm: met on the schematic: 63.6025 ns (at most 150) at ff_hot_lv incm=0.1; 2 values from 60.986 to 63.602<br>settling: met on the schematic: 61.6178 ns (at most 150) at ff_hot_lv<br>sre_static: met on the schematic: 6.346595 % (at most 10) at ff_hot_lv | step_v = 0.7966, settle_ns = 61.62, ota_idle_ua = 249.7, sre_idle_ua = 15.85, sre_static_pct = 6.347, sre_residual_na = 3.051, vod_before = -0.3996, vod_after = 0.3971<br>incm_-0.1: step_v = 0.7982, settle_ns = 60.99, ota_idle_ua = 249.8, sre_idle_ua = 16.06, sre_static_pct = 6.428, sre_residual_na = 2.738, vod_before = -0.3992, vod_after = 0.399<br>incm_0.1: step_v = 0.7929, settle_ns = 63.6, ota_idle_ua = 249.6, sre_idle_ua = 15.17, sre_static_pct = 6.078, sre_residual_na = 3.569, vod_before = -0.4003, vod_after = 0.3928 |
+| ss_cold_rclow | settling_input_cm: met on the schematic: 64.3541 ns (at most 150) at ss_cold_rclow incm=0.1; 2 values from 59.201 to 64.354<br>settling: met on the schematic: 51.2753 ns (at most 150) at ss_cold_rclow<br>sre_static: met on the schematic: 5.507559 % (at most 10) at ss_cold_rclow | step_v = 0.7998, settle_ns = 51.28, ota_idle_ua = 249.9, sre_idle_ua = 13.76, sre_static_pct = 5.508, sre_residual_na = 0.01445, vod_before = -0.4002, vod_after = 0.3997<br>incm_-0.1: step_v = 0.7999, settle_ns = 59.2, ota_idle_ua = 250.2, sre_idle_ua = 13.46, sre_static_pct = 5.38, sre_residual_na = 0.03766, vod_before = -0.3999, vod_after = 0.4001<br>incm_0.1: step_v = 0.7997, settle_ns = 64.35, ota_idle_ua = 249.4, sre_idle_ua = 12.47, sre_static_pct = 4.999, sre_residual_na = 0.04413, vod_before = -0.4004, vod_after = 0.3994 |
+| ff_hot_rchigh | settling_input_cm: met on the schematic: 73.7813 ns (at most 150) at ff_hot_rchigh incm=0.1; 2 values from 69.703 to 73.781<br>settling: met on the schematic: 71.2524 ns (at most 150) at ff_hot_rchigh<br>sre_static: met on the schematic: 6.451732 % (at most 10) at ff_hot_rchigh | step_v = 0.7999, settle_ns = 71.25, ota_idle_ua = 210.6, sre_idle_ua = 13.59, sre_static_pct = 6.452, sre_residual_na = 3.199, vod_before = -0.4004, vod_after = 0.3996<br>incm_-0.1: step_v = 0.8001, settle_ns = 69.7, ota_idle_ua = 210.7, sre_idle_ua = 13.73, sre_static_pct = 6.515, sre_residual_na = 2.979, vod_before = -0.4002, vod_after = 0.4<br>incm_0.1: step_v = 0.7995, settle_ns = 73.78, ota_idle_ua = 210.6, sre_idle_ua = 13.22, sre_static_pct = 6.278, sre_residual_na = 3.562, vod_before = -0.4007, vod_after = 0.399 |
 
 ## loop1 (int1 (sc1, ota1, sre1, cmfb1))
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | pm_int1_dm: met on the schematic: 75.699 deg (at least 60) at sf_cold<br>pm_int1_cm: met on the schematic: 90.271 deg (at least 50) at sf_cold | pm_dm_p1_deg = 75.7, pm_dm_p1_unity_mhz = 56.6, pm_dm_p2_deg = 89.62, pm_dm_p2_unity_mhz = 31.06, pm_dm_rst_peak_db = -27.03, pm_dm_deg = 75.7, pm_cm_p1_deg = 91.59, pm_cm_p1_unity_mhz = 10.84, pm_cm_p2_deg = 90.27, pm_cm_p2_unity_mhz = 10.42, pm_cm_rst_peak_db = -26.86, pm_cm_deg = 90.27 |
-| fs_cold | pm_int1_dm: met on the schematic: 75.059 deg (at least 60) at fs_cold<br>pm_int1_cm: met on the schematic: 89.916 deg (at least 50) at fs_cold | pm_dm_p1_deg = 75.06, pm_dm_p1_unity_mhz = 61.88, pm_dm_p2_deg = 91.08, pm_dm_p2_unity_mhz = 34.12, pm_dm_rst_peak_db = -16.73, pm_dm_deg = 75.06, pm_cm_p1_deg = 92.5, pm_cm_p1_unity_mhz = 12.06, pm_cm_p2_deg = 89.92, pm_cm_p2_unity_mhz = 11.05, pm_cm_rst_peak_db = -19.04, pm_cm_deg = 89.92 |
-| ff_hot_lv | pm_int1_dm: met on the schematic: 76.577 deg (at least 60) at ff_hot_lv<br>pm_int1_cm: met on the schematic: 91.024 deg (at least 50) at ff_hot_lv | pm_dm_p1_deg = 76.58, pm_dm_p1_unity_mhz = 56.03, pm_dm_p2_deg = 90.46, pm_dm_p2_unity_mhz = 30.72, pm_dm_rst_peak_db = -30.92, pm_dm_deg = 76.58, pm_cm_p1_deg = 92.1, pm_cm_p1_unity_mhz = 10.99, pm_cm_p2_deg = 91.02, pm_cm_p2_unity_mhz = 10.21, pm_cm_rst_peak_db = -37.84, pm_cm_deg = 91.02 |
-| ss_cold_rclow | pm_int1_dm: met on the schematic: 72.448 deg (at least 60) at ss_cold_rclow<br>pm_int1_cm: met on the schematic: 88.751 deg (at least 50) at ss_cold_rclow | pm_dm_p1_deg = 72.45, pm_dm_p1_unity_mhz = 85.98, pm_dm_p2_deg = 93.48, pm_dm_p2_unity_mhz = 51.77, pm_dm_rst_peak_db = -15.2, pm_dm_deg = 72.45, pm_cm_p1_deg = 93.65, pm_cm_p1_unity_mhz = 15.04, pm_cm_p2_deg = 88.75, pm_cm_p2_unity_mhz = 13.91, pm_cm_rst_peak_db = -16.91, pm_cm_deg = 88.75 |
-| ff_hot_rchigh | pm_int1_dm: met on the schematic: 77.206 deg (at least 60) at ff_hot_rchigh<br>pm_int1_cm: met on the schematic: 90.764 deg (at least 50) at ff_hot_rchigh | pm_dm_p1_deg = 77.21, pm_dm_p1_unity_mhz = 45.26, pm_dm_p2_deg = 89.01, pm_dm_p2_unity_mhz = 24.01, pm_dm_rst_peak_db = -41, pm_dm_deg = 77.21, pm_cm_p1_deg = 91.57, pm_cm_p1_unity_mhz = 9.763, pm_cm_p2_deg = 90.76, pm_cm_p2_unity_mhz = 8.841, pm_cm_rst_peak_db = -45.36, pm_cm_deg = 90.76 |
+| sf_cold | pm_int1_dm: met on the schematic: 74.19 deg (at least 60) at sf_cold<br>pm_int1_cm: met on the schematic: 89.056 deg (at least 50) at sf_cold | pm_dm_p1_deg = 74.19, pm_dm_p1_unity_mhz = 52.87, pm_dm_p2_deg = 88.24, pm_dm_p2_unity_mhz = 28.86, pm_dm_rst_peak_db = -24.1, pm_dm_deg = 74.19, pm_cm_p1_deg = 92.59, pm_cm_p1_unity_mhz = 7.536, pm_cm_p2_deg = 89.06, pm_cm_p2_unity_mhz = 7.47, pm_cm_rst_peak_db = -25.89, pm_cm_deg = 89.06 |
+| fs_cold | pm_int1_dm: met on the schematic: 73.212 deg (at least 60) at fs_cold<br>pm_int1_cm: met on the schematic: 88.179 deg (at least 50) at fs_cold | pm_dm_p1_deg = 73.21, pm_dm_p1_unity_mhz = 59.99, pm_dm_p2_deg = 89.55, pm_dm_p2_unity_mhz = 33.28, pm_dm_rst_peak_db = -13.49, pm_dm_deg = 73.21, pm_cm_p1_deg = 93.76, pm_cm_p1_unity_mhz = 8.956, pm_cm_p2_deg = 88.18, pm_cm_p2_unity_mhz = 8.252, pm_cm_rst_peak_db = -17.25, pm_cm_deg = 88.18 |
+| ff_hot_lv | pm_int1_dm: met on the schematic: 75.101 deg (at least 60) at ff_hot_lv<br>pm_int1_cm: met on the schematic: 89.868 deg (at least 50) at ff_hot_lv | pm_dm_p1_deg = 75.1, pm_dm_p1_unity_mhz = 49.49, pm_dm_p2_deg = 88.6, pm_dm_p2_unity_mhz = 26.79, pm_dm_rst_peak_db = -28.39, pm_dm_deg = 75.1, pm_cm_p1_deg = 93.11, pm_cm_p1_unity_mhz = 7.474, pm_cm_p2_deg = 89.87, pm_cm_p2_unity_mhz = 7.202, pm_cm_rst_peak_db = -36.25, pm_cm_deg = 89.87 |
+| ss_cold_rclow | pm_int1_dm: met on the schematic: 71.256 deg (at least 60) at ss_cold_rclow<br>pm_int1_cm: met on the schematic: 86.133 deg (at least 50) at ss_cold_rclow | pm_dm_p1_deg = 71.26, pm_dm_p1_unity_mhz = 79.83, pm_dm_p2_deg = 90.97, pm_dm_p2_unity_mhz = 48.05, pm_dm_rst_peak_db = -12.3, pm_dm_deg = 71.26, pm_cm_p1_deg = 94.71, pm_cm_p1_unity_mhz = 10.97, pm_cm_p2_deg = 86.13, pm_cm_p2_unity_mhz = 10.03, pm_cm_rst_peak_db = -15.82, pm_cm_deg = 86.13 |
+| ff_hot_rchigh | pm_int1_dm: met on the schematic: 75.813 deg (at least 60) at ff_hot_rchigh<br>pm_int1_cm: met on the schematic: 89.865 deg (at least 50) at ff_hot_rchigh | pm_dm_p1_deg = 75.81, pm_dm_p1_unity_mhz = 40.51, pm_dm_p2_deg = 87.5, pm_dm_p2_unity_mhz = 21.22, pm_dm_rst_peak_db = -38.32, pm_dm_deg = 75.81, pm_cm_p1_deg = 92.56, pm_cm_p1_unity_mhz = 6.642, pm_cm_p2_deg = 89.86, pm_cm_p2_unity_mhz = 6.255, pm_cm_rst_peak_db = -43.09, pm_cm_deg = 89.86 |
 
 ## gain (ota1)
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | ota1_gain: missed on the schematic: 64.9399 dB (at least 66) at sf_cold | gain_db = 64.94 |
-| fs_cold | ota1_gain: met on the schematic: 66.1829 dB (at least 66) at fs_cold | gain_db = 66.18 |
-| ff_hot_lv | ota1_gain: missed on the schematic: 55.0336 dB (at least 66) at ff_hot_lv | gain_db = 55.03 |
-| ss_cold_rclow | ota1_gain: met on the schematic: 66.6252 dB (at least 66) at ss_cold_rclow | gain_db = 66.63 |
-| ff_hot_rchigh | ota1_gain: missed on the schematic: 64.5866 dB (at least 66) at ff_hot_rchigh | gain_db = 64.59 |
+| sf_cold | ota1_gain: met on the schematic: 68.6394 dB (at least 66) at sf_cold | gain_db = 68.64 |
+| fs_cold | ota1_gain: met on the schematic: 70.3005 dB (at least 66) at fs_cold | gain_db = 70.3 |
+| ff_hot_lv | ota1_gain: missed on the schematic: 57.528 dB (at least 66) at ff_hot_lv | gain_db = 57.53 |
+| ss_cold_rclow | ota1_gain: met on the schematic: 69.5423 dB (at least 66) at ss_cold_rclow | gain_db = 69.54 |
+| ff_hot_rchigh | ota1_gain: met on the schematic: 67.7753 dB (at least 66) at ff_hot_rchigh | gain_db = 67.78 |
 
 ## loop2 (int2 (sc2, ota2, cmfb2))
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | pm_int2_cm: met on the schematic: 87.088 deg (at least 50) at sf_cold<br>pm_int2_dm: met on the schematic: 82.449 deg (at least 60) at sf_cold | pm_dm_p1_deg = 82.45, pm_dm_p1_unity_mhz = 41.15, pm_dm_p2_deg = 92.51, pm_dm_p2_unity_mhz = 16.5, pm_dm_reset_peak_db = -32.24, pm_dm_deg = 82.45, pm_cm_p1_deg = 87.09, pm_cm_p1_unity_mhz = 27.66, pm_cm_p2_deg = 89.82, pm_cm_p2_unity_mhz = 20.13, pm_cm_reset_peak_db = -23.64, pm_cm_deg = 87.09 |
-| fs_cold | pm_int2_cm: met on the schematic: 86.477 deg (at least 50) at fs_cold<br>pm_int2_dm: met on the schematic: 82.778 deg (at least 60) at fs_cold | pm_dm_p1_deg = 82.78, pm_dm_p1_unity_mhz = 42.67, pm_dm_p2_deg = 96.05, pm_dm_p2_unity_mhz = 17.31, pm_dm_reset_peak_db = -21.75, pm_dm_deg = 82.78, pm_cm_p1_deg = 86.48, pm_cm_p1_unity_mhz = 34.33, pm_cm_p2_deg = 91.34, pm_cm_p2_unity_mhz = 23.82, pm_cm_reset_peak_db = -12.79, pm_cm_deg = 86.48 |
-| ff_hot_lv | pm_int2_cm: met on the schematic: 87.515 deg (at least 50) at ff_hot_lv<br>pm_int2_dm: met on the schematic: 83.706 deg (at least 60) at ff_hot_lv | pm_dm_p1_deg = 83.71, pm_dm_p1_unity_mhz = 39.27, pm_dm_p2_deg = 92.22, pm_dm_p2_unity_mhz = 15.42, pm_dm_reset_peak_db = -38.2, pm_dm_deg = 83.71, pm_cm_p1_deg = 87.52, pm_cm_p1_unity_mhz = 29.79, pm_cm_p2_deg = 89.84, pm_cm_p2_unity_mhz = 20.74, pm_cm_reset_peak_db = -34.47, pm_cm_deg = 87.52 |
-| ss_cold_rclow | pm_int2_cm: met on the schematic: 86.122 deg (at least 50) at ss_cold_rclow<br>pm_int2_dm: met on the schematic: 82.149 deg (at least 60) at ss_cold_rclow | pm_dm_p1_deg = 82.15, pm_dm_p1_unity_mhz = 53.14, pm_dm_p2_deg = 101.7, pm_dm_p2_unity_mhz = 24.5, pm_dm_reset_peak_db = -20.4, pm_dm_deg = 82.15, pm_cm_p1_deg = 86.12, pm_cm_p1_unity_mhz = 43.38, pm_cm_p2_deg = 93.6, pm_cm_p2_unity_mhz = 32.93, pm_cm_reset_peak_db = -9.263, pm_cm_deg = 86.12 |
-| ff_hot_rchigh | pm_int2_cm: met on the schematic: 87.369 deg (at least 50) at ff_hot_rchigh<br>pm_int2_dm: met on the schematic: 84.163 deg (at least 60) at ff_hot_rchigh | pm_dm_p1_deg = 84.16, pm_dm_p1_unity_mhz = 33.31, pm_dm_p2_deg = 90.92, pm_dm_p2_unity_mhz = 12.49, pm_dm_reset_peak_db = -49.07, pm_dm_deg = 84.16, pm_cm_p1_deg = 87.37, pm_cm_p1_unity_mhz = 26.49, pm_cm_p2_deg = 89.29, pm_cm_p2_unity_mhz = 17.53, pm_cm_reset_peak_db = -42.29, pm_cm_deg = 87.37 |
+| sf_cold | pm_int2_cm: met on the schematic: 86.644 deg (at least 50) at sf_cold<br>pm_int2_dm: met on the schematic: 77.67 deg (at least 60) at sf_cold | pm_dm_p1_deg = 77.67, pm_dm_p1_unity_mhz = 43.68, pm_dm_p2_deg = 90.54, pm_dm_p2_unity_mhz = 17.78, pm_dm_reset_peak_db = -32.51, pm_dm_deg = 77.67, pm_cm_p1_deg = 86.64, pm_cm_p1_unity_mhz = 20.6, pm_cm_p2_deg = 89.27, pm_cm_p2_unity_mhz = 13.74, pm_cm_reset_peak_db = -25.36, pm_cm_deg = 86.64 |
+| fs_cold | pm_int2_cm: met on the schematic: 85.591 deg (at least 50) at fs_cold<br>pm_int2_dm: met on the schematic: 79.896 deg (at least 60) at fs_cold | pm_dm_p1_deg = 79.9, pm_dm_p1_unity_mhz = 42.35, pm_dm_p2_deg = 94.47, pm_dm_p2_unity_mhz = 17.28, pm_dm_reset_peak_db = -21.84, pm_dm_deg = 79.9, pm_cm_p1_deg = 85.59, pm_cm_p1_unity_mhz = 26.53, pm_cm_p2_deg = 90.42, pm_cm_p2_unity_mhz = 16.73, pm_cm_reset_peak_db = -15.57, pm_cm_deg = 85.59 |
+| ff_hot_lv | pm_int2_cm: met on the schematic: 86.863 deg (at least 50) at ff_hot_lv<br>pm_int2_dm: met on the schematic: 76.934 deg (at least 60) at ff_hot_lv | pm_dm_p1_deg = 76.93, pm_dm_p1_unity_mhz = 46.49, pm_dm_p2_deg = 89.77, pm_dm_p2_unity_mhz = 18.64, pm_dm_reset_peak_db = -38.92, pm_dm_deg = 76.93, pm_cm_p1_deg = 86.86, pm_cm_p1_unity_mhz = 21.57, pm_cm_p2_deg = 89.21, pm_cm_p2_unity_mhz = 13.54, pm_cm_reset_peak_db = -36.18, pm_cm_deg = 86.86 |
+| ss_cold_rclow | pm_int2_cm: met on the schematic: 84.98 deg (at least 50) at ss_cold_rclow<br>pm_int2_dm: met on the schematic: 79.087 deg (at least 60) at ss_cold_rclow | pm_dm_p1_deg = 79.09, pm_dm_p1_unity_mhz = 53.37, pm_dm_p2_deg = 99.81, pm_dm_p2_unity_mhz = 24.68, pm_dm_reset_peak_db = -20.43, pm_dm_deg = 79.09, pm_cm_p1_deg = 84.98, pm_cm_p1_unity_mhz = 35.18, pm_cm_p2_deg = 92.75, pm_cm_p2_unity_mhz = 23.78, pm_cm_reset_peak_db = -12.88, pm_cm_deg = 84.98 |
+| ff_hot_rchigh | pm_int2_cm: met on the schematic: 86.972 deg (at least 50) at ff_hot_rchigh<br>pm_int2_dm: met on the schematic: 77.629 deg (at least 60) at ff_hot_rchigh | pm_dm_p1_deg = 77.63, pm_dm_p1_unity_mhz = 39.88, pm_dm_p2_deg = 88.6, pm_dm_p2_unity_mhz = 15.23, pm_dm_reset_peak_db = -50.71, pm_dm_deg = 77.63, pm_cm_p1_deg = 86.97, pm_cm_p1_unity_mhz = 18.87, pm_cm_p2_deg = 88.92, pm_cm_p2_unity_mhz = 11.4, pm_cm_reset_peak_db = -43.73, pm_cm_deg = 86.97 |
 
 ## quant (quant)
 
