@@ -13,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import loop, spectrum, wrdata  # noqa: E402
 
 PERIOD = 488.28125e-9
+# the input is sampled on three of the four Cs1 units
+INPUT_SHARE = 0.75
 
 
 def settling(spec, out):
@@ -86,29 +88,35 @@ def noise(spec, out):
 
 
 def sine_spectrum(spec, out):
-    # the lowest tone of the set, which gives the row its figure
-    runs = []
-    for path in sorted((spec / "model/tt").glob("sine_bits_*.txt")):
-        record = spectrum.bits_to_levels(spectrum.read_bits(path))
-        tone = int(path.stem.rsplit("_", 1)[1])
-        runs.append((spectrum.analyse(record, spectrum.RATE, spectrum.BAND, tone), tone, record))
-    if not runs:
-        raise FileNotFoundError(spec / "model/tt/sine_bits_*.txt")
-    result, tone, record = min(runs, key=lambda run: run[0]["sndr_db"])
-    window = spectrum.window(record.size)
-    # per-bin level against a full-scale sine, so the tone's peak reads its level in dBFS
-    level = 2 * np.abs(np.fft.rfft(record * window)) / np.sum(window)
-    freq = np.arange(level.size) * spectrum.RATE / record.size
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.semilogx(freq[1:], 20 * np.log10(level[1:] + 1e-10), linewidth=0.6)
-    axis.axvline(spectrum.BAND, color="k", linewidth=0.5)
-    axis.set_xlim(100, spectrum.RATE / 2)
-    axis.set_ylim(-160, 0)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("dBFS per bin")
-    frequency = tone * spectrum.RATE / record.size
-    axis.set_title(f"-3 dBFS at {frequency / 1e3:.2f} kHz, model at tt, SNDR {result['sndr_db']:.1f} dB in 8 kHz")
-    axis.grid(alpha=0.3, which="both")
+    # the lowest tone of each level's set, which gives its row the figure
+    figure, axes = plt.subplots(2, 1, figsize=(6, 5.6), sharex=True)
+    for axis, (prefix, dbfs) in zip(axes, (("sine_bits_", -3), ("sine_bits_full_scale_", 0))):
+        runs = []
+        for path in sorted((spec / "model/tt").glob(f"{prefix}*.txt")):
+            tone = path.stem[len(prefix):]
+            if not tone.isdigit():
+                continue
+            record = spectrum.bits_to_levels(spectrum.read_bits(path))
+            result = spectrum.analyse(record, spectrum.RATE, spectrum.BAND, int(tone), full_scale=INPUT_SHARE)
+            runs.append((result, int(tone), record))
+        if not runs:
+            raise FileNotFoundError(spec / f"model/tt/{prefix}*.txt")
+        result, tone, record = min(runs, key=lambda run: run[0]["sndr_db"])
+        window = spectrum.window(record.size)
+
+        # per-bin level against a full-scale input, which reaches INPUT_SHARE of the DAC level
+        level = 2 * np.abs(np.fft.rfft(record * window)) / np.sum(window) / INPUT_SHARE
+        freq = np.arange(level.size) * spectrum.RATE / record.size
+        axis.semilogx(freq[1:], 20 * np.log10(level[1:] + 1e-10), linewidth=0.6)
+        axis.axvline(spectrum.BAND, color="k", linewidth=0.5)
+        axis.set_xlim(100, spectrum.RATE / 2)
+        axis.set_ylim(-160, 10)
+        axis.set_ylabel("dBFS per bin")
+        frequency = tone * spectrum.RATE / record.size
+        axis.set_title(f"{dbfs} dBFS at {frequency / 1e3:.2f} kHz, model at tt, SNDR {result['sndr_db']:.1f} dB in 8 kHz",
+                       fontsize=10)
+        axis.grid(alpha=0.3, which="both")
+    axes[-1].set_xlabel("frequency (Hz)")
     figure.tight_layout()
     figure.savefig(out / "spectrum.png", dpi=90)
 

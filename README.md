@@ -39,86 +39,88 @@ corner in the same run. The worst corner is the worst of tt, ss_hot (1.7 V, 125 
 (1.7 V, -40 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 125 C), and of 16 mismatch samples where
 the row has them.
 
-The table sets two runs side by side. "Core drawn" is `bash .ci/run` in a fresh clone of commit
-a81c6b5, where only ota1, sre1 and cmfb1 were drawn and the SNDR was judged at one tone (2 kHz).
-"Both drawn" is `bash .ci/run` in a fresh clone of commit a61b5ee with an empty HOME (28.7 minutes
-on 8 cores), where the SNDR is the lowest over five tones across the band.
+The table sets two runs side by side. "Input on the DAC capacitor" is `bash .ci/run` in a fresh
+clone of commit a61b5ee with an empty HOME, where the input and the DAC shared Cs1 (1.5 pF a
+side). "Input at 3/4" is `bash .ci/run` in a fresh clone of commit 92605fa with an empty HOME
+(20.9 minutes on 8 cores), where Cs1 is four 0.5 pF units a side, the input is sampled on three
+of them and the first integrator's core is resized for the larger load. The SNDR is the lowest
+over five tones across the band in both.
 
-| Row | Specification | Core drawn: tt | Core drawn: worst | Both drawn: tt | Both drawn: worst | Status |
+| Row | Specification | Input on the DAC capacitor: tt | worst | Input at 3/4: tt | worst | Status |
 |---|---|---|---|---|---|---|
-| SNDR at -3 dBFS in 8 kHz (model) | ≥ 80 dB (stretch 83) | 82.1 dB | 81.6 dB (ff_cold) | 78.9 dB | 78.9 dB (tt) | open, see below |
-| Model against transistors, ones density at +0.3 FS | ≤ 0.015 | 0 | 0.0039 (ss_hot, ff_hot) | 0.0039 | 0.0039 (tt, ff_cold, ff_hot) | met |
-| First integrator settling to 100 ppm, 0.8 V step | ≤ 150 ns | 45.6 ns | 71.5 ns (ss_cold) | 56.1 ns | 85.8 ns (ss_cold) | met |
-| Settling reduction by the enhancer | ≥ 35 % at tt (stretch 45 %) | 52.9 % | | 47.8 % | | met, stretch met |
-| Enhancer static current, share of ota1's | ≤ 10 % | 6.12 % | 6.19 % (ss_cold) | 6.12 % | 6.19 % (ss_cold) | met |
-| Residual enhancer current at the end of p2 | ≤ 200 nA | 0.12 nA | 30.5 nA (ff_hot) | 0.050 nA | 13.2 nA (ff_hot) | met |
-| First integrator phase margin, differential | ≥ 60° | 71.7° | 68.8° (ff_cold) | 75.0° | 72.9° (ff_cold) | met |
-| First integrator phase margin, common mode | ≥ 50° | 90.8° | 88.5° (ss_cold) | 90.8° | 89.0° (ss_cold) | met |
-| Second integrator phase margin, differential | ≥ 60° | 77.7° | 76.4° (ff_cold) | 82.7° | 82.5° (ff_cold) | met |
-| Second integrator phase margin, common mode | ≥ 50° | 87.8° | 86.1° (ss_cold) | 87.2° | 86.6° (ss_cold) | met |
-| Input-referred noise, 1 Hz to 8 kHz, 125 C (estimate) | ≤ 25 uV | 17.6 uV | | 17.2 uV | | met |
-| Supply power at 1.8 V | ≤ 0.8 mW | 0.499 mW | | 0.512 mW | | met |
-| Ones density error at +0.3 FS, whole circuit | ≤ 0.02 | 0.0023 | 0.0023 | 0.0023 | 0.0023 (tt, ff_cold, ff_hot) | met |
+| SNDR at -3 dBFS in 8 kHz (model) | ≥ 80 dB (stretch 83) | 78.9 dB | 78.9 dB (tt) | 82.0 dB | 81.0 dB (ff_cold) | met, stretch missed |
+| SNDR at 0 dBFS in 8 kHz (model), project row | ≥ 74 dB | | | 77.1 dB | 77.1 dB (tt, ss_hot) | met |
+| Model against transistors, ones density at +0.3 FS | ≤ 0.015 | 0.0039 | 0.0039 (tt, ff_cold, ff_hot) | 0 | 0 | met |
+| First integrator settling to 100 ppm, 0.8 V step | ≤ 150 ns | 56.1 ns | 85.8 ns (ss_cold) | 55.7 ns | 77.9 ns (ss_hot) | met |
+| Settling over the input common mode, VCM ± 0.1 V | ≤ 150 ns | 58.5 ns | 95.4 ns (ss_cold) | 60.6 ns | 91.7 ns (ss_cold) | met |
+| Settling reduction by the enhancer | ≥ 35 % at tt (stretch 45 %) | 47.8 % | | 55.3 % | | met, stretch met |
+| Enhancer static current, share of ota1's | ≤ 10 % | 6.12 % | 6.19 % (ss_cold) | 6.23 % | 6.31 % (ff_cold) | met |
+| Residual enhancer current at the end of p2 | ≤ 200 nA | 0.050 nA | 13.2 nA (ff_hot) | 0.095 nA | 21.9 nA (ff_hot) | met |
+| First integrator phase margin, differential | ≥ 60° | 75.0° | 72.9° (ff_cold) | 73.5° | 71.8° (ff_cold) | met |
+| First integrator phase margin, common mode | ≥ 50° | 90.8° | 89.0° (ss_cold) | 89.7° | 86.3° (ss_cold) | met |
+| Second integrator phase margin, differential | ≥ 60° | 82.7° | 82.5° (ff_cold) | 77.6° | 77.0° (ff_hot) | met |
+| Second integrator phase margin, common mode | ≥ 50° | 87.2° | 86.6° (ss_cold) | 86.6° | 85.9° (ss_cold) | met |
+| Input-referred noise, 1 Hz to 8 kHz, 125 C (estimate) | ≤ 25 uV (budget 20) | 17.2 uV | | 18.2 uV | | met |
+| Supply power at 1.8 V | ≤ 0.8 mW | 0.512 mW | | 0.594 mW | | met |
+| Ones density error at +0.3 FS, whole circuit | ≤ 0.02 | 0.0023 | 0.0023 (tt, ff_cold, ff_hot) | 0.0008 | 0.0008 | met |
 | Bias start-up after a supply ramp | ≤ 10 us | 2.05 us | 2.19 us (ss_hot) | 2.05 us | 2.19 us (ss_hot) | met |
 | Logic testbench, failures and unknown outputs | 0 | 0 | | 0 | | met |
 | Logic flow: route violations | 0 | 0 | | 0 | | met |
 | Logic flow: setup / hold slack, slow and fast, 5% derate | ≥ 0 ns | 20.05 / 0.42 ns | | 20.05 / 0.42 ns | | met |
 
-In the second run the netlists are the extraction of every drawn leaf; in the first, ota2, cmfb2,
-the integrators' capacitors and switches were schematics with estimated wire loads, and the
-model's summing-node parasitics were estimates (0.3 pF and 10 fF). They now come from the
-extraction at each corner (0.67 pF and 0.14 pF at tt), and settling is about 10 ns slower with
-sc1's own capacitance.
+The noise row of the first run referred the noise at the DAC's share of Cs1. Every noise term of
+the second is referred to the input through its three units (4/3 of the DAC's), with the sinks'
+flicker treated along with the pair's and the sources'. The ideal density at +0.3 FS is 0.65 in the
+first run and 0.6125 in the second.
 
-The SNDR row is open. The five tones were fixed before any result was read (1, 2.5, 4, 5.5 and
-7 kHz). At 2.47 kHz the ideal loop itself gives only 80.4 dB at -3 dBFS, and the circuit's model
-gives 78.9 to 80.2 dB there over the corners, while the other four tones hold 81.9 dB or more.
-Three recorded attempts (the SNDR tone-set notes) found no mend within the architecture, so the
-row stays on the open list with its best figure. The stretch row of 83 dB is missed at every
-corner, as the ideal loop already misses it at that tone.
+With the input at three quarters of the DAC level the loop no longer runs into its own overload
+at -3 dBFS, so the tone at 2.47 kHz, which missed the SNDR row by 1.1 dB in the first run, is now
+the worst tone by a margin of 1.0 dB at ff_cold. The stretch row of 83 dB is missed at every
+corner, by 0.005 dB at ss_cold and by 2.0 dB at ff_cold. The model's SNDR against level at tt (`make sweep-model`, doc/model_sweep.md)
+peaks at 84.0 dB at -2 dBFS and gives 81.1 dB at 0 dBFS and 76.2 dB at +1 dBFS. The conversion
+gain is 0.375 of the density range per full scale, and the DC transfer stays within 0.01 of
+0.5 + 0.375 x up to ±1.35 FS and overloads at ±1.375 FS.
 
-The planted faults are run in the same CI run. In the drawn leaves' configuration, three unit
-capacitors in Cs2 (in sc2's schematic and its array alike) take a2 to 0.75, a Ci1 unit's top
-plate strapped to the output fails LVS of sc1, a finger of ota1's common-centroid pair wired to the
-wrong side fails LVS of ota1, and the enhancer's undersized shunt sources take its residual current
-to 13.6 to 58.6 uA. In the modulator's configuration the started flip-flop clocked on the wrong edge
-gives 12 failures in the logic testbench, and the Cs2 fault still takes the model's SNDR to
-59.1 to 66.6 dB over the corners, although signoff credits no catch there while the SNDR row is
-open.
+The planted faults are run in the same CI run. In the modulator's configuration three unit
+capacitors in Cs2 take the model's SNDR below its row, and the started flip-flop clocked on the
+wrong edge gives failures in the logic testbench. In the drawn leaves' configuration the same Cs2
+fault takes a2 to 0.75, a Ci1 unit's top plate strapped to the output fails LVS of sc1, a finger
+of ota1's common-centroid pair wired to the wrong side fails LVS of ota1, and the enhancer's
+undersized shunt sources fail its residual row. Every fault was caught in the second run.
 
 The drawn leaves' own configuration judges Magic's extraction as it is, with DRC (KLayout and
-Magic) and LVS clean on all seven leaves (SIGNOFF PASS in the second run). Each leaf has one row
-on that block alone at every corner:
+Magic) and LVS clean on all seven leaves (SIGNOFF PASS in the second run). Each leaf has its rows
+on that block alone at every corner, here from the second run:
 
 | Leaf | Area (um2) | Row | Limit | Extracted tt | Extracted worst |
 |---|---|---|---|---|---|
-| sc1 | 13800 | a1, charge ratio around an ideal amplifier | 1/4 ± 1% | 0.2501 | 0.2501 |
-| sc1 | | transfer error at the end of the phase | ≤ 100 ppm | 0 | 0.50 (ff_hot) |
-| ota1 | 6286 | pm_int1_dm | ≥ 60° | 75.0° | 72.9° (ff_cold) |
-| sre1 | 2226 | sre_residual, 16 samples | ≤ 200 nA | 0.043 nA | 6.8 nA (ff_hot) |
-| cmfb1 | 1121 | pm_int1_cm | ≥ 50° | 90.8° | 89.0° (ss_cold) |
+| sc1 | 21029 | a1, charge ratio around an ideal amplifier | 1/4 ± 1% | 0.2500 | 0.2500 |
+| sc1 | | b1, the input units' charge ratio | 3/16 ± 1% | 0.18756 | 0.18753 (ss_cold) |
+| sc1 | | transfer error at the end of the phase | ≤ 100 ppm | 0 | 1.45 (ff_hot) |
+| ota1 | 12651 | pm_int1_dm | ≥ 60° | 73.5° | 71.8° (ff_cold) |
+| sre1 | 2389 | sre_residual, 16 samples | ≤ 200 nA | 0.044 nA | 9.6 nA (ff_hot) |
+| cmfb1 | 1626 | pm_int1_cm | ≥ 50° | 89.7° | 86.3° (ss_cold) |
 | sc2 | 5073 | a2 / b2, charge ratios around an ideal amplifier | 1/2, 1/4 ± 1% | 0.5010 / 0.2501 | 0.5014 (ff_hot) / 0.2501 |
-| sc2 | | transfer error at the end of the phase | ≤ 100 ppm | 0.005 | 25.9 (ff_hot) |
-| ota2 | 2016 | pm_int2_dm | ≥ 60° | 82.7° | 82.5° (ff_cold) |
-| cmfb2 | 652 | pm_int2_cm | ≥ 50° | 87.2° | 86.6° (ss_cold) |
+| sc2 | | transfer error at the end of the phase | ≤ 100 ppm | 0.004 | 25.6 (ff_hot) |
+| ota2 | 2000 | pm_int2_dm | ≥ 60° | 77.6° | 77.0° (ff_hot) |
+| ota2 | | ota2_gain over ±0.31 V per output | ≥ 50 dB | 63.3 dB | 56.6 dB (ss_hot) |
+| cmfb2 | 652 | pm_int2_cm | ≥ 50° | 86.6° | 85.9° (ss_cold) |
 
 The transfer error at 125 C is the summing nodes' leakage over the 2 us that stand for the
 settled value, not a settling error. ota1's DC gain over its ±0.35 V output range is held by a
-project row against the architecture's 66 dB. It is 67.0 dB at tt but 57.8 dB at ss_hot and 62.2
+project row against the architecture's 66 dB. It is 70.3 dB at tt but 59.1 dB at ss_hot and 64.7
 dB at ff_hot, and four recorded attempts found no fix that keeps the hold-phase margin, so the row
 stays on the open list with its figure. The reset rows hold at every corner from either rail of
-the CMFB nodes: output common mode at release within 11.0 mV (int1) and 21.7 mV (int2) of VCM, q
+the CMFB nodes: output common mode at release within 18.0 mV (int1) and 4.8 mV (int2) of VCM, q
 held at 0 through the first p2, and the first decision equal to the sign of v2. Each block's
-shortest bench was run at the crossings of the ranges with both integrators drawn
-(`python3 benches/crossings.py -j 5`, as `make crossings` runs it, recorded in doc/crossings.md):
-every row held there but ota1's gain budget, and the worst settling was 88.8 ns (sf, -40 C, 1.7 V). The one case that missed a specification row there,
-the differential margin at ss cold with passives low, is held by signoff/crossings.toml (72.4° in
-the second run), which also lists the crossings where ota1's gain budget is missed (down to 55.0 dB
-at ff, 1.7 V, 125 C).
+shortest bench was run at the crossings of the ranges with the resized core (`make crossings`,
+recorded in doc/crossings.md): every row held there but ota1's gain budget at ff, 1.7 V and 125 C
+(57.5 dB), and the worst settling was 98.2 ns (sf, -40 C, VCM + 0.1 V). The differential margin at
+ss cold with passives low is held by signoff/crossings.toml (71.3° in the second run), which also
+lists that crossing of ota1's gain.
 
 The noise figure is an estimate from .noise plus kT/C and folding (ngspice has no periodic noise
-analysis). CI took 28.7 minutes on 8 cores. On 2 cores it took 75.0 minutes but failed on a
-time-out of one run, which the CI time notes explain; the mend has not yet been timed on 2 cores.
+analysis). The CI time notes give both CI wall times with the CPU total.
 
 ## Tools and commands
 
@@ -133,7 +135,7 @@ on the list of open items in `signoff/pending`, which the test command prints.
 
 | Command | What it does |
 |---|---|
-| `make main` | installs the Python packages, builds the logic netlist and the drawn leaves and simulates the whole modulator at tt (about 20 minutes) |
+| `make main` | installs the Python packages, builds the logic netlist and the drawn leaves and simulates the whole modulator at tt (about 10 minutes) |
 | `bash .ci/run` | installs what the checks use, builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` (the test command is `make test`) |
 | `make layout` | draws sc1, ota1, sre1, cmfb1, sc2, ota2 and cmfb2 with Magic into `build/gds/` (GDS is never committed) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges into `doc/crossings.md` (about 7 minutes on 5 cores) |

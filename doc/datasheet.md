@@ -31,7 +31,7 @@ for a decimation filter with an oversampling ratio of 128, which gives a signal 
 The input common mode reaches the OTA inputs one for one (they sit at VCMI + VCM - VINcm), and
 the enhancer's complementary input pairs only fit between about 0.74 V and 0.80 V at the slow,
 cold corner. VCMI is made on chip as 6/7 of VCM, so it follows the VCM pin. Within VCM ± 0.1 V the
-first integrator settles within 96 ns at every corner (95.4 ns at ss_cold and VCM - 0.1 V, both
+first integrator settles within 92 ns at every corner (91.7 ns at ss_cold and VCM + 0.1 V, both
 integrators extracted, settle bench with incm, in the run named under Performance).
 
 ## Reset
@@ -45,13 +45,13 @@ The quantizer's own reset is held until that p1 has ended, so q stays 0 through 
 the first decision sees v2 = -b2·y = +0.2 V (q = 1). In the chain testbench RST_N rises at 2.25
 clock periods, reset is released at 3.5 periods and the first decision is registered in DOUT at
 4.5 periods. From either rail of both CMFB nodes, the output common mode at release is within
-11.0 mV (int1) and 21.7 mV (int2) of VCM at every corner (reset bench, both integrators
+18.0 mV (int1) and 4.8 mV (int2) of VCM at every corner (reset bench, both integrators
 extracted, in the run named under Performance).
 
 ## Performance
 
-Figures from `signoff run signoff/dsm.toml` in `bash .ci/run` on a fresh clone of commit a61b5ee
-with an empty HOME (28.7 minutes on 8 cores). Both integrators are simulated from the extraction of
+Figures from `signoff run signoff/dsm.toml` in `bash .ci/run` on a fresh clone of commit 92605fa
+with an empty HOME (20.9 minutes on 8 cores). Both integrators are simulated from the extraction of
 their drawn leaves (sc1, ota1, sre1, cmfb1, sc2, ota2, cmfb2, with parallel fingers merged); the
 quantizer, the bias block, the switch drivers of the logic and the benches' own loads are
 schematics, and every bench instantiates the bias block. The SNDR and model rows come from the
@@ -61,69 +61,70 @@ specification's rows rest on, held by rows of the project's own configuration.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| SNDR at -3 dBFS in 8 kHz, lowest of five tones (dB), model | ≥ 80 (stretch 83) | 78.88 | 80.19 | 79.74 | 79.08 | 79.04 |
-| Model against transistors, ones density difference | ≤ 0.015 | 0.0039 | 0 | 0 | 0.0039 | 0.0039 |
-| Ones density error at +0.3 FS (ideal 0.65) | ≤ 0.02 | 0.0023 | 0.0016 | 0.0016 | 0.0023 | 0.0023 |
-| Supply power (mW) | ≤ 0.8 at tt | 0.512 | | | | |
-| Settling, first integrator (ns) | ≤ 150 | 56.1 | 77.3 | 85.8 | 43.0 | 38.4 |
-| Settling at input common mode VCM - 0.1 V / + 0.1 V (ns) | ≤ 150 | 55.9 / 58.5 | 79.1 / 78.0 | 95.4 / 89.6 | 42.3 / 46.1 | 38.0 / 52.2 |
-| Enhancer static share (%) | ≤ 10 | 6.12 | 6.03 | 6.19 | 6.17 | 5.92 |
-| Residual enhancer current, worst of 16 samples (nA) | ≤ 200 | 0.050 | 0.67 | 0.40 | 0.036 | 13.2 |
-| Phase margin int1, differential / common mode (deg) | ≥ 60 / ≥ 50 | 75.0 / 90.8 | 77.6 / 91.2 | 76.2 / 89.0 | 72.9 / 90.4 | 74.4 / 91.2 |
-| Phase margin int2, differential / common mode (deg) | ≥ 60 / ≥ 50 | 82.7 / 87.2 | 83.0 / 87.4 | 82.7 / 86.6 | 82.5 / 87.2 | 83.2 / 87.5 |
+| SNDR at -3 dBFS in 8 kHz, lowest of five tones (dB), model | ≥ 80 (stretch 83) | 82.01 | 81.66 | 83.00 | 80.98 | 81.86 |
+| SNDR at 0 dBFS in 8 kHz, lowest of five tones (dB), model, budget | ≥ 74 | 77.13 | 77.13 | 78.41 | 77.75 | 77.50 |
+| Model against transistors, ones density difference | ≤ 0.015 | 0 | 0 | 0 | 0 | 0 |
+| Ones density error at +0.3 FS (ideal 0.6125) | ≤ 0.02 | 0.0008 | 0.0008 | 0.0008 | 0.0008 | 0.0008 |
+| Supply power (mW) | ≤ 0.8 at tt | 0.594 | | | | |
+| Settling, first integrator, 0.8 V step (ns) | ≤ 150 | 55.7 | 77.9 | 77.5 | 64.9 | 60.0 |
+| Settling at input common mode VCM - 0.1 V / + 0.1 V (ns) | ≤ 150 | 53.7 / 60.6 | 78.5 / 80.2 | 86.9 / 91.7 | 65.3 / 66.9 | 56.7 / 66.5 |
+| Enhancer static share (%) | ≤ 10 | 6.23 | 6.12 | 6.00 | 6.31 | 6.29 |
+| Residual enhancer current, worst of 16 samples (nA) | ≤ 200 | 0.095 | 2.2 | 0.50 | 0.032 | 21.9 |
+| Phase margin int1, differential / common mode (deg) | ≥ 60 / ≥ 50 | 73.5 / 89.7 | 75.7 / 89.0 | 74.3 / 86.3 | 71.8 / 89.9 | 73.2 / 90.4 |
+| Phase margin int2, differential / common mode (deg) | ≥ 60 / ≥ 50 | 77.6 / 86.6 | 77.7 / 86.3 | 79.7 / 85.9 | 78.1 / 86.7 | 77.0 / 86.7 |
 | Bias start-up (us), schematic | ≤ 10 | 2.05 | 2.19 | 1.95 | 1.86 | 1.93 |
-| ota1 DC gain over ±0.35 V per output (dB), budget | ≥ 66 | 67.0 | 57.8 | 66.8 | 67.4 | 62.2 |
-| Output common mode at release, int1 / int2 (mV), budget | within ±50 | -0.15 / 1.6 | -0.41 / 4.2 | -11.0 / 21.7 | 0.00 / 0.41 | 0.25 / 1.0 |
+| ota1 DC gain over ±0.35 V per output (dB), budget | ≥ 66 | 70.3 | 59.1 | 70.7 | 71.4 | 64.7 |
+| Output common mode at release, int1 / int2 (mV), budget | within ±50 | -0.98 / 0.21 | -2.19 / 0.44 | -18.0 / 4.8 | -0.22 / 0.08 | -0.34 / 0.12 |
 | Non-overlap dead time (ns), budget, schematic | ≥ 2 | 3.79 | 3.82 | 3.46 | 2.78 | 2.99 |
 | Bottom-plate lag p1 / p2 (ns), budget, schematic | ≥ 1 | 2.38 / 2.36 | 2.37 / 2.41 | 2.14 / 2.24 | 1.62 / 1.62 | 1.88 / 1.89 |
 | Slowest phase edge (ns), budget, schematic | ≤ 1 | 0.61 | 0.84 | 0.82 | 0.53 | 0.55 |
 | Comparator decision for 1 mV (ns), budget, schematic | ≤ 20 | 1.70 | 2.20 | 2.25 | 1.31 | 1.34 |
 
-The same rows with the first integrator's core alone drawn (`bash .ci/run` on a fresh clone of
-commit a81c6b5, where ota2, cmfb2 and the integrators' capacitors and switches were schematics
-with estimated wire loads, and the SNDR was judged at one tone, 2 kHz) and with both integrators
-drawn (the run above), at tt and at the worst corner:
+The same rows with the input sharing the DAC capacitor (`bash .ci/run` on a fresh clone of commit
+a61b5ee with an empty HOME, where the input was sampled on the whole 1.5 pF Cs1 and the first
+integrator's core was sized for it) and with the input at three quarters of the DAC (the run
+above), at tt and at the worst corner. Both runs have both integrators drawn and extracted.
 
-| Figure | Limit | Core drawn: tt | Core drawn: worst | Both drawn: tt | Both drawn: worst |
+| Figure | Limit | Input on the DAC capacitor: tt | worst | Input at 3/4: tt | worst |
 |---|---|---|---|---|---|
-| SNDR at -3 dBFS (dB), model | ≥ 80 | 82.10 | 81.63 (ff_cold) | 78.88 | 78.88 (tt) |
-| Model against transistors | ≤ 0.015 | 0 | 0.0039 (ss_hot, ff_hot) | 0.0039 | 0.0039 (tt, ff_cold, ff_hot) |
-| Ones density error at +0.3 FS | ≤ 0.02 | 0.0023 | 0.0023 | 0.0023 | 0.0023 |
-| Supply power at 1.8 V (mW) | ≤ 0.8 | 0.499 | | 0.512 | |
-| Settling (ns) | ≤ 150 | 45.6 | 71.5 (ss_cold) | 56.1 | 85.8 (ss_cold) |
-| Settling over the input common mode (ns) | ≤ 150 | 47.6 | 79.2 (ss_cold) | 58.5 | 95.4 (ss_cold) |
-| Settling reduction at tt (%) | ≥ 35 (stretch 45) | 52.9 | | 47.8 | |
-| Enhancer static share (%) | ≤ 10 | 6.12 | 6.19 (ss_cold) | 6.12 | 6.19 (ss_cold) |
-| Residual enhancer current (nA) | ≤ 200 | 0.12 | 30.5 (ff_hot) | 0.050 | 13.2 (ff_hot) |
-| Phase margin int1, differential (deg) | ≥ 60 | 71.7 | 68.8 (ff_cold) | 75.0 | 72.9 (ff_cold) |
-| Phase margin int1, common mode (deg) | ≥ 50 | 90.8 | 88.5 (ss_cold) | 90.8 | 89.0 (ss_cold) |
-| Phase margin int2, differential (deg) | ≥ 60 | 77.7 | 76.4 (ff_cold) | 82.7 | 82.5 (ff_cold) |
-| Phase margin int2, common mode (deg) | ≥ 50 | 87.8 | 86.1 (ss_cold) | 87.2 | 86.6 (ss_cold) |
-| Noise at 125 C (uV), estimate | ≤ 25 | 17.6 | | 17.2 | |
+| SNDR at -3 dBFS (dB), model | ≥ 80 | 78.88 | 78.88 (tt) | 82.01 | 80.98 (ff_cold) |
+| SNDR at 0 dBFS (dB), model | ≥ 74 | | | 77.13 | 77.13 (tt, ss_hot) |
+| Model against transistors | ≤ 0.015 | 0.0039 | 0.0039 (tt, ff_cold, ff_hot) | 0 | 0 |
+| Ones density error at +0.3 FS | ≤ 0.02 | 0.0023 | 0.0023 | 0.0008 | 0.0008 |
+| Supply power at 1.8 V (mW) | ≤ 0.8 | 0.512 | | 0.594 | |
+| Settling (ns) | ≤ 150 | 56.1 | 85.8 (ss_cold) | 55.7 | 77.9 (ss_hot) |
+| Settling over the input common mode (ns) | ≤ 150 | 58.5 | 95.4 (ss_cold) | 60.6 | 91.7 (ss_cold) |
+| Settling reduction at tt (%) | ≥ 35 (stretch 45) | 47.8 | | 55.3 | |
+| Enhancer static share (%) | ≤ 10 | 6.12 | 6.19 (ss_cold) | 6.23 | 6.31 (ff_cold) |
+| Residual enhancer current (nA) | ≤ 200 | 0.050 | 13.2 (ff_hot) | 0.095 | 21.9 (ff_hot) |
+| Phase margin int1, differential (deg) | ≥ 60 | 75.0 | 72.9 (ff_cold) | 73.5 | 71.8 (ff_cold) |
+| Phase margin int1, common mode (deg) | ≥ 50 | 90.8 | 89.0 (ss_cold) | 89.7 | 86.3 (ss_cold) |
+| Phase margin int2, differential (deg) | ≥ 60 | 82.7 | 82.5 (ff_cold) | 77.6 | 77.0 (ff_hot) |
+| Phase margin int2, common mode (deg) | ≥ 50 | 87.2 | 86.6 (ss_cold) | 86.6 | 85.9 (ss_cold) |
+| Noise at 125 C (uV), estimate | ≤ 25 (budget 20) | 17.2 | | 18.2 | |
 | Bias start-up (us) | ≤ 10 | 2.05 | 2.19 (ss_hot) | 2.05 | 2.19 (ss_hot) |
-| ota1 DC gain (dB), budget | ≥ 66 | 67.0 | 57.8 (ss_hot) | 67.0 | 57.8 (ss_hot) |
-| Reset common mode, int1 / int2 (mV), budget | within ±50 | -0.15 / -0.15 | -10.7 / -17.3 (ss_cold) | -0.15 / 1.6 | -11.0 / 21.7 (ss_cold) |
+| ota1 DC gain (dB), budget | ≥ 66 | 67.0 | 57.8 (ss_hot) | 70.3 | 59.1 (ss_hot) |
+| Reset common mode, int1 / int2 (mV), budget | within ±50 | -0.15 / 1.6 | -11.0 / 21.7 (ss_cold) | -0.98 / 0.21 | -18.0 / 4.8 (ss_cold) |
 
-Settling is about 10 ns slower with sc1 drawn, because its extraction adds 0.67 pF at each summing
-node at tt (the OTA's and the enhancer's inputs included) where the estimate was 0.3 pF, and Magic
-puts about 4.4% more capacitance across each MIM unit than its model. The second integrator's
-margins rose with ota2 drawn. The SNDR row is open: the five tones were fixed before any result
-was read (1, 2.5, 4, 5.5 and 7 kHz), and at 2.47 kHz the ideal loop itself gives only 80.4 dB at
--3 dBFS, while the circuit's model gives 78.9 to 80.2 dB there. The other four tones hold at least
-81.9 dB at every corner:
+Cs1 is now 2 pF a side, so the 0.8 V step moves 6.4 pC instead of 4.8 pC, and ota1, sre1 and
+cmfb1 were resized for it: the tail, the enhancer's currents and CB by 4/3, the sources to 48
+fingers and the sinks to 16 fingers of 3 by 3 um for their flicker noise. Settling at the slow
+corners is about 8 ns faster than before, and the power rose by 82 uW. ota2 is now drawn with its
+bias devices in the fingers they set, which lowered its margin by 5 degrees and raised its gain
+at ss_hot from 37.4 dB to 56.6 dB (drawn leaves below). The SNDR row is met at every tone and
+corner. The lowest tone at either level is 2.47 kHz at every corner:
 
 | Tone (kHz, bin) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0.97 (31) | 82.83 | 81.95 | 84.21 | 83.52 | 84.55 |
-| 2.47 (79) | 78.88 | 80.19 | 79.74 | 79.08 | 79.04 |
-| 3.97 (127) | 84.28 | 83.89 | 84.33 | 83.65 | 82.47 |
-| 5.47 (175) | 84.31 | 82.90 | 84.29 | 84.02 | 84.29 |
-| 6.97 (223) | 85.70 | 83.78 | 84.45 | 85.49 | 84.73 |
+| 0.97 (31), -3 / 0 dBFS | 83.01 / 83.80 | 82.19 / 83.92 | 83.72 / 84.17 | 83.41 / 83.32 | 83.16 / 84.65 |
+| 2.47 (79), -3 / 0 dBFS | 82.01 / 77.13 | 81.66 / 77.13 | 83.00 / 78.41 | 80.98 / 77.75 | 81.86 / 77.50 |
+| 3.97 (127), -3 / 0 dBFS | 82.24 / 84.46 | 84.20 / 85.72 | 84.17 / 84.46 | 84.87 / 84.38 | 82.47 / 84.24 |
+| 5.47 (175), -3 / 0 dBFS | 84.05 / 84.80 | 82.74 / 84.75 | 84.09 / 84.52 | 82.99 / 84.12 | 82.58 / 83.36 |
+| 6.97 (223), -3 / 0 dBFS | 83.42 / 84.58 | 83.27 / 85.36 | 83.67 / 85.24 | 85.34 / 84.70 | 83.90 / 83.91 |
 
-Three recorded attempts, in the notes on the tone set, found no mend within the architecture; a
-separate input capacitor smaller than the DAC capacitor is the change that would move the loop
-away from overload, and it needs its own review. The stretch SNDR of 83 dB is missed at every
-corner, as the ideal loop misses it at 2.47 kHz.
+At 2.47 kHz the loop's own third harmonic lands near the top of the band, and at full scale it
+sets the figure. The stretch SNDR of 83 dB is missed at every corner, by 0.005 dB at ss_cold and
+by 2.0 dB at ff_cold.
 
 Supply power is a row at tt and 1.8 V only. The ota1 gain row is open at ss_hot and ff_hot (four
 recorded attempts, see the first integrator's notes). At every corner and from either CMFB rail,
@@ -133,9 +134,17 @@ The residual figures are from the merged extraction, whose parallel fingers shar
 draw; the figures of record for mismatch come from Magic's own extraction in the drawn leaves'
 configuration (below).
 
-The input-referred noise at 125 C and tt is 17.2 uV (estimate, not a transient noise simulation):
-10.7 uV of kT/C on Cs1, the OTA's white noise folded by sampling, and its noise integrated from
-1 Hz to 8 kHz, mostly flicker. The noise bench prints each term.
+The input-referred noise at 125 C and tt is 18.15 uV (estimate, not a transient noise
+simulation), each term referred to the input through the input's three units of Cs1:
+
+| Term | uV |
+|---|---|
+| kT/C of Cs1's four units, both phases | 12.36 |
+| ota1's white floor folded at the p2 crossover (11.2 nV/rtHz, 29.2 MHz) | 8.91 |
+| .noise band, 1 Hz to 8 kHz | 9.87 |
+| of which input pair / PMOS sources / NMOS sinks | 5.63 / 5.78 / 5.68 |
+| of which cascodes / tail and bias / enhancer | 0.37 / 0.06 / 0.006 |
+| total | 18.15 |
 
 ## Model
 
@@ -149,16 +158,17 @@ seeded white input term. These are the parameters of the run above:
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ota1 gain, least within ±0.7 V differential (dB) | 67.2 | 59.1 | 67.0 | 67.5 | 62.9 |
-| ota2 gain, least within ±0.62 V differential (dB) | 51.6 | 37.4 | 52.6 | 52.2 | 47.9 |
-| int1 / int2 output limit, differential (V) | 1.00 / 0.90 | 0.90 / 0.50 | 1.00 / 0.90 | 1.00 / 1.00 | 1.00 / 0.80 |
-| int1 time constant (ns) and slew rate (V/us) | 4.23, 27.1 | 6.73, 24.5 | 6.51, 17.8 | 2.82, 30.6 | 2.93, 40.0 |
-| int2 time constant (ns) | 9.18 | 10.82 | 10.55 | 7.54 | 7.72 |
-| summing-node parasitic, int1 / int2 (fF) | 665 / 144 | 664 / 145 | 648 / 141 | 668 / 144 | 672 / 144 |
-| ap1 / ap2 (parasitic over Ci) | 0.106 / 0.342 | 0.095 / 0.302 | 0.093 / 0.294 | 0.120 / 0.390 | 0.121 / 0.392 |
+| a1 / b1, charge ratios of sc1 (transfer run) | 0.24999 / 0.18756 | 0.24999 / 0.18755 | 0.24999 / 0.18753 | 0.24999 / 0.18757 | 0.24999 / 0.18758 |
+| ota1 gain, least within ±0.7 V differential (dB) | 70.5 | 60.5 | 70.9 | 71.5 | 65.5 |
+| ota2 gain, least within ±0.62 V differential (dB) | 63.5 | 57.3 | 59.3 | 62.1 | 64.2 |
+| int1 / int2 output limit, differential (V) | 1.00 / 1.00 | 0.90 / 0.80 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+| int1 time constant (ns) and slew rate (V/us) | 4.23, 27.5 | 6.73, 23.9 | 6.19, 21.1 | 6.51, 44.5 | 5.86, 42.8 |
+| int2 time constant (ns) | 8.32 | 9.89 | 10.72 | 6.96 | 6.53 |
+| summing-node parasitic, int1 / int2 (fF) | 1226 / 145 | 1223 / 146 | 1200 / 142 | 1230 / 144 | 1235 / 145 |
+| ap1 / ap2 (parasitic over Ci) | 0.147 / 0.343 | 0.130 / 0.304 | 0.128 / 0.295 | 0.166 / 0.391 | 0.167 / 0.394 |
 | comparator offset / hysteresis (uV) | 0.07 / 386 | 0.04 / 387 | -0.26 / 388 | 0.11 / 386 | 0.00 / 386 |
-| input-referred noise, estimate at the corner's temperature (uV) | 14.8 | 17.3 | 13.3 | 13.1 | 17.0 |
-| summing-node off current, one side (pA) | 2.6 | 223 | 2.8 | 2.4 | 223 |
+| input-referred noise, estimate at the corner's temperature (uV) | 15.5 | 18.2 | 13.7 | 13.6 | 18.1 |
+| summing-node off current, one side (pA) | 2.6 | 231 | 2.8 | 2.4 | 231 |
 
 ap1 and ap2 come from a run of the extracted cells at the corner (model/decks/sumcap.sp): each
 summing node is driven in antiphase in p2 with the outputs held, and Ci, Cs and Cd, which a run of
@@ -167,12 +177,9 @@ the coupling between the two summing nodes and the wiring. ap2 is large because 
 0.4 pF. Magic's extraction adds about 4.4% of each MIM unit across its plates, which the ratios
 keep, so the absolute capacitors and Ci in particular read that much high.
 
-The second OTA drawn keeps less gain and range at ss_hot than its schematic did (37.4 dB and
-0.50 V against 55.9 dB and 0.80 V in the run with the core alone drawn). Its sources and bias
-devices are drawn in fingers narrower than the schematic's single devices, which moves their
-current ratios, as it did for the sinks (see the layout notes). The model takes the measured
-curve; int2's errors are shaped by the first integrator, and the SNDR at the four tones away from
-2.47 kHz stays above 81.9 dB there.
+ota2, now drawn with its bias devices in the fingers they set, keeps 57.3 dB over its range at
+ss_hot in the model's gain run, where the earlier drawing kept 37.4 dB and stopped at 0.50 V. The
+parasitic of int1 grew with the larger ota1 and sre1 input devices and the 2 pF Cs1.
 
 The off current is the same on both sides of each integrator in these nominal runs, so its
 differential part, which is what the model integrates, is zero. The chain bench starts the model
@@ -183,9 +190,12 @@ and each then follows its own limit cycle. Both streams are kept in the chain's 
 (bits.txt).
 
 SNDR against input level and the DC transfer in the model, at tt, are in doc/model_sweep.md
-(`make sweep-model`, too long for CI, run by hand with both integrators drawn). At its one tone
-(1.97 kHz) the peak SNDR is 84.1 dB at -4 dBFS and the dynamic range 89.0 dB, and the SNDR of this
-loop at -3 dBFS depends on the tone by a few dB, the ideal parameter set included.
+(`make sweep-model`, too long for CI, run by hand on the working tree of commit 92605fa). At its one
+tone (1.97 kHz) the peak SNDR is 84.0 dB at -2 dBFS, 81.1 dB at 0 dBFS and 76.2 dB at +1 dBFS, and
+the dynamic range is 87.5 dB. The conversion gain is 0.375 of the density range per full scale, and
+the DC transfer stays within 0.01 of 0.5 + 0.375 x from -1.35 to +1.35 FS and overloads at
+±1.375 FS. The SNDR of this loop at a
+given level depends on the tone by a few dB, the ideal parameter set included.
 
 ## Logic
 
@@ -212,20 +222,22 @@ Both integrators are drawn as seven leaf cells by three Magic scripts from the k
 generators (layout/core.tcl, layout/int2.tcl, layout/sc.tcl), and their own configuration passes
 DRC (KLayout and Magic) and LVS in the run above. Each leaf's row is judged on Magic's extraction
 as it is, at every corner; the schematic figures come from `signoff sim signoff/core.toml loop1
-loop2 residual transfer --schematic` on the same working tree.
+loop2 residual transfer gain2 --schematic` on the same commit.
 
 | Leaf | Size (um) | Row | Limit | Schematic tt | Extracted tt | Schematic worst | Extracted worst |
 |---|---|---|---|---|---|---|---|
-| sc1 | 198.6 × 69.5 | a1 | 0.2475 to 0.2525 | 0.2500 | 0.2501 | 0.2500 | 0.2501 |
-| sc1 | | transfer error at the phase end (ppm) | ≤ 100 | 0 | 0 | 0 | 0.50 (ff_hot) |
-| ota1 | 102.4 × 61.4 | pm_int1_dm (deg) | ≥ 60 | 73.4 | 75.0 | 70.5 (ff_cold) | 72.9 (ff_cold) |
-| sre1 | 74.5 × 29.9 | sre_residual, 16 samples (nA) | ≤ 200 | 0.051 | 0.043 | 11.1 (ff_hot) | 6.8 (ff_hot) |
-| cmfb1 | 31.9 × 35.2 | pm_int1_cm (deg) | ≥ 50 | 90.8 | 90.8 | 89.0 (ss_cold) | 89.0 (ss_cold) |
+| sc1 | 238.3 × 88.2 | a1 | 0.2475 to 0.2525 | 0.2500 | 0.2500 | 0.2500 | 0.2500 |
+| sc1 | | b1 | 0.185625 to 0.189375 | 0.18752 | 0.18756 | 0.18750 (ss_cold) | 0.18753 (ss_cold) |
+| sc1 | | transfer error at the phase end (ppm) | ≤ 100 | 0 | 0 | 0.36 (ff_hot) | 1.45 (ff_hot) |
+| ota1 | 165.6 × 76.4 | pm_int1_dm (deg) | ≥ 60 | 71.5 | 73.5 | 69.1 (ff_cold) | 71.8 (ff_cold) |
+| sre1 | 76.9 × 31.1 | sre_residual, 16 samples (nA) | ≤ 200 | 0.057 | 0.044 | 14.7 (ff_hot) | 9.6 (ff_hot) |
+| cmfb1 | 34.8 × 46.8 | pm_int1_cm (deg) | ≥ 50 | 89.3 | 89.7 | 86.0 (ss_cold) | 86.3 (ss_cold) |
 | sc2 | 85.6 × 59.3 | a2 | 0.495 to 0.505 | 0.5002 | 0.5010 | 0.5003 (ff_hot) | 0.5014 (ff_hot) |
 | sc2 | | b2 | 0.2475 to 0.2525 | 0.2500 | 0.2501 | 0.2500 | 0.2501 |
-| sc2 | | transfer error at the phase end (ppm) | ≤ 100 | 0.043 | 0.005 | 0.043 (tt) | 25.9 (ff_hot) |
-| ota2 | 54.6 × 36.9 | pm_int2_dm (deg) | ≥ 60 | 78.2 | 82.7 | 76.7 (ff_cold) | 82.5 (ff_cold) |
-| cmfb2 | 29.3 × 22.3 | pm_int2_cm (deg) | ≥ 50 | 87.5 | 87.2 | 85.7 (ss_cold) | 86.6 (ss_cold) |
+| sc2 | | transfer error at the phase end (ppm) | ≤ 100 | 0.024 | 0.004 | 0.041 (ff_cold) | 25.6 (ff_hot) |
+| ota2 | 53.8 × 37.2 | pm_int2_dm (deg) | ≥ 60 | 78.1 | 77.6 | 77.1 (ff_cold) | 77.0 (ff_hot) |
+| ota2 | | ota2_gain over ±0.31 V per output (dB) | ≥ 50 | 63.3 | 63.3 | 57.4 (ss_hot) | 56.6 (ss_hot) |
+| cmfb2 | 29.3 × 22.3 | pm_int2_cm (deg) | ≥ 50 | 87.6 | 86.6 | 86.5 (ss_cold) | 85.9 (ss_cold) |
 
 In the pm rows the schematic column has every leaf of the loop as a schematic. The ratios are taken
 around ideal amplifiers in the transfer bench, from two transfers that differ in one step alone,

@@ -13,6 +13,8 @@ core count.
 | the same | core | 2 | 69.6 min | 137 min |
 | a61b5ee | both integrators | 8 | 28.7 min | 160.5 min (9489 s + 140 s) |
 | a61b5ee | both integrators | 2 | 75.0 min, failed | 145.1 min (8598 s + 107 s) |
+| 6572f72 | both integrators | 2 | 94.4 min | 183.6 min |
+| 6572f72 | both integrators | 8 | 35.7 min | 206.6 min |
 
 The five whole-circuit runs still set the time. On 8 cores they start about one minute in, run
 side by side for about 25 minutes and are followed by the modulator's faults (82 s). The drawn
@@ -32,3 +34,7 @@ of wall time and, alone, 75 s of CPU). Every other row and fault of that run gav
 as the 8-core run. The lower priority now applies only on eight cores or more, where the five
 whole-circuit runs leave cores free, so the 8-core run is unchanged. The mend has not yet been
 timed in a whole 2-core run.
+
+The runs of 6572f72 were made for the design review of the drawn integrators and the input
+scaling (DR29), not here; both ended with rc 0. The 8-core run was over its 30-minute aim, and the
+five whole-circuit runs took about 60% of the CPU and the phases testbench about 10%.

@@ -53,3 +53,23 @@ The other four tones hold at least 81.9 dB at every corner in attempt 3. A separ
 capacitor smaller than the DAC capacitor is the change that moves the whole loop away from
 overload. It scales the conversion gain and the noise budget, so it needs a review of the
 architecture of its own.
+
+## The input on three of the four Cs1 units
+
+The mend named above is now built. Cs1 is four 0.5 pF units a side, the input is sampled on three
+of them and the DAC moves all four, so b1 = 3/16 and a1 = 1/4, and a -3 dBFS tone sits at 0.53 of
+the DAC level instead of 0.71. The loop's own third harmonic at 2.47 kHz falls with it. In the CI
+run of commit 92605fa (both integrators extracted, core resized for the 2 pF Cs1) the model bench
+gave, in dB:
+
+| Tone (kHz, bin) | -3 dBFS, tt | -3 dBFS, worst | 0 dBFS, tt | 0 dBFS, worst |
+|---|---|---|---|---|
+| 0.97 (31) | 83.01 | 82.19 (ss_hot) | 83.80 | 83.32 (ff_cold) |
+| 2.47 (79) | 82.01 | 80.98 (ff_cold) | 77.13 | 77.13 (ss_hot) |
+| 3.97 (127) | 82.24 | 82.24 (tt) | 84.46 | 84.24 (ff_hot) |
+| 5.47 (175) | 84.05 | 82.58 (ff_hot) | 84.80 | 83.36 (ff_hot) |
+| 6.97 (223) | 83.42 | 83.27 (ss_hot) | 84.58 | 83.91 (ff_hot) |
+
+2.47 kHz is still the lowest tone at every corner, now with 1.0 dB to spare at -3 dBFS (ff_cold)
+and 3.1 dB above the full-scale row's 74 dB. The planted Cs2 fault is caught by the SNDR row again
+in the same run.
