@@ -120,7 +120,8 @@ ss cold with passives low is held by signoff/crossings.toml (71.3° in the secon
 lists that crossing of ota1's gain.
 
 The noise figure is an estimate from .noise plus kT/C and folding (ngspice has no periodic noise
-analysis). The CI time notes give both CI wall times with the CPU total.
+analysis). CI took 20.9 minutes on 8 cores (130.9 minutes of CPU) and 43.4 minutes on 2 cores
+(81.4 minutes of CPU) for commit 92605fa, each in a fresh clone with an empty HOME (CI time notes).
 
 ## Tools and commands
 

@@ -15,6 +15,8 @@ core count.
 | a61b5ee | both integrators | 2 | 75.0 min, failed | 145.1 min (8598 s + 107 s) |
 | 6572f72 | both integrators | 2 | 94.4 min | 183.6 min |
 | 6572f72 | both integrators | 8 | 35.7 min | 206.6 min |
+| 92605fa | both integrators, input at 3/4, core resized, KLU in the chain and phases | 8 | 20.9 min | 130.9 min (7713 s + 140 s) |
+| 92605fa | the same | 2 | 43.4 min | 81.4 min (4805 s + 81 s) |
 
 The five whole-circuit runs still set the time. On 8 cores they start about one minute in, run
 side by side for about 25 minutes and are followed by the modulator's faults (82 s). The drawn
@@ -38,3 +40,15 @@ timed in a whole 2-core run.
 The runs of 6572f72 were made for the design review of the drawn integrators and the input
 scaling (DR29), not here; both ended with rc 0. The 8-core run was over its 30-minute aim, and the
 five whole-circuit runs took about 60% of the CPU and the phases testbench about 10%.
+
+Both runs of 92605fa ended with rc 0 and gave the same figure in every row of all three
+configurations (240 values of the modulator's, 135 of the drawn leaves' and 4 of the crossings'
+configuration). The 8-core run was made in a clone under /tmp, where there is no locked limit to
+compare; the 2-core run, in a clone beside the project, compared both locks and passed. The fall
+from 6572f72 comes from the KLU solver in the whole-circuit testbench, which took a tt chain from
+853 s to 598 s of CPU on one core (chain-time notes), and in the phases testbench, from 102 s to
+84 s. The model bench now runs ten tones and a transfer run at each corner, ota2 has a gain row at
+five corners in the drawn leaves' configuration, and no row was dropped. The CPU total on 8 cores
+is larger than on 2 for the same work, because the model's block simulations run beside each
+chain at a lower priority and eight busy cores run slower each than two. On 2 cores the run now
+leaves about 65 minutes of the 110 for the modes and the macro.
