@@ -367,6 +367,8 @@ exercises it. A row whose check does not exist yet says so.
        the CPU.
      - CI time
      - The whole-circuit testbench runs on the KLU solver, which took
-       30% off its tt run with the same density, power and model delta.
-       The noise testbench keeps the sparse solver.
+       30% off its tt run with the same density, power and model delta,
+       and so does the phases testbench (a sixth, same figures). The
+       noise testbench keeps the sparse solver. CI then took 20.9
+       minutes on 8 cores and 43.4 minutes on 2 (commit 92605fa).
      - both CI wall times with the CPU total (CI time notes)
