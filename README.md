@@ -68,16 +68,16 @@ over five tones across the band in both.
 | Logic flow: route violations | 0 | 0 | | 0 | | met |
 | Logic flow: setup / hold slack, slow and fast, 5% derate | ≥ 0 ns | 20.05 / 0.42 ns | | 20.05 / 0.42 ns | | met |
 
-The noise row of the first run referred the noise at the DAC's share of Cs1. Every noise term of
-the second is referred to the input through its three units (4/3 of the DAC's), with the sinks'
-flicker treated along with the pair's and the sources'. The ideal density at +0.3 FS is 0.65 in the
+In the first run the input was sampled on the whole of Cs1. In the second every noise term is
+referred to the input through its three units of Cs1 (4/3 of its value at the DAC), with the
+sinks' flicker treated along with the pair's and the sources'. The ideal density at +0.3 FS is 0.65 in the
 first run and 0.6125 in the second.
 
 With the input at three quarters of the DAC level the loop no longer runs into its own overload
 at -3 dBFS, so the tone at 2.47 kHz, which missed the SNDR row by 1.1 dB in the first run, is now
 the worst tone by a margin of 1.0 dB at ff_cold. The stretch row of 83 dB is missed at every
-corner, by 0.005 dB at ss_cold and by 2.0 dB at ff_cold. The model's SNDR against level at tt (`make sweep-model`, doc/model_sweep.md)
-peaks at 84.0 dB at -2 dBFS and gives 81.1 dB at 0 dBFS and 76.2 dB at +1 dBFS. The conversion
+corner, by 0.005 dB at ss_cold and by 2.0 dB at ff_cold. The model's SNDR against level at tt
+(`make sweep-model`, doc/model_sweep.md) peaks at 84.0 dB at -2 dBFS and gives 81.1 dB at 0 dBFS and 76.2 dB at +1 dBFS. The conversion
 gain is 0.375 of the density range per full scale, and the DC transfer stays within 0.01 of
 0.5 + 0.375 x up to ±1.35 FS and overloads at ±1.375 FS.
 
