@@ -52,3 +52,10 @@ five corners in the drawn leaves' configuration, and no row was dropped. The CPU
 is larger than on 2 for the same work, because the model's block simulations run beside each
 chain at a lower priority and eight busy cores run slower each than two. On 2 cores the run now
 leaves about 65 minutes of the 110 for the modes and the macro.
+
+The last commit of this work, b7d0f0a, changes only the README, the datasheet, the notes and the
+plots on top of 92605fa, none of which CI reads. `bash .ci/run` in a fresh clone of it beside the
+project, with an empty HOME, on 8 cores under `/usr/bin/time -v`, ended with rc 0 in 19.6 minutes
+(116.3 minutes of CPU: 6839 s user and 136 s system), with both locks compared and passed, and
+gave the same verdicts and the same figures in the rows read from its report (sndr, sndr_full_scale,
+noise, power, settling, function, model_match, ota1_gain). It was not run on 2 cores.
