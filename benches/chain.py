@@ -13,8 +13,7 @@ from measure import density, wrdata  # noqa: E402
 from model import characterise, simulate  # noqa: E402
 
 DC = 0.3
-# the input enters on three of the four Cs1 units, so the density moves by 0.375 per full scale
-EXPECTED = 0.5 + 0.375 * DC
+EXPECTED = simulate.ideal_density(DC)
 PERIOD = 488.28125e-9
 COUNT = 256
 # the falling edge that registers decision 32, and DOUT read a quarter period after it

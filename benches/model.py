@@ -11,8 +11,6 @@ from model import characterise, simulate  # noqa: E402
 
 LEVELS_DBFS = {"": -3, "full_scale_": 0}
 RECORD = 65536
-# Full scale of the input sits at 3/4 of the DAC level (b1/a1), so levels are read against it.
-CONVERSION_GAIN = 0.75
 
 # The SNDR of this loop at -3 dBFS moves by a dB or more with the tone, so the figure is the lowest
 # over tones spread evenly across the band: at 1 kHz the harmonics up to the eighth fall in band,
@@ -35,7 +33,7 @@ def main():
             bits = simulate.run_model(executable, folder / f"sine_bits_{prefix}{tone}.txt", RECORD,
                                       amplitude=10 ** (level / 20), tone=tone)
             tones[tone] = spectrum.analyse(spectrum.bits_to_levels([int(bit) for bit in bits]), spectrum.RATE,
-                                           spectrum.BAND, tone, full_scale=CONVERSION_GAIN)
+                                           spectrum.BAND, tone, full_scale=simulate.INPUT_SHARE)
         results[prefix] = tones
 
     figures = {

@@ -11,10 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import loop, spectrum, wrdata  # noqa: E402
+from model.simulate import INPUT_SHARE  # noqa: E402
 
 PERIOD = 488.28125e-9
-# the input is sampled on three of the four Cs1 units
-INPUT_SHARE = 0.75
 
 
 def settling(spec, out):

@@ -11,6 +11,17 @@ MODEL_SOURCES = [ROOT / "rtl/phase_gen.sv", ROOT / "rtl/logic.sv", ROOT / "model
 # first DOUT read, a quarter period after the falling edge that registers decision 32, as in the chain bench
 FIRST_READ_NS = 17944.265625
 
+# The input is sampled on three of Cs1's four units and the DAC moves all four (b1/a1), so a
+# full-scale input reaches this share of the DAC level, and the ones density moves by half of it
+# per full scale (the conversion gain).
+INPUT_SHARE = 0.75
+CONVERSION_GAIN = INPUT_SHARE / 2
+
+
+def ideal_density(x):
+    """Ones density of the ideal loop for a DC input of x full scales."""
+    return 0.5 + CONVERSION_GAIN * x
+
 
 def icarus(kit, sources, top, params_folder, output, delays_folder=None):
     command = ["iverilog", "-g2012", "-gspecify", "-s", top, "-I", str(params_folder), "-o", str(output)]

@@ -35,16 +35,6 @@ OVERLOAD_ERROR = 0.01
 DOC_DC_STEP = 0.1
 STUCK_BITS = 8
 
-# The input enters on three of the four Cs1 units, so the density moves by 0.375 per full scale and
-# a full-scale sine sits at 0.75 of the DAC level.
-CONVERSION_GAIN = 0.375
-INPUT_SHARE = 0.75
-
-
-def ideal_density(x):
-    return 0.5 + CONVERSION_GAIN * x
-
-
 # low-level points for the unity-slope fit of the dynamic range
 FIT_BELOW_DBFS = -30
 FIT_SNDR_DB = (10, 60)
@@ -88,7 +78,7 @@ def sine_run(folder, executable, level, tone):
     bits = simulate.run_model(executable, folder / f"sine_{level:d}.txt", RECORD,
                               amplitude=10 ** (level / 20), tone=tone)
     result = spectrum.analyse(spectrum.bits_to_levels(bits_array(bits)), spectrum.RATE, spectrum.BAND, tone,
-                              full_scale=INPUT_SHARE, require_tone=False)
+                              full_scale=simulate.INPUT_SHARE, require_tone=False)
     return bits, result
 
 
@@ -281,8 +271,8 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
         "",
         f"Above the peak the SNDR falls to {sine_tt[-1]['sndr_db']:.1f} dB at -1 dBFS, {sine_tt[0]['sndr_db']:.1f} dB at 0 dBFS",
         f"and {sine_tt[1]['sndr_db']:.1f} dB at +1 dBFS. The input is sampled on three of the four Cs1 units, so the",
-        f"conversion gain is {CONVERSION_GAIN} of the density range per full scale and a full-scale sine reaches",
-        f"{INPUT_SHARE} of the DAC level. The loop overloads only beyond the DC limits given under DC transfer.",
+        f"conversion gain is {simulate.CONVERSION_GAIN} of the density range per full scale and a full-scale sine reaches",
+        f"{simulate.INPUT_SHARE} of the DAC level. The loop overloads only beyond the DC limits given under DC transfer.",
         f"The clipping column compares each run from {CLIP_CHECK_FROM} dBFS up with the same run with the",
         "output limits removed, and a run whose bits differ from those has clipped.",
         (f"The tt set clips at {', '.join(f'{level:d}' for level in sine_clipped)} dBFS only." if sine_clipped
@@ -303,7 +293,7 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
         "## DC transfer",
         "",
         f"Each of the {DC_INPUTS.size} DC inputs from {DC_INPUTS[0]:+.1f} to {DC_INPUTS[-1]:+.1f} of full scale is counted over {DC_RECORD} decisions",
-        f"after the usual 32 of warm-up, and its ones density is compared with the ideal 0.5 + {CONVERSION_GAIN} x.",
+        f"after the usual 32 of warm-up, and its ones density is compared with the ideal 0.5 + {simulate.CONVERSION_GAIN} x.",
         f"The modulator is taken as overloaded where the density is off by more than {OVERLOAD_ERROR}.",
         "Clipping is found as for the sine, by the comparison with the output limits removed.",
         "",
@@ -329,7 +319,7 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
             continue
         row = dc_tt[dc_value]
         clipped = {None: "not checked", True: "yes", False: "no"}[row["clipped"]]
-        lines.append(f"| {dc_value:+.1f} | {ideal_density(dc_value):.4f} | {row['density']:.5f} | {row['error']:+.5f} | "
+        lines.append(f"| {dc_value:+.1f} | {simulate.ideal_density(dc_value):.4f} | {row['density']:.5f} | {row['error']:+.5f} | "
                      f"{clipped} | {dc_ideal[dc_value]['error']:+.5f} |")
     lines += [
         "",
@@ -398,7 +388,7 @@ def main(argv=None):
             bits, density = results[(name, "dc", float(x))]
             reference = results[("tt_unclipped", "dc", float(x))] if name == "tt" else None
             stuck = min(bits.count("0"), bits.count("1")) < STUCK_BITS
-            dc[name].append({"dc": float(x), "density": density, "error": density - ideal_density(x),
+            dc[name].append({"dc": float(x), "density": density, "error": density - simulate.ideal_density(x),
                              "clipped": None if reference is None or stuck else bits != reference[0],
                              "unclipped_density": None if reference is None else reference[1]})
 
