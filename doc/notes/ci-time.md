@@ -53,9 +53,21 @@ is larger than on 2 for the same work, because the model's block simulations run
 chain at a lower priority and eight busy cores run slower each than two. On 2 cores the run now
 leaves about 65 minutes of the 110 for the modes and the macro.
 
-The last commit of this work, b7d0f0a, changes only the README, the datasheet, the notes and the
-plots on top of 92605fa, none of which CI reads. `bash .ci/run` in a fresh clone of it beside the
-project, with an empty HOME, on 8 cores under `/usr/bin/time -v`, ended with rc 0 in 19.6 minutes
-(116.3 minutes of CPU: 6839 s user and 136 s system), with both locks compared and passed, and
-gave the same verdicts and the same figures in the rows read from its report (sndr, sndr_full_scale,
-noise, power, settling, function, model_match, ota1_gain). It was not run on 2 cores.
+Commit b7d0f0a changes only the README, the datasheet, the notes and the plots on top of 92605fa,
+and 873775c after it moves the input's share of Cs1 and the ideal density into one place in the
+model's Python, with the same values. Both were run as CI runs them, each in a fresh clone beside
+the project with an empty HOME (`HOME=$(mktemp -d)`), under `/usr/bin/time -v`, with both locks
+compared and passed:
+
+| Commit | Cores | Wall | CPU (user + system) | rc |
+|---|---|---|---|---|
+| b7d0f0a | 8 | 19.6 min | 116.3 min (6839 s + 136 s) | 0 |
+| 873775c | 8 | 20.2 min | 126.0 min (7423 s + 140 s) | 0 |
+| 873775c | 2 (`taskset -c 0,1`) | 53.9 min | 101.9 min (6021 s + 91 s) | 0 |
+
+All three gave the same verdicts and the same text for every item of all three configurations'
+reports (39 of the modulator's, 41 of the drawn leaves' and 4 of the crossings'). The 2-core run of
+873775c took 10.5 minutes and 20.5 minutes of CPU more than the 2-core run of 92605fa for the same
+figures; the modulator's spec check took 2912 s of its wall time. The runs were not timed item by
+item and the cause was not found; the machine of this run is another than that of 92605fa. The
+2-core run still leaves 56 minutes of the 110 for the modes and the macro.
