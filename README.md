@@ -121,7 +121,9 @@ lists that crossing of ota1's gain.
 
 The noise figure is an estimate from .noise plus kT/C and folding (ngspice has no periodic noise
 analysis). CI took 20.9 minutes on 8 cores (130.9 minutes of CPU) and 43.4 minutes on 2 cores
-(81.4 minutes of CPU) for commit 92605fa, each in a fresh clone with an empty HOME (CI time notes).
+(81.4 minutes of CPU) for commit 92605fa, and 20.2 minutes (126.0) and 53.9 minutes (101.9) for
+commit 873775c, which gave the same figures, each in a fresh clone with an empty HOME (CI time
+notes).
 
 ## Tools and commands
 

@@ -69,5 +69,5 @@ All three gave the same verdicts and the same text for every item of all three c
 reports (39 of the modulator's, 41 of the drawn leaves' and 4 of the crossings'). The 2-core run of
 873775c took 10.5 minutes and 20.5 minutes of CPU more than the 2-core run of 92605fa for the same
 figures; the modulator's spec check took 2912 s of its wall time. The runs were not timed item by
-item and the cause was not found; the machine of this run is another than that of 92605fa. The
+item and the cause was not found; this machine was started after the runs of 92605fa were made. The
 2-core run still leaves 56 minutes of the 110 for the modes and the macro.
