@@ -42,7 +42,12 @@ vpace pace 0 pwl(0 0 244.140625n 0 244.340625n 0.001 244.540625n 0 244.740625n 0
 + 245.140625n 0.001 245.340625n 0 245.540625n 0.001 245.740625n 0 488.28125n 0) r=0
 rpace pace 0 1meg
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n dout dsm
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd lp dout dsm
 
 * Device bypass skips the evaluation of devices whose terminal voltages have not moved, which is
 * most of the logic at any time point. It takes about a third off the run and keeps v2 within a few

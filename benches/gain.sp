@@ -4,10 +4,16 @@ ota1 DC gain over its output range, with the enhancer on its outputs
 .include ../spice/bias.spice
 
 vdd vdd 0 {vdd}
+
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
 vcm vcm 0 0.9
 
 * bias block; ib_ota2 into a diode like ota2's
-xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 pd lp bias
 xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Open loop at AC, closed at DC: inductors feed each output back to the opposite input, shifted

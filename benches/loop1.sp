@@ -12,6 +12,12 @@ First integrator loop gain in p1, p2 and reset, differential and common mode
 
 * supplies and references
 vdd vdd 0 {vdd}
+
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
 vcm vcm 0 0.9
 vrefp refp 0 1.3
 vrefn refn 0 0.5
@@ -19,7 +25,7 @@ vinp inp 0 0.9
 vinn inn 0 0.9
 
 * bias block, also giving vcmi; ib_ota2 into a diode like ota2's
-xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 pd lp bias
 xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phases held as DC levels

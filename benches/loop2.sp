@@ -4,6 +4,7 @@ int2 loop gain in p1, p2 and reset, differential and common mode, by Tian's prob
 .include ../spice/bias.spice
 
 vdd vdd 0 {vdd}
+.param lp=0
 
 .include loop2_copy.spice
 

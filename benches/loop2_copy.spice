@@ -2,6 +2,10 @@
 * DC levels (ph1, ph2, rstlevel). The probe sits between the OTA outputs (x) and the rest
 * of int2 (y); polarity = -1 injects differentially, +1 in common mode.
 .subckt loop_copy vdd ph1=0 ph2=0 rstlevel=0 polarity=1 vac=0 iac=0
+* mode pins: power-down off, low power by the global lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+
 * references of its own, so that no injection reaches another copy
 vrefp refp_src 0 1.3
 rrefp refp_src refp 10
@@ -32,7 +36,7 @@ vrnb rnb_src 0 {vdd}
 rrnb rnb_src rnb 100
 
 * bias block of its own, also giving vcmi; the ota1 and sre1 outputs into diodes like theirs
-xbias vdd 0 vcm vcmi ib_ota1 ib_sre1 ib bias
+xbias vdd 0 vcm vcmi ib_ota1 ib_sre1 ib pd lp bias
 xdiode1 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xdiodes ib_sre1 ib_sre1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.6 as=4.6 pd=33 ps=33
 

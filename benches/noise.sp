@@ -9,6 +9,12 @@ First integrator noise estimate: OTA input noise from .noise, its split by devic
 
 * supplies and references
 vdd vdd 0 {vdd}
+
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
 vcm vcm 0 0.9
 vrefp refp 0 1.3
 vrefn refn 0 0.5
@@ -17,9 +23,9 @@ vinn inn 0 0.9
 
 * a bias block for the loop and one for the open-loop copy, with their own noise;
 * each ib_ota2 output into a diode like ota2's
-xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 pd lp bias
 xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnbias vdd 0 vcm nvcmi nib_ota nib_sre nib_ota2 bias
+xnbias vdd 0 vcm nvcmi nib_ota nib_sre nib_ota2 pd lp bias
 xndiode2 nib_ota2 nib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phases held in p2

@@ -11,6 +11,12 @@ Settling time reduction by the slew-rate enhancer
 
 * supplies and references; each integrator has its own source resistors
 vdd vdd 0 {vdd}
+
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
 vcms vcms 0 0.9
 rcm vcms vcm 10
 rbcm vcms bvcm 10
@@ -23,9 +29,9 @@ rrn vrns refn 10
 rbrn vrns brefn 10
 
 * a bias block for each integrator; ib_ota2 into a diode like ota2's
-xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 pd lp bias
 xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbbias vdd 0 bvcm bvcmi bib_ota bib_sre bib_ota2 bias
+xbbias vdd 0 bvcm bvcmi bib_ota bib_sre bib_ota2 pd lp bias
 xbdiode2 bib_ota2 bib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input: VCM in the first cycle, then VCM +- 0.8 V

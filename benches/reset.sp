@@ -45,7 +45,12 @@ vpace pace 0 pwl(0 0 244.141n 0 244.241n 0.001 244.341n 0 244.441n 0.001 244.541
 + 246.741n 0 246.841n 0.001 246.941n 0 247.041n 0.001 247.141n 0 488.28125n 0) r=0
 rpace pace 0 1meg
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n dout dsm
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd lp dout dsm
 
 * Without .ic these nodes start wherever the operating point puts them, and in silicon a long
 * reset leaves them where leakage does. The reset must bring them back from either rail.

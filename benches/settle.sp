@@ -11,6 +11,12 @@ First integrator settling with the slew-rate enhancer
 
 * supplies and references
 vdd vdd 0 {vdd}
+
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
 vcms vcms 0 0.9
 rcm vcms vcm 10
 * The reference pins carry VCM +- 0.8 V here, so that the integrating phase moves each bottom plate by 1.6 V.
@@ -20,7 +26,7 @@ vrns vrns 0 0.1
 rrn vrns refn 10
 
 * bias block: OTA and enhancer currents and VCMI; ib_ota2 into a diode like ota2's
-xbias vdd 0 vcm vcmib ib_ota ib_sre ib_ota2 bias
+xbias vdd 0 vcm vcmib ib_ota ib_sre ib_ota2 pd lp bias
 xdiode2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * With incm, a running integrator holds the OTA inputs at VCMI - incm, and two cycles alone move

@@ -10,7 +10,12 @@ rsup sup vdd 10
 vref vcmsrc 0 0.9
 rvcm vcmsrc vcm 100
 
-xbias vdd 0 vcm vcmi ib1 ib2 ib3 bias
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
+xbias vdd 0 vcm vcmi ib1 ib2 ib3 pd lp bias
 
 * consumers: NMOS diodes behind ammeters
 va1 ib1 d1 0

@@ -1,5 +1,5 @@
 * Constant-gm bias reference, current outputs and VCMI buffer
-.subckt bias vdd vss vcm vcmi ib_ota1 ib_sre1 ib_ota2
+.subckt bias vdd vss vcm vcmi ib_ota1 ib_sre1 ib_ota2 pd lp
 
 * beta multiplier, 2.5 uA a branch
 xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit W/L = 0.5, long l for low lambda

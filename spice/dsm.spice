@@ -5,8 +5,8 @@
 .include bias.spice
 .include ../build/logic/logic.spice
 
-.subckt dsm vdd vss vinp vinn vrefp vrefn vcm clk rst_n dout
-xbias vdd vss vcm vcmi ib_ota1 ib_sre1 ib_ota2 bias
+.subckt dsm vdd vss vinp vinn vrefp vrefn vcm clk rst_n pd lp dout
+xbias vdd vss vcm vcmi ib_ota1 ib_sre1 ib_ota2 pd lp bias
 xint1 vdd vss vinp vinn v1p v1n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota1 ib_sre1 int1
 xint2 vdd vss v1p v1n v2p v2n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota2 int2
 xquant vdd vss v2p v2n p1 rstq q qb quant

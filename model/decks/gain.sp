@@ -5,8 +5,14 @@ Model: ota1 and ota2 DC gain over a sweep of their differential outputs
 .include ../../spice/bias.spice
 
 vdd vdd 0 {vdd}
+
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
 vcm vcm 0 0.9
-xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 bias
+xbias vdd 0 vcm vcmi ib_ota ib_sre ib_ota2 pd lp bias
 
 * Each OTA open at AC and closed at DC, as in the gain bench: inductors feed each output back to
 * the opposite input, shifted by VCM - VCMI and by half the differential output asked for.

@@ -7,6 +7,12 @@ Model: summing-node parasitic capacitance of both integrators in p2
 .include ../../spice/bias.spice
 
 vdd vdd 0 {vdd}
+
+* mode pins: power-down off, low power by the lp parameter
+vpd pd 0 0
+vlp lp 0 {lp*vdd}
+.param lp=0
+
 vcm vcm 0 0.9
 vrefp refp 0 1.3
 vrefn refn 0 0.5
@@ -24,7 +30,7 @@ vrnb rnb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
-xbias vdd 0 vcm vcmi ib_ota1 ib_sre1 ib_ota2 bias
+xbias vdd 0 vcm vcmi ib_ota1 ib_sre1 ib_ota2 pd lp bias
 
 * Each summing node is driven in antiphase and the outputs are held, so the drive sees Ci, the
 * switched-in Cs (and Cd), the amplifier's and the enhancer's inputs and the wiring. The OTA's
