@@ -7,7 +7,9 @@ First integrator settling with the slew-rate enhancer
 .include ../spice/int1.spice
 .include ../spice/bias.spice
 
-.param half=244.14n
+.param rate=1
+.param half={244.14n/rate}
+.csparam half={half}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -35,30 +37,30 @@ vshift vcmi vcmib pwl(0 {-incm} 1n 0)
 
 * input: VCM + incm in the first cycle, then +- 0.8 V around it
 .param incm=0
-vinps vinps 0 pwl(0 {0.9+incm} 300n {0.9+incm} 301n {1.7+incm})
+vinps vinps 0 pwl(0 {0.9+incm} {300n/rate} {0.9+incm} {300n/rate+1n} {1.7+incm})
 rinp vinps inp 50
-vinns vinns 0 pwl(0 {0.9+incm} 300n {0.9+incm} 301n {0.1+incm})
+vinns vinns 0 pwl(0 {0.9+incm} {300n/rate} {0.9+incm} {300n/rate+1n} {0.1+incm})
 rinn vinns inn 50
 
-* phases: p1 from t = 0, p2 from 243 ns, 2 ns dead time; rp in the first p2 (q = 1), rn in the second (q = 0)
-vp1 p1s 0 pulse(0 {vdd} -1n 1n 1n 238n {2*half})
-vp1b p1bs 0 pulse({vdd} 0 -1n 1n 1n 238n {2*half})
-vp1d p1ds 0 pulse(0 {vdd} -1n 1n 1n 240n {2*half})
-vp1db p1dbs 0 pulse({vdd} 0 -1n 1n 1n 240n {2*half})
-vp2 p2s p2i pulse(0 {vdd} {half-1n} 1n 1n 238n {2*half})
-vp2b p2bs p2bi pulse({vdd} 0 {half-1n} 1n 1n 238n {2*half})
-vp2d p2ds p2di pulse(0 {vdd} {half-1n} 1n 1n 240n {2*half})
-vp2db p2dbs p2dbi pulse({vdd} 0 {half-1n} 1n 1n 240n {2*half})
+* phases: p1 from t = 0, p2 from half - 1 ns, 2 ns dead time; rp in the first p2 (q = 1), rn in the second (q = 0)
+vp1 p1s 0 pulse(0 {vdd} -1n 1n 1n {half-6.14n} {2*half})
+vp1b p1bs 0 pulse({vdd} 0 -1n 1n 1n {half-6.14n} {2*half})
+vp1d p1ds 0 pulse(0 {vdd} -1n 1n 1n {half-4.14n} {2*half})
+vp1db p1dbs 0 pulse({vdd} 0 -1n 1n 1n {half-4.14n} {2*half})
+vp2 p2s p2i pulse(0 {vdd} {half-1n} 1n 1n {half-6.14n} {2*half})
+vp2b p2bs p2bi pulse({vdd} 0 {half-1n} 1n 1n {half-6.14n} {2*half})
+vp2d p2ds p2di pulse(0 {vdd} {half-1n} 1n 1n {half-4.14n} {2*half})
+vp2db p2dbs p2dbi pulse({vdd} 0 {half-1n} 1n 1n {half-4.14n} {2*half})
 * p2 also holds at the operating point and opens in the first nanosecond, so the operating point
 * ties the OTA inputs to VCMI, the outputs to VCM and the CMFB node to its reference.
 vp2i p2i 0 pwl(0 {vdd} 1n 0)
 vp2bi p2bi 0 pwl(0 {-vdd} 1n 0)
 vp2di p2di 0 pwl(0 {vdd} 1n 0)
 vp2dbi p2dbi 0 pwl(0 {-vdd} 1n 0)
-vrp rps 0 pwl(0 0 {half-1n} 0 {half} {vdd} {half+240n} {vdd} {half+241n} 0)
-vrpb rpbs 0 pwl(0 {vdd} {half-1n} {vdd} {half} 0 {half+240n} 0 {half+241n} {vdd})
-vrn rns 0 pwl(0 0 {3*half-1n} 0 {3*half} {vdd} {3*half+240n} {vdd} {3*half+241n} 0)
-vrnb rnbs 0 pwl(0 {vdd} {3*half-1n} {vdd} {3*half} 0 {3*half+240n} 0 {3*half+241n} {vdd})
+vrp rps 0 pwl(0 0 {half-1n} 0 {half} {vdd} {2*half-4.14n} {vdd} {2*half-3.14n} 0)
+vrpb rpbs 0 pwl(0 {vdd} {half-1n} {vdd} {half} 0 {2*half-4.14n} 0 {2*half-3.14n} {vdd})
+vrn rns 0 pwl(0 0 {3*half-1n} 0 {3*half} {vdd} {4*half-4.14n} {vdd} {4*half-3.14n} 0)
+vrnb rnbs 0 pwl(0 {vdd} {3*half-1n} {vdd} {3*half} 0 {4*half-4.14n} 0 {4*half-3.14n} {vdd})
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 rp1 p1s p1 20
@@ -92,15 +94,21 @@ xlgn ltn vcmi p2 p2b vdd 0 tgate wn=1 wp=2
 save v(outp) v(outn) i(v.xdut.vota) i(v.xdut.vsre) i(v.xdut.vsrep) i(v.xdut.vsren)
 * Steps of up to 0.5 ns where the waveform is smooth halve the run time, and moved the 100 ppm
 * crossing by under 0.1 ns against 0.1 ns steps at tt, ss_cold and ff_cold.
-tran 0.1n 972n 0 0.5n
+let stop = 4*const.half - 4.56n
+let idle_from = 100n*244.14n/const.half
+let idle_to = 230n*244.14n/const.half
+let end = 4*const.half - 7.56n
+let tail = end - 4n
+let before = 3*const.half - 2.42n
+tran 0.1n $&stop 0 0.5n
 
 * idle currents in the first p1, before any step
-meas tran ota_idle avg i(v.xdut.vota) from=100n to=230n
-meas tran sre_idle avg i(v.xdut.vsre) from=100n to=230n
+meas tran ota_idle avg i(v.xdut.vota) from=$&idle_from to=$&idle_to
+meas tran sre_idle avg i(v.xdut.vsre) from=$&idle_from to=$&idle_to
 
 * enhancer output current over the last 4 ns of the measured p2
-meas tran res_p avg i(v.xdut.vsrep) from=965n to=969n
-meas tran res_n avg i(v.xdut.vsren) from=965n to=969n
+meas tran res_p avg i(v.xdut.vsrep) from=$&tail to=$&end
+meas tran res_n avg i(v.xdut.vsren) from=$&tail to=$&end
 
 let ota_idle_ua = 1e6*ota_idle
 let sre_idle_ua = 1e6*sre_idle
@@ -109,8 +117,8 @@ let sre_residual_na = 1e9*max(abs(res_p), abs(res_n))
 print ota_idle_ua sre_idle_ua sre_static_pct sre_residual_na
 
 let vod = v(outp) - v(outn)
-meas tran vod_before find vod at=730n
-meas tran vod_after find vod at=969n
+meas tran vod_before find vod at=$&before
+meas tran vod_after find vod at=$&end
 wrdata settle.txt vod
 .endc
 .end

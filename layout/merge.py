@@ -5,7 +5,9 @@ Magic gives every finger and every mirror unit a device of its own, so the drawn
 eight times the transistors of its schematic, and the whole-circuit runs spend most of their time
 evaluating devices. Fingers with the same model, size and nets are one device to the simulator.
 Their junction areas and perimeters are averaged, so the totals stay as extracted, and every
-capacitor is kept. The merged copies share one mismatch draw, as the schematic's m= devices do.
+capacitor is kept. A merged device takes one mismatch draw, so it also gets the kit's mult=N, which
+scales that draw to the area of all N fingers. With m= alone the kit sizes the draw for one finger,
+and a 48-finger source would be given the mismatch of a single 2.8 um device.
 """
 
 import argparse
@@ -54,7 +56,7 @@ def merge(lines):
         fields += [f"{name}={value:.6g}" for name, value in averaged.items()]
         fields += [f"{name}={value}" for name, value in device["size"]]
         if count > 1:
-            fields.append(f"m={count}")
+            fields += [f"m={count}", f"mult={count}"]
         text.append(" ".join(fields))
     return text
 
