@@ -1,7 +1,13 @@
 dsm whole modulator on transistors, +0.3 FS DC from reset
 .include ../spice/dsm.spice
 
-.param period=488.28125n
+.param rate=1
+* run length and the supply power's window, in cycles
+.param cycles=292 warm=40 measured=64
+.csparam warm={warm}
+.csparam measured={measured}
+.param period={488.28125n/rate}
+.csparam clock_period={period}
 .param fs=0.8
 .param dc=0.3
 
@@ -38,8 +44,8 @@ rrst rst_src rst_n 50
 * state, which held the modulator in reset at ff_hot and released it a cycle late at ff_cold. The
 * flip-flops switch 0.6 to 1.3 ns after the edge starts at every corner. The source drives
 * nothing but its own load.
-vpace pace 0 pwl(0 0 244.140625n 0 244.340625n 0.001 244.540625n 0 244.740625n 0.001 244.940625n 0
-+ 245.140625n 0.001 245.340625n 0 245.540625n 0.001 245.740625n 0 488.28125n 0) r=0
+vpace pace 0 pwl(0 0 {period/2} 0 {period/2+0.2n} 0.001 {period/2+0.4n} 0 {period/2+0.6n} 0.001 {period/2+0.8n} 0
++ {period/2+1n} 0.001 {period/2+1.2n} 0 {period/2+1.4n} 0.001 {period/2+1.6n} 0 {period} 0) r=0
 rpace pace 0 1meg
 
 * mode pins: power-down off, low power by the lp parameter
@@ -62,15 +68,17 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd lp dout dsm
 * A 20 ns cap in place of the default 5 ns lets the settled half-phases take longer steps: over
 * 60 cycles at ff_cold it took 14% off the run, with the same bits, v1 within 0.34 mV and v2 within
 * 3.7 mV at the end of every p2.
-.tran 5n {292*period} 0 20n
+.tran 5n {cycles*period} 0 20n
 .save v(dout) v(vdd) i(vsupply) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.q)
 
 .control
 run
 
-* supply power over 64 cycles after warm-up (cycles 40 to 104)
-meas tran isupply avg i(vsupply) from=19.53125u to=50.78125u
-meas tran vdd_avg avg v(vdd) from=19.53125u to=50.78125u
+* supply power over the measured cycles after warm-up (40 to 104 in the chain)
+let from = const.warm*const.clock_period
+let to = (const.warm + const.measured)*const.clock_period
+meas tran isupply avg i(vsupply) from=$&from to=$&to
+meas tran vdd_avg avg v(vdd) from=$&from to=$&to
 let idle_ua = -isupply*1e6
 let power_mw = -isupply*vdd_avg*1e3
 print idle_ua power_mw

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: parameters from block simulations at the corner, then sines at -3 dBFS and full scale in the model."""
+"""Model bench: parameters from block simulations at the corner and mode, then sines at -3 dBFS and full scale in the model."""
 
 import sys
 from pathlib import Path
@@ -7,33 +7,35 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import spectrum  # noqa: E402
-from model import characterise, simulate  # noqa: E402
+from model import characterise, modes, simulate  # noqa: E402
 
 LEVELS_DBFS = {"": -3, "full_scale_": 0}
 RECORD = 65536
 
 # The SNDR of this loop at -3 dBFS moves by a dB or more with the tone, so the figure is the lowest
-# over tones spread evenly across the band: at 1 kHz the harmonics up to the eighth fall in band,
-# at 2.5 kHz the second and third, at 4 kHz the second at the band edge, and at 5.5 and 7 kHz none,
-# where the noise and quantization floor alone set the figure.
-TONES_HZ = (1e3, 2.5e3, 4e3, 5.5e3, 7e3)
+# over tones spread evenly across the band: in the 8 kHz band at 1 kHz the harmonics up to the
+# eighth fall in band, at 2.5 kHz the second and third, at 4 kHz the second at the band edge, and
+# at 5.5 and 7 kHz none, where the noise and quantization floor alone set the figure. The low-power
+# mode's 4 kHz band takes the same tones at half the frequency.
+TONES_BAND = (0.125, 0.3125, 0.5, 0.6875, 0.875)
 
 
 def main():
     header, netlist, folder, temp, corner = characterise.environment()
-    params = characterise.characterise(folder / "blocks", header, netlist, temp)
-    characterise.write_params(params, folder / "params.svh", corner)
+    mode = modes.from_environment()
+    params = characterise.characterise(folder / "blocks", header, netlist, temp, mode=mode)
+    characterise.write_params(params, folder / "params.svh", f"{corner}, {mode.name} mode")
 
     executable = simulate.compile_model(folder, folder)
     results = {}
     for prefix, level in LEVELS_DBFS.items():
         tones = {}
-        for frequency in TONES_HZ:
-            tone = spectrum.coherent_bin(frequency, RECORD)
+        for share in TONES_BAND:
+            tone = spectrum.coherent_bin(share * mode.band_hz, RECORD, rate=mode.clock_hz)
             bits = simulate.run_model(executable, folder / f"sine_bits_{prefix}{tone}.txt", RECORD,
                                       amplitude=10 ** (level / 20), tone=tone)
-            tones[tone] = spectrum.analyse(spectrum.bits_to_levels([int(bit) for bit in bits]), spectrum.RATE,
-                                           spectrum.BAND, tone, full_scale=simulate.INPUT_SHARE)
+            tones[tone] = spectrum.analyse(spectrum.bits_to_levels([int(bit) for bit in bits]), mode.clock_hz,
+                                           mode.band_hz, tone, full_scale=simulate.INPUT_SHARE)
         results[prefix] = tones
 
     figures = {

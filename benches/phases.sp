@@ -1,7 +1,9 @@
 logic clock phases on their switch loads
 .include ../build/logic/logic.spice
 
-.param period=488.28125n
+.param rate=1
+.param period={488.28125n/rate}
+.csparam clock_period={period}
 
 * supply, clock, quantizer decision and reset
 vsup sup 0 {vdd}
@@ -43,8 +45,9 @@ cdout dout 0 20f
 
 .control
 * Keep the maximum step at 0.2 ns: with 1 ns the flip-flops lost their first edges after reset at ff_hot.
-tran 20p 5.5u 0 0.2n
-let period = 488.28125n
+let period = const.clock_period
+let stop = 5.5u*period/488.28125n
+tran 20p $&stop 0 0.2n
 let vs = v(vdd)[length(time)-1]
 let half = 0.5*vs
 let v10 = 0.1*vs

@@ -95,8 +95,8 @@ save v(outp) v(outn) i(v.xdut.vota) i(v.xdut.vsre) i(v.xdut.vsrep) i(v.xdut.vsre
 * Steps of up to 0.5 ns where the waveform is smooth halve the run time, and moved the 100 ppm
 * crossing by under 0.1 ns against 0.1 ns steps at tt, ss_cold and ff_cold.
 let stop = 4*const.half - 4.56n
-let idle_from = 100n*244.14n/const.half
-let idle_to = 230n*244.14n/const.half
+let idle_from = 100n*const.half/244.14n
+let idle_to = 230n*const.half/244.14n
 let end = 4*const.half - 7.56n
 let tail = end - 4n
 let before = 3*const.half - 2.42n

@@ -13,21 +13,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import loop, settling, wrdata  # noqa: E402
+from model import modes  # noqa: E402
 
-PERIOD = 488.28125e-9
-OSR = 128
 MIM_DENSITY = 2e-15          # F/um2, the kit's MIM capacitor, used only for the absolute Ci in the leakage term
 GAIN_FLOOR_DB = 40           # below this the OTA is taken as clipped
 KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/ngspice/spinit"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# settle bench: step instant, end of the measured p2 and its 100 ppm band
-SETTLE_START = 731.42e-9
-SETTLE_END = 969e-9
+# settle bench: 100 ppm band and the step it must make
 SETTLE_BAND = 80e-6
 SETTLE_STEP = 0.8
-# p2 width of the settle bench, the window each integrator settles in
-WINDOW = 240e-9
 
 BLOCK_DECKS = {
     "gain": ROOT / "model/decks/gain.sp",
@@ -78,8 +73,15 @@ def inline(path, cells, seen=None):
     return lines
 
 
-def prepare(deck, folder, header, netlist):
-    """Write a deck into folder with signoff's models and cells in place of its own includes."""
+def settle_window(mode):
+    """Step instant, end of the measured p2 and p2's width in the settle bench at the mode's clock."""
+    half = mode.settle_half
+    return 3 * half - 1e-9, 4 * half - 7.56e-9, half - 4.14e-9
+
+
+def prepare(deck, folder, header, netlist, mode=modes.NORMAL, params=None):
+    """Write a deck into folder with signoff's models and cells in place of its own includes, and the
+    mode's lp and rate parameters (and any others given) after the deck's own, where they hold."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = inline(deck, listed_cells(netlist))
@@ -87,7 +89,12 @@ def prepare(deck, folder, header, netlist):
     # the logic's kit cells, which signoff's netlist holds only for the cells listed
     if any("sky130_fd_sc_hd__" in line for line in lines):
         text.append(f".include {STANDARD_CELLS}")
-    text += lines[1:]
+    ending = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ending:
+        raise SimulationError(f"{deck} has no .end line")
+    values = dict(params or {}, lp=mode.lp, rate=mode.rate)
+    overrides = ".param " + " ".join(f"{name}={value}" for name, value in values.items())
+    text += lines[1:ending[-1]] + [overrides] + lines[ending[-1]:]
     target = folder / Path(deck).name
     target.write_text("\n".join(text) + "\n")
     # The kit's own ngspice settings: without ng_nomodcheck the high-Vt devices of the kit cells
@@ -133,9 +140,9 @@ def printed(text, name):
     return float(found[-1])
 
 
-def simulate(name, run_folder, header, netlist, niceness=0):
+def simulate(name, run_folder, header, netlist, niceness=0, mode=modes.NORMAL):
     folder = Path(run_folder) / name
-    deck = prepare(BLOCK_DECKS[name], folder, header, netlist)
+    deck = prepare(BLOCK_DECKS[name], folder, header, netlist, mode)
     return folder, ngspice(deck, folder, niceness)
 
 
@@ -285,12 +292,13 @@ def slew_for(settle_s, step, tau, band):
     return high
 
 
-def settling_terms(folder):
+def settling_terms(folder, mode=modes.NORMAL):
+    start, end, _ = settle_window(mode)
     time, (value,) = wrdata.read(folder / "settle.txt", 1)
-    measured = time <= SETTLE_END
-    settle_s = settling.settling_time(time[measured], value[measured], SETTLE_START, SETTLE_BAND)
-    tau = tail_constant(time, value, SETTLE_START, SETTLE_END)
-    step = abs(np.interp(SETTLE_END, time, value) - np.interp(SETTLE_START, time, value))
+    measured = time <= end
+    settle_s = settling.settling_time(time[measured], value[measured], start, SETTLE_BAND)
+    tau = tail_constant(time, value, start, end)
+    step = abs(np.interp(end, time, value) - np.interp(start, time, value))
     settling.check_step(step, SETTLE_STEP)
     return {"TAU1": tau, "SLEW1": slew_for(settle_s, step, tau, SETTLE_BAND), "settle_ns": settle_s * 1e9}
 
@@ -302,9 +310,10 @@ def int2_constant(folder):
     return 1 / (2 * math.pi * unity)
 
 
-def noise_terms(folder, temp):
+def noise_terms(folder, temp, mode=modes.NORMAL):
     result = subprocess.run([sys.executable, "-m", "measure.noise", str(folder / "inoise.txt"),
-                             "--loop", str(folder / "loop_p2_dm.txt"), "--temp", str(temp)],
+                             "--loop", str(folder / "loop_p2_dm.txt"), "--temp", str(temp),
+                             "--osr", str(mode.osr), "--band", str(mode.band_hz)],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError(f"noise estimate failed: {result.stderr.strip()[-300:]}")
@@ -313,36 +322,37 @@ def noise_terms(folder, temp):
 
 # parameters of the corner
 
-def characterise(run_folder, header, netlist, temp, niceness=0):
-    params = {"PERIOD": PERIOD, "WINDOW": WINDOW}
+def characterise(run_folder, header, netlist, temp, niceness=0, mode=modes.NORMAL):
+    """Block runs in the mode's bias and clock give the model's parameters."""
+    params = {"PERIOD": mode.period, "WINDOW": settle_window(mode)[2]}
     params.update(capacitors())
-    _, text = simulate("transfer", run_folder, header, netlist, niceness)
+    _, text = simulate("transfer", run_folder, header, netlist, niceness, mode)
     params.update(charge_ratios(text))
 
-    _, text = simulate("sumcap", run_folder, header, netlist, niceness)
+    _, text = simulate("sumcap", run_folder, header, netlist, niceness, mode)
     params.update(summing_parasitics(text, params))
 
-    _, text = simulate("gain", run_folder, header, netlist, niceness)
+    _, text = simulate("gain", run_folder, header, netlist, niceness, mode)
     params.update(gain_tables(text))
 
-    _, text = simulate("leak", run_folder, header, netlist, niceness)
+    _, text = simulate("leak", run_folder, header, netlist, niceness, mode)
     params.update(leak_terms(text))
 
-    _, text = simulate("offset", run_folder, header, netlist, niceness)
+    _, text = simulate("offset", run_folder, header, netlist, niceness, mode)
     params["QUANT_OFFSET"] = printed(text, "offset_mv") * 1e-3
     params["QUANT_HYSTERESIS"] = printed(text, "hysteresis_mv") * 1e-3
 
-    folder, _ = simulate("settle", run_folder, header, netlist, niceness)
-    params.update(settling_terms(folder))
+    folder, _ = simulate("settle", run_folder, header, netlist, niceness, mode)
+    params.update(settling_terms(folder, mode))
 
-    folder, _ = simulate("int2_loop", run_folder, header, netlist, niceness)
+    folder, _ = simulate("int2_loop", run_folder, header, netlist, niceness, mode)
     params["TAU2"] = int2_constant(folder)
     # int2's errors are shaped by the first integrator's gain, so it settles as a single pole
     params["SLEW2"] = 1e15
 
-    folder, _ = simulate("noise", run_folder, header, netlist, niceness)
-    params["noise_uv"] = noise_terms(folder, temp) * 1e6
-    params["INPUT_NOISE"] = params["noise_uv"] * 1e-6 * math.sqrt(OSR)
+    folder, _ = simulate("noise", run_folder, header, netlist, niceness, mode)
+    params["noise_uv"] = noise_terms(folder, temp, mode) * 1e6
+    params["INPUT_NOISE"] = params["noise_uv"] * 1e-6 * math.sqrt(mode.osr)
     return params
 
 

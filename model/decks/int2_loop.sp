@@ -5,6 +5,7 @@ Model: int2 differential loop gain in p2, for its settling time constant
 .include ../../benches/loop2_copy.spice
 
 vdd vdd 0 {vdd}
+.param lp=0
 
 * the p2 differential pair of the loop2 bench: voltage and current injection
 xp2dmv vdd loop_copy ph2=1 polarity=-1 vac=0.5

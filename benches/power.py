@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Power bench: the whole modulator on transistors for a short run in each mode, side by side."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import characterise, modes  # noqa: E402
+
+# 24 cycles from reset bring both integrators to their running state at +0.3 FS; the power is the
+# mean over the 32 after them
+RUN = {"cycles": 58, "warm": 24, "measured": 32}
+NAMES = {modes.NORMAL: "normal", modes.LOW_POWER: "lp", modes.HIGH_RESOLUTION: "hr"}
+
+
+def main():
+    header, netlist, folder, _, _ = characterise.environment()
+    runs = {}
+    for mode, name in NAMES.items():
+        run_folder = folder / name
+        deck = characterise.prepare(ROOT / "benches/chain.sp", run_folder, header, netlist, mode, RUN)
+        runs[name] = characterise.start_ngspice(deck, run_folder)
+    for process, _, _ in runs.values():
+        process.wait()
+    power = {name: characterise.printed(characterise.finish_ngspice(*run), "power_mw") for name, run in runs.items()}
+
+    figures = {f"power_{name}_mw": value for name, value in power.items()}
+    figures["lp_share_pct"] = 100 * power["lp"] / power["normal"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (characterise.SimulationError, OSError) as error:
+        print(f"power bench: {error}", file=sys.stderr)
+        sys.exit(1)
