@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 PYTHON  ?= python3
 
-.PHONY: all logic setup test main sweep-sre sweep-model crossings plots layout merged clean
+.PHONY: all logic setup test main sweep-sre sweep-model chain-modes crossings plots layout merged clean
 
 all: logic layout merged
 
@@ -52,15 +52,29 @@ sweep-sre:
 	$(PYTHON) benches/sweep_sre.py
 
 # model SNDR against level and DC transfer with the tt parameters of the model bench, recorded in
-# doc/model_sweep.md with its CSV and plots (needs matplotlib); too long for CI
-# signoff sim exits non-zero when a row is missed (the SNDR row is open), so the sweep goes on
-# when the model bench wrote its parameters; the run folder is emptied first, so they are this run's.
+# doc/model_sweep.md with its CSV and plots (needs matplotlib); too long for CI. The model bench
+# runs once for each mode's rows, so one simulation gives the three parameter sets. signoff sim
+# exits non-zero when a row is missed, so the sweep goes on when every set was written; the run
+# folder is emptied first, so they are this run's.
+MODEL_SETS := tt tt_lp_1_rate_0.5 tt_rate_2
+
 sweep-model:
 	rm -rf build/sweep_model
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sweep_model \
-		|| test -s build/sweep_model/spec/model/tt/params.svh
+		|| for set in $(MODEL_SETS); do test -s build/sweep_model/spec/model/$$set/params.svh || exit 1; done
 	$(PYTHON) model/sweep.py build/sweep_model/spec/model/tt/params.svh
 	$(PYTHON) doc/plots_sweep.py doc/model_sweep.csv doc/plots
+
+# the whole modulator on transistors in the low-power and high-resolution modes at tt, with the
+# model beside it; too long for CI, recorded in doc/chain_modes.md
+chain-modes: all
+	rm -rf build/chain_modes
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at lp=1 --at rate=0.5 --out build/chain_modes/low_power \
+		> build/chain_modes_low_power.log 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at rate=2 --out build/chain_modes/high_resolution \
+		> build/chain_modes_high_resolution.log 2>&1 & \
+	wait
+	cat build/chain_modes_low_power.log build/chain_modes_high_resolution.log
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
 crossings: all

@@ -50,6 +50,26 @@ def sndr_level(data, out):
     plt.close(figure)
 
 
+def sndr_level_modes(data, out):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for name, label, style in (("tt", "normal, 8 kHz", "o-"), ("tt_low_power", "low power, 4 kHz", "s-"),
+                               ("tt_high_resolution", "high resolution, 8 kHz", "^-")):
+        if ("sine", name) not in data:
+            raise ValueError(f"no sine rows of the {name} parameters")
+        rows = data[("sine", name)]
+        axis.plot(column(rows, "input"), column(rows, "sndr_db"), style, markersize=3, label=label)
+    axis.axhline(0, color="k", linewidth=0.5)
+    axis.set_xlim(-102, 2)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR in the mode's band (dB)")
+    axis.set_title("SNDR against level in each mode, model (tt from signoff sim model)", fontsize=10)
+    axis.legend()
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "sndr_level_modes.png", dpi=100)
+    plt.close(figure)
+
+
 def dc_transfer(data, out):
     figure, (density, error) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, height_ratios=[3, 2])
     for name, style in (("tt", "o-"), ("ideal", "s--")):
@@ -90,6 +110,7 @@ def main(argv):
     data = read(source)
     out.mkdir(parents=True, exist_ok=True)
     sndr_level(data, out)
+    sndr_level_modes(data, out)
     dc_transfer(data, out)
     return 0
 

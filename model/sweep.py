@@ -16,15 +16,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import spectrum  # noqa: E402
-from model import simulate  # noqa: E402
+from model import modes, simulate  # noqa: E402
 
 TT_PARAMS = "build/sweep_model/spec/model/tt/params.svh"
+# the same run's parameter sets of the other modes (the rows of each mode name the model bench)
+MODE_PARAMS = {modes.LOW_POWER: "build/sweep_model/spec/model/tt_lp_1_rate_0.5/params.svh",
+               modes.HIGH_RESOLUTION: "build/sweep_model/spec/model/tt_rate_2/params.svh"}
+MODE_KEYS = {modes.LOW_POWER: "tt_low_power", modes.HIGH_RESOLUTION: "tt_high_resolution"}
 IDEAL_PARAMS = "model/ideal/params.svh"
 PRODUCER = "signoff sim signoff/dsm.toml model --corner tt"
 
 # sine record and the tone of the level sweep (one tone; the model bench takes the lowest of five)
 RECORD = 65536
-TONE_HZ = 2e3
+TONE_BAND = 0.25
 LEVELS = list(range(-100, -10, 5)) + list(range(-10, 2))
 CLIP_CHECK_FROM = -10
 
@@ -74,10 +78,15 @@ def build(name, text, out):
 
 # single runs
 
-def sine_run(folder, executable, level, tone):
+def mode_tone(mode):
+    """Bin of the sweep's tone, a quarter of the mode's band (2 kHz in 8 kHz)."""
+    return spectrum.coherent_bin(TONE_BAND * mode.band_hz, RECORD, rate=mode.clock_hz)
+
+
+def sine_run(folder, executable, level, tone, mode=modes.NORMAL):
     bits = simulate.run_model(executable, folder / f"sine_{level:d}.txt", RECORD,
                               amplitude=10 ** (level / 20), tone=tone)
-    result = spectrum.analyse(spectrum.bits_to_levels(bits_array(bits)), spectrum.RATE, spectrum.BAND, tone,
+    result = spectrum.analyse(spectrum.bits_to_levels(bits_array(bits)), mode.clock_hz, mode.band_hz, tone,
                               full_scale=simulate.INPUT_SHARE, require_tone=False)
     return bits, result
 
@@ -208,7 +217,7 @@ def reflow(lines, width=100):
     return "\n".join(blocks).rstrip("\n") + "\n"
 
 
-def write_record(path, command, params_path, values, sine, dc, figures, tone, seconds, jobs):
+def write_record(path, command, params_path, mode_paths, values, sine, dc, figures, tone, seconds, jobs):
     tt, ideal = figures["tt"], figures["ideal"]
     sine_tt = {row["level"]: row for row in sine["tt"]}
     sine_ideal = {row["level"]: row for row in sine["ideal"]}
@@ -325,6 +334,34 @@ def write_record(path, command, params_path, values, sine, dc, figures, tone, se
         "",
         "![DC transfer, model](plots/dc_transfer.png)",
         "",
+        "## Other modes",
+        "",
+        "The same run of the model bench gives a tt parameter set for each mode, from block runs in that",
+        "mode's bias and clock: low power (LP high, half the bias currents, 1.024 MHz) and high resolution",
+        "(4.096 MHz). Each curve is the level sweep of the first section at a tone of a quarter of the mode's",
+        "band, analysed over that band: 4 kHz at OSR 128 in the low-power mode, 8 kHz at OSR 256 in the",
+        "high-resolution mode. Neither set was checked for clipping.",
+        "",
+    ]
+    mode_rows = {key: {row["level"]: row for row in sine[key]} for key in MODE_KEYS.values()}
+    for mode, key in MODE_KEYS.items():
+        rows = mode_rows[key]
+        peak = max(rows.values(), key=lambda row: row["sndr_db"])
+        lines.append(f"In the {mode.name} mode (from {mode_paths[mode]}, tone of bin {mode_tone(mode)}) the peak SNDR is "
+                     f"{peak['sndr_db']:.2f} dB at {peak['level']:d} dBFS, {rows[-3]['sndr_db']:.2f} dB at -3 dBFS and "
+                     f"{rows[0]['sndr_db']:.2f} dB at 0 dBFS.")
+    lines += [
+        "",
+        "| Level (dBFS) | SNDR normal, 8 kHz (dB) | SNDR low power, 4 kHz (dB) | SNDR high resolution, 8 kHz (dB) |",
+        "|---|---|---|---|",
+    ]
+    for level in LEVELS:
+        low, high = (mode_rows[MODE_KEYS[mode]][level]["sndr_db"] for mode in (modes.LOW_POWER, modes.HIGH_RESOLUTION))
+        lines.append(f"| {level:d} | {sine_tt[level]['sndr_db']:.2f} | {low:.2f} | {high:.2f} |")
+    lines += [
+        "",
+        "![SNDR against input level in each mode, model](plots/sndr_level_modes.png)",
+        "",
         "## Ideal parameter set",
         "",
         f"With the ideal set the peak SNDR is {ideal['peak_db']:.2f} dB at {ideal['peak_level']:d} dBFS, {ideal['at_minus3_db']:.2f} dB",
@@ -342,6 +379,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", nargs="?", default=TT_PARAMS, help="params.svh of the tt corner")
     parser.add_argument("--ideal", default=IDEAL_PARAMS, help="params.svh of the comparison set")
+    parser.add_argument("--low-power", default=MODE_PARAMS[modes.LOW_POWER], help="params.svh of the low-power mode at tt")
+    parser.add_argument("--high-resolution", default=MODE_PARAMS[modes.HIGH_RESOLUTION],
+                        help="params.svh of the high-resolution mode at tt")
     parser.add_argument("--out", default="build/sweep_model/sweep")
     parser.add_argument("-j", "--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--record", default="doc/model_sweep.md")
@@ -354,20 +394,29 @@ def main(argv=None):
     if not params_path.is_file():
         sys.exit(f"{params_path}: no parameters, run `{PRODUCER} --out build/sweep_model` first")
     texts = {"tt": params_path.read_text(), "ideal": (ROOT / args.ideal).read_text()}
+    mode_paths = {modes.LOW_POWER: Path(args.low_power), modes.HIGH_RESOLUTION: Path(args.high_resolution)}
+    for mode, path in mode_paths.items():
+        if not path.is_file():
+            sys.exit(f"{path}: no parameters of the {mode.name} mode, run `{PRODUCER} --out build/sweep_model` first")
+        texts[MODE_KEYS[mode]] = path.read_text()
     texts["tt_unclipped"] = unclipped(texts["tt"])
     values = {name: parameter_values(text) for name, text in texts.items()}
     out = ROOT / args.out
     builds = {name: build(name, text, out) for name, text in texts.items()}
-    tone = spectrum.coherent_bin(TONE_HZ, RECORD)
+    tone = mode_tone(modes.NORMAL)
 
     # every run, the unclipped ones only where clipping is looked for
     jobs = [(name, "sine", level) for name in ("tt", "ideal") for level in LEVELS]
     jobs += [("tt_unclipped", "sine", level) for level in LEVELS if level >= CLIP_CHECK_FROM]
     jobs += [(name, "dc", float(x)) for name in ("tt", "ideal", "tt_unclipped") for x in DC_INPUTS]
+    jobs += [(MODE_KEYS[mode], "sine", level) for mode in MODE_KEYS for level in LEVELS]
+    mode_of = {key: mode for mode, key in MODE_KEYS.items()}
 
     def run(job):
         name, kind, value = job
         folder, executable = builds[name]
+        if kind == "sine" and name in mode_of:
+            return sine_run(folder, executable, value, mode_tone(mode_of[name]), mode_of[name])
         if kind == "sine":
             return sine_run(folder, executable, value, tone)
         return dc_run(folder, executable, value)
@@ -392,6 +441,10 @@ def main(argv=None):
                              "clipped": None if reference is None or stuck else bits != reference[0],
                              "unclipped_density": None if reference is None else reference[1]})
 
+    for mode, key in MODE_KEYS.items():
+        sine[key] = [{"level": level, "signal_dbfs": results[(key, "sine", level)][1]["signal_dbfs"],
+                      "sndr_db": results[(key, "sine", level)][1]["sndr_db"], "clipped": None} for level in LEVELS]
+
     figures = {name: summary(sine[name], dc[name]) for name in ("tt", "ideal")}
     seconds = time.monotonic() - started
 
@@ -407,10 +460,14 @@ def main(argv=None):
               f"-3 dBFS {figure['at_minus3_db']:.2f} dB, dynamic range {figure['dr_db']:.2f} dB "
               f"(slope {figure['slope']:.3f}), linear {figure['linear'][0]:+.3f} to {figure['linear'][1]:+.3f} FS, "
               f"error there {figure['linear_error']:.5f}, monotonic {figure['monotonic']}")
+    for mode, key in MODE_KEYS.items():
+        rows = {row["level"]: row["sndr_db"] for row in sine[key]}
+        print(f"{mode.name}: peak {max(rows.values()):.2f} dB, -3 dBFS {rows[-3]:.2f} dB, 0 dBFS {rows[0]:.2f} dB")
     print(f"sweep time {seconds:.0f} s on {args.jobs} processes")
 
     write_csv(ROOT / args.csv, sine, dc, command)
-    write_record(ROOT / args.record, command, args.params, values, sine, dc, figures, tone, seconds, args.jobs)
+    write_record(ROOT / args.record, command, args.params, mode_paths, values, sine, dc, figures, tone, seconds,
+                 args.jobs)
     return 0
 
 

@@ -26,13 +26,14 @@ xmo2 ib_sre1 vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=
 xmo3 ib_ota2 vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 x xm3, long l for output resistance
 xmov vo lp vp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output gates on vp in the normal mode; LVT because a standard-Vt switch barely passes vp at ss_cold
 
-* low power: the output gates move to a copy of xmo1 carrying 5 uA
+* low power: the output gates move to a diode at half the current density of xm3
 * The outputs stay single 32 um devices. Two 16 um halves of each, one of them switched off in low
-* power, copy xm3 up to 0.7% lower in the model (ss_cold) and would move the normal mode.
-xmq vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xmo1
+* power, copy xm3 up to 0.7% lower in the model (ss_cold) and would move the normal mode. The diode
+* is one xm3 unit on two xm1 copies in series, so the branch costs 1.25 uA of the low-power budget.
+xmq vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 6% under one xm3 unit: the stack below gives 6% under 1.25 uA (body effect)
 xmqs vq lp vqs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ branch off in the normal mode
-xmq1 vqs vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies of xm1, 5 uA
-xmq2 vqs vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq1 vqs vn vqm vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xm1 copies in series, half of its 2.5 uA
+xmq2 vqm vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * T switch from vq to vo, its middle held at vss in the normal mode
 * A single LVT switch between vq, which idles near vdd, and vo leaks about 0.1 uA into vp at ff_hot
@@ -121,5 +122,6 @@ cw_vo vo vss 10f
 cw_vq vq vss 3f
 cw_vm vm vss 1f
 cw_vqs vqs vss 1f
+cw_vqm vqm vss 1f
 cw_lpb lpb vss 3f
 .ends bias
