@@ -3,12 +3,14 @@
 
 module logic_tb;
 
-  localparam real PERIOD = 488.28125;      // ns
   localparam real VCM = 0.9;
   localparam real FULL_SCALE = 0.8;        // differential, V
   localparam real INPUT = 0.3;             // DC input, share of full scale
   localparam int CYCLES = 150;             // run after each release
-  localparam int RESETS = 4;
+  localparam int RATES = 3;
+  localparam int EPISODES = 11;            // releases at each clock rate
+  localparam int RESETS = RATES * EPISODES;
+  localparam int WAKE_CYCLES = 12;
   localparam int FIRST = 16;               // decisions compared after each release
   localparam real DENSITY_TOLERANCE = 0.05;
   localparam int SHOWN = 5;                // messages printed for each kind of failure
@@ -19,6 +21,25 @@ module logic_tb;
   localparam real SETTLE = 25.0;
   localparam real SKEW = 1.0;
 
+  // pd is asserted this long after a delayed phase falls, inside the dead time that follows
+  localparam real DEAD_DELAY = 1.0;
+
+  // clock periods in ns: 2.048 MHz (normal), 4.096 MHz (high resolution), 1.024 MHz (low power)
+  localparam real PERIOD_NORMAL = 488.28125;
+  localparam real PERIOD_HIGH = 244.140625;
+  localparam real PERIOD_LOW = 976.5625;
+
+  // stimulus regions
+  localparam int IN_P1 = 0;
+  localparam int IN_P2 = 1;
+  localparam int DEAD_P1_P2 = 2;
+  localparam int DEAD_P2_P1 = 3;
+
+  // causes of a reset
+  localparam int BY_RST_N = 0;
+  localparam int BY_PD = 1;
+  localparam int BY_LP = 2;
+
   // kinds of check
   localparam int ORDER = 0;
   localparam int OVERLAP = 1;
@@ -28,11 +49,16 @@ module logic_tb;
   localparam int RESET = 5;
   localparam int DECISION = 6;
   localparam int UNKNOWN = 7;
-  localparam int COVERAGE = 8;
-  localparam int KINDS = 9;
+  localparam int POWER_DOWN = 8;
+  localparam int LOW_POWER = 9;
+  localparam int COVERAGE = 10;
+  localparam int KINDS = 11;
 
   logic clk = 1'b1;
   logic rst_n = 1'b1;
+  logic pd = 1'b0;
+  logic lp = 1'b0;
+  real period = PERIOD_NORMAL;
   real vinp = VCM;
   real vinn = VCM;
   real vrefp = 1.3;
@@ -44,7 +70,7 @@ module logic_tb;
   wire rp, rpb, rn, rnb, rst, rstb, rstq, dout;
 
   \logic dut (
-    .clk, .rst_n, .q,
+    .clk, .rst_n, .pd, .lp, .q,
     .p1, .p1b, .p1d, .p1db, .p2, .p2b, .p2d, .p2db,
     .rp, .rpb, .rn, .rnb, .rst, .rstb, .rstq, .dout
   );
@@ -60,7 +86,7 @@ module logic_tb;
   `include "cell_delays.svh"
 `endif
 
-  always #(PERIOD / 2) clk = ~clk;
+  always #(period / 2) clk = ~clk;
 
   // failure count
 
@@ -78,6 +104,8 @@ module logic_tb;
       RESET:      return "reset";
       DECISION:   return "decisions";
       UNKNOWN:    return "unknowns";
+      POWER_DOWN: return "power-down";
+      LOW_POWER:  return "low power";
       default:    return "coverage";
     endcase
   endfunction
@@ -145,6 +173,7 @@ module logic_tb;
   realtime p1_rose = -1.0, p1_fell = -1.0, p1d_rose = -1.0, p1d_fell = -1.0;
   realtime p2_rose = -1.0, p2_fell = -1.0, p2d_rose = -1.0, p2d_fell = -1.0;
   realtime reset_fell = -1.0, released_at = -1.0;
+  realtime dead_p1_p2_offset = 8.0, dead_p2_p1_offset = 8.0;
   realtime least_dead = 1.0e9, least_lag = 1.0e9;
 
   int p1_rises = 0, p1d_rises = 0, p2_rises = 0, p2d_rises = 0;
@@ -152,33 +181,110 @@ module logic_tb;
 
   // stimulus
 
+  logic lp_pending = 1'b0;
+  int falls_since_lp = 0;
+
   task automatic set_input(input real share);
     input_now = share;
     vinp = VCM + share * FULL_SCALE / 2.0;
     vinn = VCM - share * FULL_SCALE / 2.0;
   endtask
 
-  // Reset pulses: long ones from the start and with the input stepped, short ones (0.2 and 0.25
-  // of a period) inside p2 and inside p1. Every RST_N edge is a tenth of a period or more from
-  // the nearest CLK edge.
+  // Waits for a region of the running phases, or for the same place in the clock cycle while
+  // the phases are held.
+  task automatic wait_region(input int region);
+    case (region)
+      IN_P1: begin
+        @(posedge clk);
+        #(0.25 * period);
+      end
+      IN_P2: begin
+        @(negedge clk);
+        #(0.25 * period);
+      end
+      DEAD_P1_P2:
+        if (rst === 1'b1) begin
+          @(negedge clk);
+          #(dead_p1_p2_offset);
+        end else begin
+          @(negedge p1d);
+          #(DEAD_DELAY);
+        end
+      default:
+        if (rst === 1'b1) begin
+          @(posedge clk);
+          #(dead_p2_p1_offset);
+        end else begin
+          @(negedge p2d);
+          #(DEAD_DELAY);
+        end
+    endcase
+  endtask
+
+  task automatic power_down(input int assert_region, input int release_region, input real share);
+    wait_region(assert_region);
+    if (assert_region == DEAD_P1_P2 || assert_region == DEAD_P2_P1)
+      check(POWER_DOWN, p1 === 1'b0 && p1d === 1'b0 && p2 === 1'b0 && p2d === 1'b0,
+            "pd not asserted inside a dead time");
+    pd = 1'b1;
+    set_input(share);
+    repeat (3) @(posedge clk);
+    wait_region(release_region);
+    pd = 1'b0;
+    repeat (CYCLES + WAKE_CYCLES) @(posedge clk);
+  endtask
+
+  // The input moves once the reset for the mode change is asserted, so that every decision
+  // after a release sees one input.
+  task automatic change_mode(input logic value, input real share);
+    @(posedge clk);
+    #(0.37 * period);
+    lp = value;
+    lp_pending = 1'b1;
+    falls_since_lp = 0;
+    @(posedge rst);
+    set_input(share);
+    repeat (CYCLES + WAKE_CYCLES) @(posedge clk);
+  endtask
+
+  // At each clock rate: reset pulses, long ones from the start and with the input stepped, short
+  // ones (0.2 and 0.25 of a period) inside p2 and inside p1; power-down asserted and released in
+  // each phase and dead time; lp raised, a reset pulse with lp high, and lp lowered. Every RST_N
+  // edge is a tenth of a period or more from the nearest CLK edge, and the rate changes inside
+  // the first reset pulse.
   initial begin
-    set_input(INPUT);
-    #(0.3 * PERIOD) rst_n = 1'b0;
-    #(4.3 * PERIOD) rst_n = 1'b1;
-    repeat (CYCLES) @(posedge clk);
+    for (int rate = 0; rate < RATES; rate++) begin
+      #(0.3 * period) rst_n = 1'b0;
+      set_input(INPUT);
+      period = rate == 0 ? PERIOD_NORMAL : (rate == 1 ? PERIOD_HIGH : PERIOD_LOW);
+      repeat (4) @(posedge clk);
+      #(0.6 * period) rst_n = 1'b1;
+      repeat (CYCLES) @(posedge clk);
 
-    #(0.6 * PERIOD) rst_n = 1'b0;
-    #(0.2 * PERIOD) rst_n = 1'b1;
-    repeat (CYCLES) @(posedge clk);
+      #(0.6 * period) rst_n = 1'b0;
+      #(0.2 * period) rst_n = 1'b1;
+      repeat (CYCLES) @(posedge clk);
 
-    #(0.2 * PERIOD) rst_n = 1'b0;
-    set_input(-INPUT);
-    #(3.1 * PERIOD) rst_n = 1'b1;
-    repeat (CYCLES) @(posedge clk);
+      #(0.2 * period) rst_n = 1'b0;
+      set_input(-INPUT);
+      #(3.1 * period) rst_n = 1'b1;
+      repeat (CYCLES) @(posedge clk);
 
-    #(0.1 * PERIOD) rst_n = 1'b0;
-    #(0.25 * PERIOD) rst_n = 1'b1;
-    repeat (CYCLES) @(posedge clk);
+      #(0.1 * period) rst_n = 1'b0;
+      #(0.25 * period) rst_n = 1'b1;
+      repeat (CYCLES) @(posedge clk);
+
+      power_down(IN_P1, IN_P2, INPUT);
+      power_down(IN_P2, DEAD_P2_P1, -INPUT);
+      power_down(DEAD_P1_P2, IN_P1, INPUT);
+      power_down(DEAD_P2_P1, DEAD_P1_P2, -INPUT);
+
+      change_mode(1'b1, INPUT);
+      #(0.6 * period) rst_n = 1'b0;
+      #(2.3 * period) rst_n = 1'b1;
+      repeat (CYCLES) @(posedge clk);
+      change_mode(1'b0, -INPUT);
+    end
 
     summary();
     $finish;
@@ -258,6 +364,7 @@ module logic_tb;
       end
       if (p2d_fell >= 0.0 && $realtime - p2d_fell < least_dead) least_dead = $realtime - p2d_fell;
     end
+    if (rst === 1'b0 && clk === 1'b1) dead_p2_p1_offset = (p2d_fell + $realtime) / 2.0 - clk_rose;
     p1_counts = rst === 1'b0;
     p1_rose = $realtime;
     p1_rises++;
@@ -269,6 +376,7 @@ module logic_tb;
       check(OVERLAP, p2d === 1'b0, "p2 rose with p2d still high");
       if (p1d_fell >= 0.0 && $realtime - p1d_fell < least_dead) least_dead = $realtime - p1d_fell;
     end
+    if (rst === 1'b0 && clk === 1'b0) dead_p1_p2_offset = (p1d_fell + $realtime) / 2.0 - clk_fell;
     rp_rises = 0;
     rn_rises = 0;
     p2_rose = $realtime;
@@ -383,64 +491,139 @@ module logic_tb;
     held = q;
     edge_time = $realtime;
     #(SETTLE);
-    if (watching && rst_n === 1'b1 && reset_fell < edge_time)
+    if (watching && rst_n === 1'b1 && pd === 1'b0 && reset_fell < edge_time)
       check(REGISTER, dout === held, $sformatf("dout is %b after the falling CLK edge, q was %b", dout, held));
   end
 
+  // The reset for an lp change clears dout just after a rising edge.
   always @(dout)
     if (watching)
-      check(REGISTER, rst_n === 1'b0 || $realtime - clk_fell <= SKEW, "dout moved away from a falling CLK edge");
+      check(REGISTER, rst_n === 1'b0 || pd === 1'b1 || $realtime - clk_fell <= SKEW
+                      || (dout === 1'b0 && (lp_pending || rst === 1'b1) && $realtime - clk_rose <= SETTLE),
+            "dout moved away from a falling CLK edge");
 
   // reset entry: the reset lines, q and dout within SETTLE, then nothing moves until release
 
   logic holding = 1'b0;
   logic [16:0] held_lines;
   int resets_seen = 0;
+  int cause = BY_RST_N;
   int falls_since_request = 0;
+  int falls_since_wake = 0;
 
-  always @(negedge rst_n) begin
+  function automatic string cause_name(input int why);
+    case (why)
+      BY_RST_N: return "RST_N fell";
+      BY_PD:    return "PD rose";
+      default:  return "LP changed";
+    endcase
+  endfunction
+
+  function automatic int cause_kind(input int why);
+    case (why)
+      BY_RST_N: return RESET;
+      BY_PD:    return POWER_DOWN;
+      default:  return LOW_POWER;
+    endcase
+  endfunction
+
+  function automatic logic requested(input int why);
+    case (why)
+      BY_RST_N: return rst_n === 1'b0;
+      BY_PD:    return pd === 1'b1;
+      default:  return rst === 1'b1;
+    endcase
+  endfunction
+
+  task automatic enter_reset(input int why);
+    int kind;
+    string after;
+    kind = cause_kind(why);
+    after = {" after ", cause_name(why)};
+    cause = why;
     reset_fell = $realtime;
     resets_seen++;
     #(SETTLE);
-    if (rst_n === 1'b0) begin
+    if (requested(why)) begin
       watching = 1'b1;
       check(UNKNOWN, !$isunknown(observed), {"unknown on ", names_of(unknown_bits(observed))});
-      check(RESET, rst === 1'b1 && rstb === 1'b0, "rst not asserted after RST_N fell");
-      check(RESET, rstq === 1'b1, "rstq not asserted after RST_N fell");
-      check(RESET, q === 1'b0, "q not 0 after RST_N fell");
-      check(RESET, dout === 1'b0, "dout not cleared after RST_N fell");
-      check(RESET, p1 === 1'b1 && p1d === 1'b1 && p2 === 1'b0 && p2d === 1'b0, "generator not held in p1 after RST_N fell");
-      check(RESET, rp === 1'b0 && rn === 1'b0, "a DAC select high after RST_N fell");
+      check(kind, rst === 1'b1 && rstb === 1'b0, {"rst not asserted", after});
+      check(kind, rstq === 1'b1, {"rstq not asserted", after});
+      check(kind, q === 1'b0, {"q not 0", after});
+      check(kind, dout === 1'b0, {"dout not cleared", after});
+      check(kind, p1 === 1'b1 && p1d === 1'b1 && p2 === 1'b0 && p2d === 1'b0, {"generator not held in p1", after});
+      check(kind, rp === 1'b0 && rn === 1'b0, {"a DAC select high", after});
       held_lines = observed;
       holding = 1'b1;
     end
-  end
+  endtask
+
+  always @(negedge rst_n) enter_reset(BY_RST_N);
+
+  always @(posedge pd) enter_reset(BY_PD);
+
+  // An lp change asserts reset at the rising CLK edge after two falling edges have taken it.
+  always @(posedge rst)
+    if (watching && lp_pending && rst_n === 1'b1 && pd === 1'b0) begin
+      check(LOW_POWER, clk === 1'b1 && $realtime - clk_rose <= SETTLE,
+            "reset for the LP change asserted away from a rising CLK edge");
+      check(LOW_POWER, falls_since_lp == 2,
+            $sformatf("reset for the LP change asserted %0d falling CLK edges after LP changed, not 2", falls_since_lp));
+      lp_pending = 1'b0;
+      falls_since_wake = 0;
+      enter_reset(BY_LP);
+    end
+
+  always @(posedge rst)
+    if (watching)
+      check(RESET, rst_n === 1'b0 || pd === 1'b1 || lp_pending, "rst rose with no reset, power-down or LP change");
 
   // a p1 that was open when reset came is no decision
   always @(posedge rst) p1_counts = 1'b0;
 
+  // The release itself ends the hold, and rst moves first in it.
   always @(observed)
     if (holding) begin
-      fail(RESET, {"moved while RST_N was low: ", names_of(changed_bits(observed, held_lines))});
-      held_lines = observed;
+      if (rst !== 1'b1 || rstb !== 1'b0) begin
+        holding = 1'b0;
+      end else begin
+        fail(cause_kind(cause), {"moved in the reset after ", cause_name(cause), ": ",
+                                 names_of(changed_bits(observed, held_lines))});
+        held_lines = observed;
+      end
     end
 
   // release: rst falls at a falling CLK edge, p2 opens first, rstq falls when the held p1 ends
 
-  always @(posedge rst_n) begin
-    holding = 1'b0;
-    falls_since_request = 0;
+  always @(posedge rst_n) falls_since_request = 0;
+
+  always @(negedge pd) falls_since_wake = 0;
+
+  always @(negedge clk) begin
+    if (rst_n === 1'b1 && rst === 1'b1) falls_since_request++;
+    if (pd === 1'b0 && rst === 1'b1) falls_since_wake++;
+    if (lp_pending) falls_since_lp++;
   end
 
-  always @(negedge clk)
-    if (rst_n === 1'b1 && rst === 1'b1) falls_since_request++;
-
+  // After pd falls the release comes at the twelfth falling edge. An lp change holds reset for
+  // one cycle before its count, so there the release comes at the thirteenth.
   always @(negedge rst)
     if (watching) begin
       check(RESET, rst_n === 1'b1, "rst released while RST_N was low");
+      check(POWER_DOWN, pd === 1'b0, "rst released while PD was high");
       check(RESET, clk === 1'b0 && $realtime - clk_fell <= SKEW, "rst released away from a falling CLK edge");
-      check(RESET, falls_since_request >= 1 && falls_since_request <= 2,
-            $sformatf("rst released at falling CLK edge %0d after RST_N rose", falls_since_request));
+      case (cause)
+        BY_RST_N:
+          check(RESET, falls_since_request == 2,
+                $sformatf("rst released at falling CLK edge %0d after RST_N rose, not 2", falls_since_request));
+        BY_PD:
+          check(POWER_DOWN, falls_since_wake == WAKE_CYCLES,
+                $sformatf("rst released at falling CLK edge %0d after PD fell, not %0d", falls_since_wake, WAKE_CYCLES));
+        default:
+          check(LOW_POWER, falls_since_wake == WAKE_CYCLES + 1,
+                $sformatf("rst released at falling CLK edge %0d after the reset for the LP change, not %0d",
+                          falls_since_wake, WAKE_CYCLES + 1));
+      endcase
       released_at = $realtime;
       first_phase_pending = 1'b1;
       rstq_pending = 1'b1;

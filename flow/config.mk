@@ -9,9 +9,13 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/phase_gen.sv $(PROJECT_DIR)/rtl/logic.
 export SDC_FILE      = $(PROJECT_DIR)/flow/constraint.sdc
 
 # floorplan
-export DIE_AREA      = 0 0 50 50
-export CORE_AREA     = 5 5 45 45
+export DIE_AREA      = 0 0 60 60
+export CORE_AREA     = 5 5 55 55
 export PLACE_DENSITY = 0.5
+
+# No adder cells, as in rtl/synth.ys. The wake-up counter mapped to a half adder leaves its sum
+# output open, and an open output carries no parasitics in the final timing.
+export ADDER_MAP_FILE =
 
 # Timing-driven placement only buffered dout, whose slack is over 200 ns.
 export GPL_TIMING_DRIVEN = 0

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ("vdd vss clk rst_n q p1 p1b p1d p1db p2 p2b p2d p2db "
+PORTS = ("vdd vss clk rst_n pd lp q p1 p1b p1d p1db p2 p2b p2d p2db "
          "rp rpb rn rnb rst rstb rstq dout").split()
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 

@@ -15,15 +15,21 @@ module phase_gen (
   localparam int DEAD_STAGES = 8;
   localparam int LAG_STAGES = 5;
 
-  wire clk_low;
+  wire clk_low, hold_gated;
   wire n1, n2;
   wire a1, a1b, a2, a2b;
   wire b1, b1b, b2, b2b;
 
+  // Hold is asynchronous (rst_n, pd), so it is let into the generator only while clk is high or p2
+  // is fully open, and the gate's own output then keeps it there until hold falls. Taken while
+  // the generator passes from p1 to p2, it would cut the rising p2 into a runt that overlaps the
+  // returning p1.
+  (* keep *) sky130_fd_sc_hd__o31a_1 u_hold_latch (.A1(clk), .A2(p2d), .A3(hold_gated), .B1(hold), .X(hold_gated));
+
   // cross-coupled NOR latch, gated by the delayed phases
-  (* keep *) sky130_fd_sc_hd__nor2_2 u_clk_low (.A(clk), .B(hold), .Y(clk_low));
+  (* keep *) sky130_fd_sc_hd__nor2_2 u_clk_low (.A(clk), .B(hold_gated), .Y(clk_low));
   (* keep *) sky130_fd_sc_hd__nor2_2 u_n1 (.A(clk_low), .B(p2d), .Y(n1));
-  (* keep *) sky130_fd_sc_hd__nor3_2 u_n2 (.A(clk), .B(hold), .C(p1d), .Y(n2));
+  (* keep *) sky130_fd_sc_hd__nor3_2 u_n2 (.A(clk), .B(hold_gated), .C(p1d), .Y(n2));
 
   // dead time and bottom-plate lag
   delay_chain #(.STAGES(DEAD_STAGES)) u_dead1 (.in(n1), .out(a1));

@@ -1,6 +1,6 @@
 # Control logic layout flow
 
-The control logic (top module `logic` in rtl/logic.sv and rtl/phase_gen.sv) is taken from RTL to a routed GDS by the stock OpenROAD flow (ORFS) on the sky130hd platform. Nearly every cell is a hand-instantiated kit cell, so the flow mostly places and routes a fixed netlist. Only the four registers and the tie cell are inferred. `python3 flow/run.py` runs the flow once, times the routed block at a slow and a fast Liberty corner with the specification's 5% derate, and prints the figures of the rows flow_violations, flow_setup and flow_hold. It is the command of the bench flow, which has no corners of its own.
+The control logic (top module `logic` in rtl/logic.sv and rtl/phase_gen.sv) is taken from RTL to a routed GDS by the stock OpenROAD flow (ORFS) on the sky130hd platform. Nearly every cell is a hand-instantiated kit cell, so the flow mostly places and routes a fixed netlist. Only the registers, the logic of the wake-up count and the tie cell are inferred. `python3 flow/run.py` runs the flow once, times the routed block at a slow and a fast Liberty corner with the specification's 5% derate, and prints the figures of the rows flow_violations, flow_setup and flow_hold. It is the command of the bench flow, which has no corners of its own.
 
 | File | Contents |
 |---|---|
@@ -24,16 +24,18 @@ The script exits non-zero when a step fails, a file is missing, a count disagree
 
 ## Floorplan
 
-The die is 50 × 50 um with the core about 5 um inside each edge (1506 um² once snapped to the rows). The 63 logic cells, one hold buffer and the tap cells take 648 um², or 43% of the core, at a placement density of 0.5. The power grid and tap cells are the platform's. The 19 signal pins are placed by the flow's pin placer on met2 and met3, and are not yet fixed to the sides that the modulator's layout will need.
+The die is 60 × 60 um with the core about 5 um inside each edge (about 2410 um² once snapped to the rows). The 95 logic cells, four added buffers and the tap cells take 1097 um², or 45% of the core, at a placement density of 0.5. The die grew from 50 × 50 um with the power-down and low-power logic, which brought the cell area from 618 to 1036 um². The power grid and tap cells are the platform's. The 21 signal pins are placed by the flow's pin placer on met2 and met3, and are not yet fixed to the sides that the modulator's layout will need.
 
 The flow is kept from changing the generator, whose dead times and lags were simulated on the synthesized cells:
 
 - Every hand-instantiated cell (all named `u_*`) is dont_touch from the floorplan on, so no step resizes, removes or replaces it.
 - Ports are not buffered (DONT_BUFFER_PORTS). A port buffer would add delay to one line of a phase pair.
-- The clock net is left without a tree. It has six loads (four registers and the two NOR gates of the generator), and a tree would put buffers in front of the generator.
+- The clock net is left without a tree. It has 18 loads (15 registers, the two NOR gates of the generator and its hold gate), and a tree would put buffers in front of the generator.
 - Timing-driven placement is off. In an earlier run its only effect was a buffer on dout, whose slack is over 200 ns.
 
-The flow may still resize the registers and add buffers on their data paths. In the run below it added one dlygate4sd3_1 between the two reset synchroniser stages (armed to running) to meet its 0.1 ns hold margin at the fast corner. The buffer lies in front of running's D input, so it does not move rst or any phase, and it takes about 1 ns (at the slow corner) of the synchroniser's 244 ns of resolution time.
+The flow may still resize the registers and add buffers on their data paths. In the run below it added two dlygate4sd3_1 for its 0.1 ns hold margin at the fast corner, one between the reset synchroniser stages armed and synced and one between the LP synchroniser stages lp_meta and lp_sync, and two buf_2 for load, on rst_n (which now reaches 9 registers) and on clear_n. None of them lies on rst or a phase line. The hold buffers take about 1 ns (at the slow corner) of the synchronisers' 244 ns of resolution time at 4.096 MHz.
+
+The flow's own synthesis maps no adders (ADDER_MAP_FILE is left empty), as rtl/synth.ys does not. Otherwise the wake-up counter gets a half adder with an open sum output, which carries no parasitics in the final timing.
 
 ## Corners and derate
 
@@ -48,40 +50,41 @@ The SDC derates cell and net delays by 0.95 early and 1.05 late, on clock and da
 
 ## Constraints
 
-CLK is 2.048 MHz (488.28125 ns) with a 50% duty cycle. Every input is driven by a buf_2, and every output carries 0.1 pF, which is the switch gates and wiring on the heaviest phase line (p2b).
+CLK is constrained at 4.096 MHz (244.140625 ns), the fastest rate of the modes, with a 50% duty cycle. The normal (2.048 MHz) and low-power (1.024 MHz) rates then have more slack on every path. Every input is driven by a buf_2, and every output carries 0.1 pF, which is the switch gates and wiring on the heaviest phase line (p2b).
 
 | Port | Constraint | Reason |
 |---|---|---|
-| clk | clock, 488.28125 ns | |
+| clk | clock, 244.140625 ns | |
 | q | input delay 0 to 30 ns after the rising edge | the quantizer decides at the rising edge of p1 and holds q until the next one |
 | dout | output delay 0 to 20 ns, against the rising edge | dout changes at the falling edge and is read half a period later |
-| rst_n | max delay 20 ns from the pin, no hold check | asynchronous assert. The release is synchronised by armed and running, and the bound keeps the four register clears close together |
+| rst_n, pd | max delay 20 ns from the pin, no hold check | asynchronous assert. The release is synchronised by armed and synced (and running), and the bound keeps the register clears and the set of asleep close together |
+| lp | max delay 20 ns from the pin, no hold check | a level from another domain, taken by the two-flop synchroniser lp_meta and lp_sync |
 | p1 to p2db, rp to rnb, rst, rstb, rstq | false path | they drive switches inside the modulator and no register takes them |
 
-The phases and DAC selects come from the self-timed non-overlap generator. Their order, dead times, lags and edges are set by the delay chains and judged at transistor level by the phases testbench at every corner, so STA gives them no clocked check. Slew and capacitance limits still apply to them. The generator is a loop through its two NOR gates. The SDC disables the arc from the p2d input of the p1 NOR (u_phases.u_n1, B to Y), which is where OpenSTA's own search cuts it. OpenSTA still reports the loop, because it finds loops before it applies the SDC's disabled arcs.
+The phases and DAC selects come from the self-timed non-overlap generator. Their order, dead times, lags and edges are set by the delay chains and judged at transistor level by the phases testbench at every corner, so STA gives them no clocked check. Slew and capacitance limits still apply to them. The generator is a loop through its two NOR gates. The SDC disables the arc from the p2d input of the p1 NOR (u_phases.u_n1, B to Y), which is where OpenSTA's own search cuts it. The hold gate u_phases.u_hold_latch (an o31a) keeps itself set through its own A3 input, and that one-cell loop is cut at A3 to X. OpenSTA still reports the loop, because it finds loops before it applies the SDC's disabled arcs.
 
-The clocked paths are then armed to running (falling to falling edge), running to started (falling to rising), q to dout, dout to its output, and rst_n to the four clears. The q and dout paths have over 200 ns of slack, so the exact q budget does not matter here. Note that STA can't see the path by which p1 rises after the rising edge, because the loop is cut on it.
+The clocked paths are then the release synchroniser (armed, synced and running, falling to falling edge), the wake-up counter and asleep, the LP synchroniser and lp_mode, renew (rising edge) to the clears of the falling-edge registers and to the set of asleep (half a period), running to started (falling to rising), q to dout, dout to its output, and rst_n and pd to the clears. The q and dout paths have over 100 ns of slack, so the exact q budget does not matter here. Note that STA can't see the path by which p1 rises after the rising edge, because the loop is cut on it.
 
 ## Results
 
-From the flow bench in `bash .ci/run` on a fresh clone of commit a81c6b5 (the sign-off run of
-signoff/dsm.toml); scratch runs before it gave the same figures. A run takes 71 to 87 s of wall
-time on two threads, about half of it in the flow's own steps.
+From `signoff sim signoff/dsm.toml flow --corner tt` with the power-down and low-power logic and the clock at 4.096 MHz. A run takes about a minute of wall time on two threads.
 
 | Figure | slow | fast | Worst (row figure) |
 |---|---|---|---|
-| setup slack (ns) | 20.386 | 20.049 | 20.049 |
-| hold slack (ns) | 1.465 | 0.424 | 0.424 |
+| setup slack (ns) | 19.521 | 19.739 | 19.521 |
+| hold slack (ns) | 0.706 | 0.142 | 0.142 |
 | slew, capacitance and fanout violations | 0 | 0 | |
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
 | antenna_violations | 0 |
-| setup_slack_flow_ns, hold_slack_flow_ns (flow's own final report) | 20.052, 0.424 |
-| netlist_cells, netlist_added_buffers, netlist_resized_cells, netlist_mismatches | 63, 1, 0, 0 |
+| setup_slack_flow_ns, hold_slack_flow_ns (flow's own final report) | 19.528, 0.141 |
+| netlist_cells, netlist_added_buffers, netlist_resized_cells, netlist_mismatches | 95, 4, 0, 0 |
 
-The worst setup slack is that of the 20 ns bound on rst_n. The worst clocked setup path is q to dout, with 213.7 ns at the slow corner. The worst hold path is armed to running at the fast corner, through the added buffer. The flow's own figures are within 3 ps of the separate sessions.
+The worst setup slack is that of the 20 ns bound on rst_n and pd, at the clears of armed, synced and the counter. The paths from renew to the clears of the falling-edge registers have half a period and 120.5 ns of slack at the slow corner. The worst hold path is armed to running at the fast corner. The flow's own figures are within 7 ps of the separate sessions.
+
+The figures before the mode pins, with the clock at 2.048 MHz, were 20.049 ns of setup slack and 0.424 ns of hold slack (63 cells, one added buffer).
 
 ## Checks in place of make lvs
 
