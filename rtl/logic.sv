@@ -2,10 +2,9 @@
 // rst_n low or pd high asserts rst at once and holds the generator in p1. Release is synchronised
 // to the falling edge of clk, the edge that starts p2, so p2 is always the first phase after reset.
 // After pd falls, and after every change of lp, reset is kept for a fixed count of cycles while
-// the bias restarts. dout takes q at the falling edge, when the quantizer's SR latch has held q
-// for half a cycle. The quantizer's own reset (rstq) is held until p1 ends after release, so that
-// the decision the comparator holds from its equal inputs during reset never reaches q before
-// the first p2.
+// the bias restarts. The quantizer's own reset (rstq) is held until p1 ends after release, so
+// that the decision the comparator holds from its equal inputs during reset never reaches q
+// before the first p2.
 module \logic (
   input  wire clk,
   input  wire rst_n,
@@ -34,7 +33,7 @@ module \logic (
   (* keep *) sky130_fd_sc_hd__nor3b_1 u_clear (.A(pd), .B(renew), .C_N(rst_n), .Y(clear_n));
   (* keep *) sky130_fd_sc_hd__o21ai_1 u_sleep (.A1(pd), .A2(renew), .B1(rst_n), .Y(sleep_n));
 
-  // reset release, two stages on the falling edge
+  // reset release on the falling edge
   logic armed, synced, running;
   wire asleep, awake;
   logic [COUNT_BITS-1:0] elapsed;
@@ -103,7 +102,7 @@ module \logic (
   (* keep *) sky130_fd_sc_hd__clkinv_1 u_started_b (.A(started), .Y(started_b));
   (* keep *) sky130_fd_sc_hd__a21o_2 u_rstq (.A1(p1), .A2(started_b), .B1(rst), .X(rstq));
 
-  // output register
+  // output register, taken when the quantizer's SR latch has held q for half a cycle
   always_ff @(negedge clk or negedge clear_n)
     if (!clear_n) dout <= 1'b0;
     else          dout <= q;
