@@ -16,7 +16,7 @@ vrst rstsrc 0 pwl(0 0 {2.3*period} 0 {2.3*period+1n} {vdd} {7.7*period} {vdd} {7
 + {8.6*period} 0 {8.6*period+1n} {vdd})
 rrst rstsrc rst_n 1k
 
-xlogic vdd 0 clk rst_n q p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb rstq dout logic
+xlogic vdd 0 clk rst_n 0 0 q p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb rstq dout logic
 
 * Switch gates on each line: the heaviest line of the modulator (p2b) carries about 0.1 pF of
 * gates and wiring, so 0.2 pF leaves a factor of two.

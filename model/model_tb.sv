@@ -25,7 +25,7 @@ module model_tb;
   wire rp, rpb, rn, rnb, rst, rstb, rstq, dout;
 
   \logic u_logic (
-    .clk, .rst_n, .q,
+    .clk, .rst_n, .pd(1'b0), .lp(1'b0), .q,
     .p1, .p1b, .p1d, .p1db, .p2, .p2b, .p2d, .p2db,
     .rp, .rpb, .rn, .rnb, .rst, .rstb, .rstq, .dout
   );

@@ -10,7 +10,7 @@ xbias vdd vss vcm vcmi ib_ota1 ib_sre1 ib_ota2 pd lp bias
 xint1 vdd vss vinp vinn v1p v1n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota1 ib_sre1 int1
 xint2 vdd vss v1p v1n v2p v2n vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb ib_ota2 int2
 xquant vdd vss v2p v2n p1 rstq q qb quant
-xlogic vdd vss clk rst_n q p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb rstq dout logic
+xlogic vdd vss clk rst_n pd lp q p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb rst rstb rstq dout logic
 
 * phase and select lines run past both integrators
 cw_p1 p1 vss 20f
