@@ -50,15 +50,21 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd lp dout dsm
 
 .control
 run
-let total = abs(i(vsupply)) + abs(i(vcm_src)) + abs(i(vrefp_src)) + abs(i(vrefn_src))
+* each pin's mean current over the last four cycles of each window, summed in magnitude
 let running_from = 1u + 4*const.period
 let running_to = 1u + 8*const.period
 let stopped_from = 2u + 12*const.period
 let stopped_to = 2u + 16*const.period
-meas tran running avg total from=$&running_from to=$&running_to
-meas tran stopped avg total from=$&stopped_from to=$&stopped_to
 meas tran vdd_running avg i(vsupply) from=$&running_from to=$&running_to
 meas tran vcm_running avg i(vcm_src) from=$&running_from to=$&running_to
+meas tran refp_running avg i(vrefp_src) from=$&running_from to=$&running_to
+meas tran refn_running avg i(vrefn_src) from=$&running_from to=$&running_to
+meas tran vdd_stopped avg i(vsupply) from=$&stopped_from to=$&stopped_to
+meas tran vcm_stopped avg i(vcm_src) from=$&stopped_from to=$&stopped_to
+meas tran refp_stopped avg i(vrefp_src) from=$&stopped_from to=$&stopped_to
+meas tran refn_stopped avg i(vrefn_src) from=$&stopped_from to=$&stopped_to
+let running = abs(vdd_running) + abs(vcm_running) + abs(refp_running) + abs(refn_running)
+let stopped = abs(vdd_stopped) + abs(vcm_stopped) + abs(refp_stopped) + abs(refn_stopped)
 
 * nothing may toggle while PD is high
 meas tran p1_low min v(xdut.p1) from=$&running_from to=$&stopped_to
@@ -69,7 +75,9 @@ let stopped_ua = stopped*1e6
 let pd_current_ua = max(running_ua, stopped_ua)
 let vdd_ua = -vdd_running*1e6
 let vcm_ua = -vcm_running*1e6
+let vrefp_ua = -refp_running*1e6
+let vrefn_ua = -refn_running*1e6
 let pd_toggles = (p1_low lt 0.9) + (p2_high gt 0.9) + (dout_high gt 0.9)
-print running_ua stopped_ua pd_current_ua vdd_ua vcm_ua pd_toggles
+print running_ua stopped_ua pd_current_ua vdd_ua vcm_ua vrefp_ua vrefn_ua pd_toggles
 .endc
 .end

@@ -11,7 +11,7 @@ dsm whole modulator through power-down: PD asserted and released while running, 
 * phase of the clock at which PD rises (on) and falls (off): 1 in p1 (clock high), 2 in p2
 .param on=1 off=2
 .param pd_rise={(8 + 0.5*on - 0.25)*period}
-.param pd_fall={pd_rise + 2u + 0.5*(off - on)*period}
+.param pd_fall={pd_rise + 1u + 0.5*(off - on)*period}
 .csparam pd_fall={pd_fall}
 
 * supply
@@ -36,12 +36,12 @@ vinn_src inn_src 0 {0.9 - dc*fs/2}
 rinn inn_src vinn 1k
 cinn vinn 0 20p
 
-* clock and reset, 50 ohm drivers with 1 ns edges; PD for 2 us after eight cycles of conversion
+* clock and reset, 50 ohm drivers with 1 ns edges; PD for 1 us from about five cycles after the release
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {2.25*period} 0 {2.25*period+1n} {vdd})
 rrst rst_src rst_n 50
-vpd pd_src 0 pwl(0 0 {pd_rise} 0 {pd_rise+1n} {vdd} {pd_fall} {vdd} {pd_fall+1n} 0)
+vpd pd_src 0 pwl(0 0 {pd_rise} 0 {pd_rise+1n} {vdd} {pd_rise+1u+0.5*(off-on)*period} {vdd} {pd_rise+1u+0.5*(off-on)*period+1n} 0)
 rpd pd_src pd 50
 vlp lp_src 0 {lp*vdd}
 rlp lp_src lp 50
@@ -56,7 +56,9 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd lp dout dsm
 
 .options bypass=1
 .options klu
-.tran 5n {pd_fall + 10u + 2*period} 0 20n
+* The run ends 16 cycles after PD falls, four after the release that the logic counts, so a later
+* release leaves the measurements without a value and fails the run.
+.tran 5n {pd_fall + 16*period} 0 20n
 .save v(vdd) v(vcm) v(xdut.rst) v(xdut.p1) v(xdut.q) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 
 .control

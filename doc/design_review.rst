@@ -260,25 +260,35 @@ exercises it. A row whose check does not exist yet says so.
        on: with st free it fights the clamp with hundreds of
        microamps, with st clamped it still draws about 1.1 uA at tt.
      - blocks the power-down current
-     - Open. It comes with the modes: a PMOS switch in series with the
-       start-up leg, off in power-down, and st clamped low.
-     - not built yet (power-down current at tt and ff_cold)
+     - A PMOS in series with the start-up leg is off while PD is high,
+       and st is clamped low. Every current line and every gate node
+       of the bias block is clamped to its off rail, vcmi to VSS,
+       because the summing nodes are switched to it in reset.
+     - pd_current (every corner, at most 20 uA) and pd_current_tt (at
+       most 1 uA), powerdown bench on the whole modulator, the clock
+       running and stopped
    * - DR21
      - The VCMI divider stays connected in power-down and draws 2.0 uA
        from the VCM pin at tt.
      - misses the power-down current
-     - Open. It comes with the modes: the divider is opened in
-       power-down, and the row sums VDD, VCM, VREFP and VREFN.
-     - not built yet (power-down current at every corner)
+     - The divider is opened at its foot by an NMOS that is off while PD
+       is high, so its nodes sit at VCM. The power-down rows sum the
+       mean currents of VDD, VCM, VREFP and VREFN.
+     - pd_current and pd_current_tt, powerdown bench
    * - DR22
      - A wake-up count sized at 2.048 MHz gives 1.95 us at 4.096 MHz,
        under the 2.19 us bias start-up at ss_hot, and the start-up after
        power-down begins with VCMI on about 21 pF.
      - blocks the wake-up at 4.096 MHz
-     - Open. It comes with the modes: twelve cycles counted at
-       4.096 MHz, the wake-up measured from PD falling at both rates,
-       and LP changes passed through reset.
-     - not built yet (wake-up rows, logic bench)
+     - The logic keeps reset for twelve clock cycles after PD falls, and
+       an LP change passes through the same reset and count. The bias
+       block is back within 1.7 us of PD falling at every corner with
+       21 pF on vcmi. The wake-up is measured from PD falling to the
+       first decision, with PD asserted while converting.
+     - wake_time, wake_decision, wake_cm_int1 and wake_cm_int2 at 2.048
+       and 4.096 MHz (tt, ss_hot), wake_phases (PD asserted and released
+       in p1 and p2, tt); the logic bench at three clock rates with the
+       planted fault wake_count_half
    * - DR23
      - On 2 cores CI took 69.6 minutes with 137 minutes of CPU, most of
        it in the five whole-circuit runs, and the work to come adds to
