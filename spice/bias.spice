@@ -20,16 +20,16 @@ xms1 st vn su vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 xms2 st vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls st low once vn has risen, far stronger than xms1
 xms3 vp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks vp low while the loop carries no current
 
-* current outputs, 10 uA each
-xmo1 ib_ota1 vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 x xm3, long l for output resistance
-xmo2 ib_sre1 vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 x xm3, long l for output resistance
+* current outputs, 10 uA a 32 um unit
+xmo1 ib_ota1 vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=4 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 11.9 uA: ota1 runs 19% above the unit, so the 4.096 MHz phase settles in every mismatch sample at ss_cold
+xmo2 ib_sre1 vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 8.75 uA: below the unit, because at VCM + 0.1 V and ss_cold the enhancer's burst is mostly common mode
 xmo3 ib_ota2 vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 x xm3, long l for output resistance
 xmov vo lp vp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output gates on vp in the normal mode; LVT because a standard-Vt switch barely passes vp at ss_cold
 
-* low power: the output gates move to a copy of xmo1 carrying 5 uA
-* The outputs stay single 32 um devices. Two 16 um halves of each, one of them switched off in low
+* low power: the output gates move to a copy of the 32 um unit carrying 5 uA, so every output halves
+* The outputs stay single devices. Two halves of each, one of them switched off in low
 * power, copy xm3 up to 0.7% lower in the model (ss_cold) and would move the normal mode.
-xmq vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xmo1
+xmq vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches the 32 um unit (xmo3)
 xmqs vq lp vqs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ branch off in the normal mode
 xmq1 vqs vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies of xm1, 5 uA
 xmq2 vqs vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

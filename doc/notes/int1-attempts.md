@@ -47,3 +47,60 @@ The architecture budgets at least 66 dB of DC gain for each output anywhere from
 | 4 | PMOS cascodes w = 96 um (24 fingers) | 59.6 | 70.4 | 59.0 | 64.2 |
 
 At ss_hot with the outputs at VCM -0.36 V and +0.36 V the NMOS side has margin (the sink sits 0.16 V above its saturation voltage), while both PMOS devices of the high output sit only 50 mV above theirs. Attempts 1 and 2 only take the sinks out of saturation. Wider PMOS cascodes lower their saturation voltage and buy 1.5 dB, but the extra folding-node capacitance costs 3 to 5.6 degrees at the crossing, where attempt 4 misses 60 degrees. The 0.45 V that 1.7 V leaves above VCM + 0.35 V holds two devices at about 0.17 V of saturation voltage each at 125 C, so the budget is out of reach without a different output stage. ota1 stays as committed. The best figure is 58.1 dB at ss_hot (schematic), and the row stays open with it; the real-number model takes the measured gain curve. A wider source (w = 140 um) was also run and is not an attempt at the gain: it breaks the 1:19 mirror of the PMOS bias and moves the folding currents.
+
+## High-resolution settling
+
+The high-resolution row (hr_settling) asks the 0.8 V step to settle to 100 ppm within 100 ns at 4.096 MHz, at ss_cold and ss_hot, with the input common mode at VCM - 0.1 V and VCM + 0.1 V, in each of 16 fixed-seed mismatch samples (`signoff sim signoff/dsm.toml settle_hr --corner ss_cold -j 2`). With the merged extraction that sizes each merged device's mismatch for all its fingers, the committed core gives 108.3 ns at worst at ss_cold (VCM + 0.1 V, sample 2), with 13 of 32 runs outside. The nominal runs there are 89.3 ns (VCM - 0.1 V) and 93.2 ns (VCM + 0.1 V).
+
+### What sets the tail
+
+We reran the worst samples with the internal nodes saved (a copy of each run folder's deck). Two mechanisms show, one for each side of the input common-mode range.
+
+At VCM + 0.1 V the OTA inputs sit at VCMI - 0.1 V = 0.67 V, and at ss_cold ota1's tail node idles at only 0.10 V. The enhancer's NMOS pair has no headroom there either (its source sits at 0.04 V, its tail in the linear region). When the kick arrives, the NMOS pair's source is held at ground, so the charge that CB should pass through both pairs in series comes from ground through the NMOS tail instead. Only the PMOS pair fires, and only the NMOS output mirrors conduct: in sample 2 the outn mirror sinks 1.1 mA while the outp mirror sources 8 uA to 165 uA. Most of the burst is then common mode. The output common mode falls from 0.94 V to 0.49 V, Ci carries the dip to the OTA inputs (0.66 V to 0.31 V), and ota1's tail node sits between 5 and 60 mV from 10 to 50 ns. The tail current collapses, the supply current of ota1 falls from 163 uA to 125 uA, and the differential slewing stalls. The common mode comes back with the CMFB loop's time constant of about 20 ns, and the differential output follows it. This is the tail that the review read as the CMFB node's recovery (DR19). Mismatch sets how one-sided the burst is, and how far the common mode starts from VCM (0.94 V in sample 2, 0.86 V nominal).
+
+At VCM - 0.1 V the tail has room (0.28 V), and the burst is balanced. The enhancer's burst is over within 20 ns, while the input difference is still 350 mV, because its tails (Itail - Ith, 30 times) give only a few tens of microamps after CB is spent. ota1 then slews alone to about 50 ns, one folding node pinned near 1.0 V. The worst sample (13) has a larger offset in the slewing current and ends about 8 ns behind the nominal run. This side is set by ota1's own slew current at ss_cold, and the enhancer's current makes no difference to it.
+
+At tt the nominal enhanced run has a second slow part of the same origin. The common mode dips by 0.2 V and returns with a time constant of about 25 ns. The differential error it leaves sits at 60 to 85 uV, just at the 80 uV band, from 55 to 100 ns. With more current in ota1 (xmo1 w = 38 um) the fast part ends earlier (the error first reaches the band at 51 ns instead of 58 ns), but the slow part rises above the band again and its last exit is at 62.6 ns. So the 55.7 ns to 62.4 ns step at tt is a threshold effect of this slow part, and not a slower amplifier.
+
+### Attempts
+
+Each change below was run on the worst samples first (copies of their decks, figures marked "deck"), and the promising ones through `settle_hr` at both corners. ota1, sre1 and cmfb1 are their merged extractions throughout, and the bias block is its schematic.
+
+| Attempt | Change | Worst ss_cold (ns) | Worst ss_hot (ns) | Other rows | Kept |
+|---|---|---|---|---|---|
+| start | as committed | 108.3 (VCM + 0.1 V, sample 2), 13 of 32 outside | | reduction 55.3% extracted | |
+| 1 | cmfb1 Cc = Cs 300 fF, then 400 fF (extracted caps scaled in the deck) | deck: 110.3 and 111.9 on sample 2, 111.6 on sample 13 at 400 fF | | deck at tt: 61.0 and 67.9 ns | no |
+| 2 | enhancer current only, xmo2 w = 24 um and 28 um | deck: 105.2 and 106.9 on sample 2, 106.5 on sample 13 | | | no |
+| 3 | xmo1 w = 38 um, xmo2 w = 32 um | 99.4 (VCM + 0.1 V, sample 2) | 85.9 | gain at ss_hot about 53.9 dB | no |
+| 4 | xmo1 w = 40 um, xmo2 w = 28 um | 96.1 (VCM - 0.1 V, sample 13) | 83.5 | reduction 39.3%, gain 52.2 dB at ss_hot | no |
+| 5 | xmo1 w = 36 um, xmo2 w = 24 um | 101.2 (sample 13), 1 outside | | | no |
+| 6 | xmo1 w = 38 um, xmo2 w = 24 um | 98.6 (sample 13) | | | no |
+| 7 | xmo1 w = 38 um, xmo2 w = 28 um, junctions scaled with w | 98.6 (VCM - 0.1 V, sample 13) | 95.6 (VCM + 0.1 V, sample 13) | see below | yes |
+
+A faster common-mode loop from larger Cc and Cs did not help, because the extra load on the outputs slows the differential step as much as the loop gains, and the dip is set by the one-sided burst, not by the loop. Less enhancer current alone shrinks the dip at VCM + 0.1 V a little but leaves the VCM - 0.1 V side, which is ota1's slewing. More ota1 current fixes both sides, and trimming the enhancer back (xmo2 at 28 um) removes most of the one-sided burst at VCM + 0.1 V, where attempt 3 had left sample 2 at 99.4 ns. Attempt 6 gives the same worst figure with a weaker enhancer, so 28 um keeps more of the reduction. Attempt 4 has 2.5 ns more margin but costs another 1.7 dB of gain at ss_hot.
+
+Note that attempt 7 with the junction areas of xmo1 and xmo2 still at the 32 um values gives 98.6 ns at ss_cold and 85.9 ns at ss_hot, and with them scaled to the new widths 98.6 and 95.6 ns. The whole ss_hot spread moves by 10 to 14 ns from a few femtofarads on the bias lines. We have not found why, so the ss_hot figure should be read as having less margin than its 4.4 ns.
+
+### Kept design and its rows
+
+The kept design changes only the bias block's first two outputs: ota1 gets 11.9 uA (xmo1 w = 38 um) and sre1 8.75 uA (xmo2 w = 28 um) at tt, where both were 10 uA. ota1 draws 264.9 uA at tt and sre1 12.3 uA (4.6%). The low-power mode halves both, because its reference copy (xmq) stays the 32 um unit. Figures from `signoff sim signoff/dsm.toml BENCH`, drawn leaves extracted, bias block schematic:
+
+| Row | Corner | Figure | Limit |
+|---|---|---|---|
+| hr_settling | ss_cold | 98.6 ns (VCM - 0.1 V, sample 13) | 100 ns |
+| hr_settling | ss_hot | 95.6 ns (VCM + 0.1 V, sample 13) | 100 ns |
+| settling | tt, ss_cold, ss_hot, ff_cold, ff_hot | 62.3, 70.8, 70.4, 58.8, 55.7 ns | 150 ns |
+| settling_input_cm | every corner, VCM +- 0.1 V | 80.4 ns at worst (ss_cold, VCM - 0.1 V) | 150 ns |
+| settling_reduction | tt | 41.6% (61.9 ns with the enhancer, 105.9 ns without) | 35%, stretch 45% |
+| sre_static | every corner | 4.68% at worst (ff_hot) | 10% |
+| sre_residual | every corner, 16 samples | 6.2 nA at worst (ff_hot) | 200 nA |
+| pm_int1_dm | every corner | 71.5 degrees at worst (ff_cold) | 60 degrees |
+| pm_int1_cm | every corner | 86.0 degrees at worst (ss_cold) | 50 degrees |
+| noise_budget | tt, 125 C | 18.07 uV (estimate) | 20 uV |
+| ota1_gain | ss_hot | 53.9 dB | 66 dB (listed miss) |
+| lp_settling | tt, ss_cold | 81.4 ns, 126.8 ns | 300 ns |
+| lp_sre_static | tt, ss_cold | 4.74%, 4.65% | 10% |
+| lp_pm_int1_dm, lp_pm_int1_cm | tt, ss_cold, ff_cold | 72.6 and 87.1 degrees at worst | 60 and 50 degrees |
+| lp_sre_residual | tt, ff_hot, 16 samples | 11.3 nA at worst (ff_hot) | 200 nA |
+
+The cost is ota1's gain at ss_hot, which falls from 59.1 dB to 53.9 dB (the row is a listed miss against 66 dB), and the reduction, which falls from 55.3% to 41.6%, below the 45% stretch. The gain falls because the PMOS stack of the high output runs at a higher overdrive, with the headroom already short at ss_hot. Supply power rises by about 40 uA at 1.8 V, 0.07 mW, to about 0.67 mW at tt (estimated from the OTA currents, the chain was not run). A mend in the cells would attack the causes directly: headroom for the enhancer's NMOS pair and ota1's tail at VCM + 0.1 V, so that the burst stays differential, and more slewing current from the enhancer once CB is spent. It was not tried here.

@@ -41,7 +41,7 @@ Cs1 grew from 1.5 pF to 2 pF (four 0.5 pF units, DR24), so the settle step of 0.
 | sre1 CB | 0.5 pF | 0.67 pF (18.11 um) | |
 | cmfb1 Cc = Cs | 100 fF | 200 fF | |
 
-The OTA draws 223 uA at tt (174 uA before) and sre1 13.9 uA, 6.2% of it. Every ratioed device is a whole number of its diode's fingers, and the layout draws each bias copy in the finger of the devices it sets (DR28). A first cut gave the ib diode three 3 um fingers and xmb1 and xmb2 one 4.5 um finger each ("1.5 sink fingers"); the narrow fingers of the diode made the copies carry 5.5 uA instead of 5 uA, every bias voltage moved, and the NMOS cascode of the low output left saturation at ss_hot: the gain row fell from 58.1 to 53.5 dB there (schematic). With the copies at two sink fingers each and the bp diode at three source fingers, the sources run at the earlier current a finger, the cascode gates sit where they were, and the gain at ss_hot is 59.4 dB on the schematic and 59.1 dB extracted (58.1 and 57.8 dB before), still short of the 66 dB budget.
+The OTA draws 223 uA at tt (174 uA before) and sre1 13.9 uA, 6.2% of it, with 10 uA into each of them. The bias block now gives ota1 11.9 uA and sre1 8.75 uA for the high-resolution mode's settling (see "First integrator: attempts", High-resolution settling), so ota1 draws 264.9 uA and sre1 12.3 uA (4.6%). The tables below were made at 10 uA. Every ratioed device is a whole number of its diode's fingers, and the layout draws each bias copy in the finger of the devices it sets (DR28). A first cut gave the ib diode three 3 um fingers and xmb1 and xmb2 one 4.5 um finger each ("1.5 sink fingers"); the narrow fingers of the diode made the copies carry 5.5 uA instead of 5 uA, every bias voltage moved, and the NMOS cascode of the low output left saturation at ss_hot: the gain row fell from 58.1 to 53.5 dB there (schematic). With the copies at two sink fingers each and the bp diode at three source fingers, the sources run at the earlier current a finger, the cascode gates sit where they were, and the gain at ss_hot is 59.4 dB on the schematic and 59.1 dB extracted (58.1 and 57.8 dB before), still short of the 66 dB budget.
 
 The sources were not raised to carry 4/3 of the sink current: 52 fingers a side (sinks at 53 uA) gave 57.2 ns at tt, 80.4 ns at ss_cold, 47.2% reduction, 56.0 dB at ss_hot and 18.6 uV, each worse than 48 fingers. The enhancer's burst, not the cascode branch, does most of the slewing.
 

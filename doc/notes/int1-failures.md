@@ -22,3 +22,7 @@
 **Bias copies off their ratio after the 4/3 resize.** The first cut of the resize drew the ib diode as three 3 um by 3 um sink fingers and its copies xmb1 and xmb2 as one 4.5 um finger each ("one and a half sink fingers"). The narrow fingers of the diode made the copies carry 5.46 uA instead of 4.49 uA (ss_hot), so the PMOS sources ran 22% more current a finger, bnc rose by 70 mV and bpc fell by 50 mV. The NMOS cascode of the low output left saturation (0.13 V across it against 0.14 V of saturation voltage) and the gain row fell from 58.1 to 53.5 dB at ss_hot (schematic). Widening the weak diodes by the same 1.2 brought back 56.6 dB, still short. The copies are now two sink fingers each, the bp diode three source fingers, so every ratio is a whole number of its diode's fingers and the sources run at the earlier current a finger: 59.4 dB (59.1 dB extracted). Seen in the gain bench at ss_hot, with operating points from a copy of its deck.
 
 **Noise split counted each device twice.** The first split by device group summed every vector of a device in the band rawfile, its total as well as its parts (flicker, channel, gate and body resistances), and each group came out 1.41 times too large, so the groups added up to more than the band term. The split now takes only the totals (a vector whose name, less its last part, is no other vector), and the groups add up to the band term within 0.01 uV.
+
+**Enhancer burst turned common mode at the low end of its window.** At 4.096 MHz, ss_cold and VCM + 0.1 V, 13 of 32 mismatch runs settled beyond 100 ns (108.3 ns at worst). The OTA inputs sit at 0.67 V there, where the enhancer's NMOS pair and ota1's tail have almost no headroom. The NMOS pair's source is held at ground, so CB's charge reaches only the PMOS pair, and only the NMOS output mirrors fire. The outputs' common mode fell by 0.45 V, Ci took the OTA inputs down to 0.31 V, and ota1's tail current collapsed for 40 ns while the CMFB loop recovered. The bias block now gives ota1 11.9 uA and sre1 8.75 uA instead of 10 uA each, so ota1 carries the step and the one-sided burst is smaller: 98.6 ns at worst at ss_cold. Seen in copies of the worst run's deck with the common mode, the tail node and the enhancer's sources saved.
+
+**Slower nominal settling at tt read as a slower amplifier.** Raising ota1's current moved the tt settling from 55.7 to 62.4 ns. The amplifier is faster, but the common-mode recovery leaves a differential error of 60 to 85 uV for about 50 ns, right at the 80 uV band, and a small change of that error moves the last exit from the band by several nanoseconds. Settling figures near 55 to 65 ns at tt should be read with this in mind.
