@@ -7,7 +7,7 @@ The bias block (spice/bias.spice) gives the three OTA bias currents and VCMI, th
 | vdd, vss | supply | |
 | vcm | input | 0.9 V reference, only loaded by the VCMI divider (about 2 uA) |
 | vcmi | output | 0.77 V, low impedance, 5 pF on chip |
-| ib_ota1, ib_sre1, ib_ota2 | output | 10 uA each at tt, sourced from PMOS mirrors into the consumer's NMOS diode (0.4 to 0.9 V) |
+| ib_ota1, ib_sre1, ib_ota2 | output | 11.9, 8.75 and 10 uA at tt (ota1, sre1, ota2), sourced from PMOS mirrors into the consumer's NMOS diode (0.4 to 0.9 V) |
 
 ## Reference
 
@@ -53,13 +53,13 @@ Two pins set the mode. PD and LP are levels in the VDD domain, and the block mak
 
 | pd | lp | Mode | ib_ota1, ib_sre1, ib_ota2 | VCMI |
 |---|---|---|---|---|
-| 0 | 0 | normal | 10 uA at tt | 0.777 V |
-| 0 | 1 | low power | 5 uA at tt | unchanged |
+| 0 | 0 | normal | 11.9, 8.75 and 10 uA at tt | 0.777 V |
+| 0 | 1 | low power | half of the normal mode | unchanged |
 | 1 | x | power-down | tied to vss | tied to vss |
 
 In power-down every gate line of the block goes to the rail that turns its devices off: vn, st, bn, g1 and rep to vss, and vp, vo, bp and g2 to vdd. The output lines are tied to vss by small NMOS clamps, so the NMOS diodes in the OTAs and every mirror behind them stop with no switch inside the drawn cores. The start-up pull-up xms1 is fed through xms0, which is off in power-down, because with vn at vss it would otherwise be fully on and fight the st clamp. The divider is opened at its bottom end by xmdo, where the switch sees the full gate drive, and its nodes then sit at VCM through the resistors. vcmi is tied to vss, because the summing nodes are reset to it throughout power-down and must not float. Every clamp is a standard-Vt device with l = 0.5 um, so its leakage in the normal mode stays in the nanoamperes at ff_hot.
 
-In low power the three output devices keep their size and only their common gate node vo moves. In the normal mode xmov ties vo to vp. In low power vo goes through a T switch to vq, the diode of xmq, which is a copy of xmo1 fed with 5 uA by two copies of xm1, so each output gives half of its normal current. The branch is off in the normal mode (xmqs), and the middle of the T switch is held at vss there, because a single LVT switch between vq (near vdd) and vo leaks enough into vp to move the reference at ff_hot. The reference and the VCMI buffer are the same in both modes. The block draws about 5 uA more of its own in low power (5.2 uA at tt), for the xmq branch.
+In low power the three output devices keep their size and only their common gate node vo moves. In the normal mode xmov ties vo to vp. In low power vo goes through a T switch to vq, the diode of xmq, which is a copy of the 32 um unit (xmo3) fed with 5 uA by two copies of xm1, so each output gives half of its normal current. The branch is off in the normal mode (xmqs), and the middle of the T switch is held at vss there, because a single LVT switch between vq (near vdd) and vo leaks enough into vp to move the reference at ff_hot. The reference and the VCMI buffer are the same in both modes. The block draws about 5 uA more of its own in low power (5.2 uA at tt), for the xmq branch.
 
 ### Measured figures
 
