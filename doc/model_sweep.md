@@ -10,7 +10,7 @@ of the whole modulator was made for this record.
 
 Made by `make sweep-model`, which runs that simulation and then `python3 model/sweep.py
 build/sweep_model/spec/model/tt/params.svh` and `python3 doc/plots_sweep.py`. The data are in
-model_sweep.csv beside this document. The sweep itself took 3.6 minutes on 2 processes.
+model_sweep.csv beside this document. The sweep itself took 5.5 minutes on 2 processes.
 
 ## Parameters
 
@@ -19,17 +19,17 @@ with its noise seed (1), so every run repeats exactly.
 
 | Parameter | tt | Ideal set | Unit |
 |---|---|---|---|
-| ota1 gain, least over its gain table | 61.9 | 200 | dB |
+| ota1 gain, least over its gain table | 57.8 | 200 | dB |
 | ota2 gain, least over its gain table | 54.4 | 200 | dB |
 | int1 output limit (CLIP1) | 1.000 | 10 | V |
 | int2 output limit (CLIP2) | 0.999 | 10 | V |
-| int1 time constant (TAU1) | 4.234 | 0.001 | ns |
-| int1 slew rate (SLEW1) | 27.5 | 1e6 | V/µs |
-| int2 time constant (TAU2) | 8.322 | 0.001 | ns |
+| int1 time constant (TAU1) | 3.583 | 0.001 | ns |
+| int1 slew rate (SLEW1) | 19.2 | 1e6 | V/µs |
+| int2 time constant (TAU2) | 8.321 | 0.001 | ns |
 | reset-switch leakage of int1 and int2 | 0.00 | 0 | pA |
 | comparator offset | 0.074 | 0 | µV |
 | comparator hysteresis | 386.1 | 0 | µV |
-| input noise per sample (INPUT_NOISE) | 175.2 | 0 | µV rms |
+| input noise per sample (INPUT_NOISE) | 174.5 | 0 | µV rms |
 
 ## SNDR against level
 
@@ -39,17 +39,17 @@ is taken over the 8 kHz band with the Blackman-Harris window of the spectrum mea
 the tone is below the noise at the lowest levels, the signal bin is taken from the stimulus rather
 than searched for. Levels are in dBFS of the ±0.8 V differential full scale.
 
-The peak SNDR is 84.01 dB at -2 dBFS, and at -3 dBFS it is 83.65 dB at this tone. The dynamic range
-is 87.5 dB: a line of unity slope through the points from -80 to -30 dBFS reaches 0 dB SNDR at -87.5
-dBFS. The free slope of those points is 0.953 dB per dB. Near 0 dB SNDR the window's main lobe holds
+The peak SNDR is 83.98 dB at -1 dBFS, and at -3 dBFS it is 82.83 dB at this tone. The dynamic range
+is 87.4 dB: a line of unity slope through the points from -80 to -30 dBFS reaches 0 dB SNDR at -87.4
+dBFS. The free slope of those points is 0.973 dB per dB. Near 0 dB SNDR the window's main lobe holds
 noise as well as the tone, so those points read high and are left out of the fit.
 
-Over those levels the noise in the band (signal less SNDR) moves between -90.7 and -84.1 dBFS, so
+Over those levels the noise in the band (signal less SNDR) moves between -90.3 and -83.7 dBFS, so
 single steps of the curve can be steeper or flatter than 1 dB per dB. The noise of the ideal set
-moves by 9.4 dB over the same levels, against 6.5 dB at tt, so the scatter belongs to the loop and
+moves by 9.4 dB over the same levels, against 6.6 dB at tt, so the scatter belongs to the loop and
 not to the tt parameters.
 
-Above the peak the SNDR falls to 82.8 dB at -1 dBFS, 81.1 dB at 0 dBFS and 76.2 dB at +1 dBFS. The
+Above the peak the SNDR falls to 84.0 dB at -1 dBFS, 80.8 dB at 0 dBFS and 76.2 dB at +1 dBFS. The
 input is sampled on three of the four Cs1 units, so the conversion gain is 0.375 of the density
 range per full scale and a full-scale sine reaches 0.75 of the DAC level. The loop overloads only
 beyond the DC limits given under DC transfer. The clipping column compares each run from -10 dBFS up
@@ -58,36 +58,36 @@ clipped. No run of the tt set clips.
 
 | Level (dBFS) | Signal, tt (dBFS) | Noise, tt (dBFS) | SNDR, tt (dB) | SNDR, ideal set (dB) | Clipped, tt |
 |---|---|---|---|---|---|
-| -100 | -98.08 | -90.95 | -7.12 | -18.24 | not checked |
-| -95 | -94.01 | -91.68 | -2.32 | -15.02 | not checked |
-| -90 | -89.47 | -91.26 | 1.79 | -5.05 | not checked |
-| -85 | -84.74 | -90.51 | 5.77 | 1.97 | not checked |
-| -80 | -79.86 | -90.68 | 10.82 | 5.25 | not checked |
-| -75 | -74.94 | -84.60 | 9.66 | 7.77 | not checked |
-| -70 | -69.96 | -86.53 | 16.57 | 14.82 | not checked |
-| -65 | -64.97 | -88.28 | 23.32 | 22.27 | not checked |
-| -60 | -59.99 | -87.87 | 27.88 | 29.30 | not checked |
-| -55 | -54.99 | -87.18 | 32.19 | 32.47 | not checked |
-| -50 | -49.99 | -87.75 | 37.76 | 38.16 | not checked |
-| -45 | -45.00 | -84.13 | 39.14 | 37.15 | not checked |
-| -40 | -40.00 | -87.62 | 47.62 | 49.29 | not checked |
-| -35 | -35.00 | -87.66 | 52.66 | 56.51 | not checked |
-| -30 | -30.00 | -87.40 | 57.40 | 58.89 | not checked |
-| -25 | -25.00 | -88.31 | 63.31 | 67.08 | not checked |
-| -20 | -20.00 | -88.75 | 68.76 | 70.23 | not checked |
-| -15 | -15.00 | -88.85 | 73.85 | 77.34 | not checked |
-| -10 | -10.00 | -88.05 | 78.05 | 79.81 | no |
-| -9 | -9.00 | -87.91 | 78.92 | 81.08 | no |
-| -8 | -8.00 | -87.75 | 79.76 | 81.55 | no |
-| -7 | -7.00 | -86.57 | 79.57 | 83.03 | no |
-| -6 | -6.00 | -87.24 | 81.24 | 83.36 | no |
-| -5 | -5.00 | -87.58 | 82.58 | 85.00 | no |
-| -4 | -4.00 | -85.54 | 81.54 | 85.84 | no |
-| -3 | -3.00 | -86.65 | 83.65 | 85.32 | no |
-| -2 | -2.00 | -86.00 | 84.01 | 85.47 | no |
-| -1 | -1.00 | -83.78 | 82.78 | 83.23 | no |
-| 0 | 0.00 | -81.08 | 81.08 | 81.82 | no |
-| 1 | 1.00 | -75.23 | 76.23 | 76.17 | no |
+| -100 | -97.98 | -91.56 | -6.42 | -18.24 | not checked |
+| -95 | -94.01 | -91.19 | -2.82 | -15.02 | not checked |
+| -90 | -89.47 | -90.96 | 1.50 | -5.05 | not checked |
+| -85 | -84.74 | -91.30 | 6.56 | 1.97 | not checked |
+| -80 | -79.87 | -90.34 | 10.47 | 5.25 | not checked |
+| -75 | -74.89 | -85.42 | 10.53 | 7.77 | not checked |
+| -70 | -69.96 | -87.55 | 17.60 | 14.82 | not checked |
+| -65 | -64.97 | -88.70 | 23.72 | 22.27 | not checked |
+| -60 | -59.99 | -88.45 | 28.46 | 29.30 | not checked |
+| -55 | -54.99 | -85.84 | 30.85 | 32.47 | not checked |
+| -50 | -49.99 | -87.08 | 37.08 | 38.16 | not checked |
+| -45 | -45.00 | -83.75 | 38.75 | 37.15 | not checked |
+| -40 | -40.00 | -87.87 | 47.87 | 49.29 | not checked |
+| -35 | -35.00 | -88.33 | 53.34 | 56.51 | not checked |
+| -30 | -30.00 | -87.37 | 57.37 | 58.89 | not checked |
+| -25 | -25.00 | -88.99 | 63.99 | 67.08 | not checked |
+| -20 | -20.00 | -88.64 | 68.65 | 70.23 | not checked |
+| -15 | -15.00 | -89.31 | 74.31 | 77.34 | not checked |
+| -10 | -10.00 | -87.88 | 77.88 | 79.81 | no |
+| -9 | -9.00 | -89.57 | 80.57 | 81.08 | no |
+| -8 | -8.00 | -87.84 | 79.84 | 81.55 | no |
+| -7 | -7.00 | -88.44 | 81.44 | 83.03 | no |
+| -6 | -6.00 | -88.00 | 82.01 | 83.36 | no |
+| -5 | -5.00 | -88.16 | 83.17 | 85.00 | no |
+| -4 | -4.00 | -86.91 | 82.92 | 85.84 | no |
+| -3 | -3.00 | -85.83 | 82.83 | 85.32 | no |
+| -2 | -2.00 | -84.77 | 82.77 | 85.47 | no |
+| -1 | -1.00 | -84.98 | 83.98 | 83.23 | no |
+| 0 | 0.00 | -80.76 | 80.76 | 81.82 | no |
+| 1 | 1.00 | -75.21 | 76.21 | 76.17 | no |
 
 ![SNDR against input level, model](plots/sndr_level.png)
 
@@ -117,7 +117,7 @@ rest (-1.500, -1.475, -1.450, -1.425, -1.400, -1.375, -1.350, +1.350, +1.375, +1
 | -1.2 | 0.0500 | 0.05005 | +0.00005 | yes | +0.00029 |
 | -1.1 | 0.0875 | 0.08740 | -0.00010 | yes | -0.00010 |
 | -1.0 | 0.1250 | 0.12524 | +0.00024 | no | +0.00000 |
-| -0.9 | 0.1625 | 0.16260 | +0.00010 | no | +0.00010 |
+| -0.9 | 0.1625 | 0.16235 | -0.00015 | no | +0.00010 |
 | -0.8 | 0.2000 | 0.19971 | -0.00029 | no | -0.00005 |
 | -0.7 | 0.2375 | 0.23755 | +0.00005 | no | +0.00005 |
 | -0.6 | 0.2750 | 0.27490 | -0.00010 | no | -0.00010 |
@@ -125,7 +125,7 @@ rest (-1.500, -1.475, -1.450, -1.425, -1.400, -1.375, -1.350, +1.350, +1.375, +1
 | -0.4 | 0.3500 | 0.34985 | -0.00015 | no | -0.00015 |
 | -0.3 | 0.3875 | 0.38745 | -0.00005 | no | -0.00005 |
 | -0.2 | 0.4250 | 0.42505 | +0.00005 | no | +0.00005 |
-| -0.1 | 0.4625 | 0.46265 | +0.00015 | no | +0.00015 |
+| -0.1 | 0.4625 | 0.46240 | -0.00010 | no | +0.00015 |
 | +0.0 | 0.5000 | 0.50000 | +0.00000 | no | +0.00000 |
 | +0.1 | 0.5375 | 0.53735 | -0.00015 | no | -0.00015 |
 | +0.2 | 0.5750 | 0.57495 | -0.00005 | no | -0.00005 |
@@ -145,8 +145,56 @@ rest (-1.500, -1.475, -1.450, -1.425, -1.400, -1.375, -1.350, +1.350, +1.375, +1
 
 ![DC transfer, model](plots/dc_transfer.png)
 
+## Other modes
+
+The same run of the model bench gives a tt parameter set for each mode, from block runs in that
+mode's bias and clock: low power (LP high, half the bias currents, 1.024 MHz) and high resolution
+(4.096 MHz). Each curve is the level sweep of the first section at a tone of a quarter of the mode's
+band, analysed over that band: 4 kHz at OSR 128 in the low-power mode, 8 kHz at OSR 256 in the
+high-resolution mode. Neither set was checked for clipping.
+
+In the low power mode (from build/sweep_model/spec/model/tt_lp_1_rate_0.5/params.svh, tone of bin
+63) the peak SNDR is 83.85 dB at -1 dBFS, 82.83 dB at -3 dBFS and 81.14 dB at 0 dBFS. In the high
+resolution mode (from build/sweep_model/spec/model/tt_rate_2/params.svh, tone of bin 31) the peak
+SNDR is 92.64 dB at -1 dBFS, 92.04 dB at -3 dBFS and 91.46 dB at 0 dBFS.
+
+| Level (dBFS) | SNDR normal, 8 kHz (dB) | SNDR low power, 4 kHz (dB) | SNDR high resolution, 8 kHz (dB) |
+|---|---|---|---|
+| -100 | -6.42 | -6.57 | -3.67 |
+| -95 | -2.82 | -3.52 | 0.69 |
+| -90 | 1.50 | 1.58 | 5.70 |
+| -85 | 6.56 | 5.57 | 10.68 |
+| -80 | 10.47 | 11.31 | 15.01 |
+| -75 | 10.53 | 9.86 | 19.67 |
+| -70 | 17.60 | 17.77 | 25.53 |
+| -65 | 23.72 | 23.87 | 30.30 |
+| -60 | 28.46 | 28.58 | 34.62 |
+| -55 | 30.85 | 31.50 | 38.44 |
+| -50 | 37.08 | 36.53 | 42.80 |
+| -45 | 38.75 | 39.30 | 49.24 |
+| -40 | 47.87 | 48.50 | 55.38 |
+| -35 | 53.34 | 53.07 | 60.55 |
+| -30 | 57.37 | 59.16 | 65.60 |
+| -25 | 63.99 | 63.50 | 70.49 |
+| -20 | 68.65 | 68.10 | 75.78 |
+| -15 | 74.31 | 73.87 | 80.74 |
+| -10 | 77.88 | 78.24 | 85.21 |
+| -9 | 80.57 | 79.30 | 86.12 |
+| -8 | 79.84 | 80.29 | 86.66 |
+| -7 | 81.44 | 81.38 | 87.27 |
+| -6 | 82.01 | 82.48 | 88.87 |
+| -5 | 83.17 | 82.93 | 90.58 |
+| -4 | 82.92 | 82.74 | 90.91 |
+| -3 | 82.83 | 82.83 | 92.04 |
+| -2 | 82.77 | 83.64 | 92.08 |
+| -1 | 83.98 | 83.85 | 92.64 |
+| 0 | 80.76 | 81.14 | 91.46 |
+| 1 | 76.21 | 75.53 | 88.19 |
+
+![SNDR against input level in each mode, model](plots/sndr_level_modes.png)
+
 ## Ideal parameter set
 
 With the ideal set the peak SNDR is 85.84 dB at -4 dBFS, 85.32 dB at -3 dBFS and the dynamic range
-87.7 dB, against 84.01, 83.65 and 87.5 dB at tt. Its density stays within 0.01 of ideal from -1.350
+87.7 dB, against 83.98, 82.83 and 87.4 dB at tt. Its density stays within 0.01 of ideal from -1.350
 to +1.350 FS.

@@ -59,7 +59,7 @@ Two pins set the mode. PD and LP are levels in the VDD domain, and the block mak
 
 In power-down every gate line of the block goes to the rail that turns its devices off: vn, st, bn, g1 and rep to vss, and vp, vo, bp and g2 to vdd. The output lines are tied to vss by small NMOS clamps, so the NMOS diodes in the OTAs and every mirror behind them stop with no switch inside the drawn cores. The start-up pull-up xms1 is fed through xms0, which is off in power-down, because with vn at vss it would otherwise be fully on and fight the st clamp. The divider is opened at its bottom end by xmdo, where the switch sees the full gate drive, and its nodes then sit at VCM through the resistors. vcmi is tied to vss, because the summing nodes are reset to it throughout power-down and must not float. Every clamp is a standard-Vt device with l = 0.5 um, so its leakage in the normal mode stays in the nanoamperes at ff_hot.
 
-In low power the three output devices keep their size and only their common gate node vo moves. In the normal mode xmov ties vo to vp. In low power vo goes through a T switch to vq, the diode of xmq, which is a copy of the 32 um unit (xmo3) fed with 5 uA by two copies of xm1, so each output gives half of its normal current. The branch is off in the normal mode (xmqs), and the middle of the T switch is held at vss there, because a single LVT switch between vq (near vdd) and vo leaks enough into vp to move the reference at ff_hot. The reference and the VCMI buffer are the same in both modes. The block draws about 5 uA more of its own in low power (5.2 uA at tt), for the xmq branch.
+In low power the three output devices keep their size and only their common gate node vo moves. In the normal mode xmov ties vo to vp. In low power vo goes through a T switch to vq, the diode of xmq, which runs at half the current density of xm3: a 7.5 um device on two copies of xm1 in series, which give about 1.17 uA (6% under half of xm1's 2.5 uA, from the upper device's body effect, so xmq is 6% under one 8 um unit). Each output then gives half of its normal current (49.0% to 51.3% over the five corners). The branch is off in the normal mode (xmqs), and the middle of the T switch is held at vss there, because a single LVT switch between vq (near vdd) and vo leaks enough into vp to move the reference at ff_hot. The reference and the VCMI buffer are the same in both modes. The branch costs about 1.2 uA of the block's own current in low power. A first version fed a 32 um copy with 5 uA from two parallel copies of xm1, and those 5 uA took the low-power power to 55.8% of the normal mode's in the power bench, over its 55% row; the series pair and the smaller diode took it to 53.9%.
 
 ### Measured figures
 
@@ -67,12 +67,12 @@ Normal mode and low power come from the startup testbench (the low-power column 
 
 | Corner | ib before (uA) | ib after (uA) | vcmi before (V) | vcmi after (V) | ib low power (uA) | power-down (uA) | wake-up (us) | wake-up in low power (us) | VCMI wake-up (us) | start_us |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.9195 | 9.9194 | 0.77711 | 0.77725 | 5.028 | 0.012 | 1.47 | 0.61 | 0.35 | 1.11 |
-| ss_hot | 10.138 | 10.138 | 0.77547 | 0.77565 | 5.084 | 0.037 | 1.65 | 0.71 | 0.49 | 1.83 |
-| ff_cold | 10.159 | 10.159 | 0.77927 | 0.77938 | 5.225 | 0.008 | 1.31 | 0.50 | 0.25 | 1.34 |
-| ss_cold | 7.3777 | 7.3777 | 0.77335 | 0.77345 | 3.646 | 0.005 | 1.05 | 0.51 | 0.27 | 2.21 |
-| ff_hot | 14.425 | 14.425 | 0.78199 | 0.78219 | 7.453 | 0.52 | 1.68 | 0.63 | 0.30 | 1.83 |
+| tt | 9.9195 | 9.9194 | 0.77711 | 0.77725 | 4.972 | 0.012 | 1.47 | 0.61 | 0.35 | 1.11 |
+| ss_hot | 10.138 | 10.138 | 0.77547 | 0.77565 | 4.971 | 0.037 | 1.65 | 0.71 | 0.49 | 1.83 |
+| ff_cold | 10.159 | 10.159 | 0.77927 | 0.77938 | 5.209 | 0.008 | 1.31 | 0.50 | 0.25 | 1.34 |
+| ss_cold | 7.3777 | 7.3777 | 0.77335 | 0.77345 | 3.736 | 0.005 | 1.05 | 0.51 | 0.27 | 2.21 |
+| ff_hot | 14.425 | 14.425 | 0.78199 | 0.78219 | 7.167 | 0.52 | 1.68 | 0.63 | 0.30 | 1.83 |
 
-The three lines give the same current in the startup testbench, so one column stands for all of them. Low power gives 49.4% (ss_cold) to 51.7% (ff_hot) of the normal current, and VCMI in low power is within 3 uV of the normal mode. VCMI rises by 0.1 to 0.2 mV against the block without the modes, mostly from the divider switch. Of the power-down current, VCM carries at most 0.12 nA. The logic releases reset 2.9 us after PD falls at 4.096 MHz, and the slowest wake-up is 1.68 us (ff_hot).
+The columns give the 32 um output (ib_ota2); ib_ota1 and ib_sre1 scale with their widths (38 and 28 um). The low-power column is of the present diode (xmq at 7.5 um on the series pair), from `signoff sim signoff/dsm.toml startup --at lp=1` at each corner; the other columns are of the first version. Low power gives 49.0% (ss_hot) to 51.3% (ff_cold) of the normal current, and VCMI in low power is within 3 uV of the normal mode. VCMI rises by 0.1 to 0.2 mV against the block without the modes, mostly from the divider switch. Of the power-down current, VCM carries at most 0.12 nA. The logic releases reset 2.9 us after PD falls at 4.096 MHz, and the slowest wake-up is 1.68 us (ff_hot).
 
 The wake-up deck uses Gear integration. With the default trapezoidal method, the ammeter currents rang by ±0.75% from one time step to the next after the PD edge and never decayed, which reads as a wake-up that never ends.

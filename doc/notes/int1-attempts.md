@@ -83,7 +83,7 @@ Note that attempt 7 with the junction areas of xmo1 and xmo2 still at the 32 um 
 
 ### Kept design and its rows
 
-The kept design changes only the bias block's first two outputs: ota1 gets 11.9 uA (xmo1 w = 38 um) and sre1 8.75 uA (xmo2 w = 28 um) at tt, where both were 10 uA. ota1 draws 264.9 uA at tt and sre1 12.3 uA (4.6%). The low-power mode halves both, because its reference copy (xmq) stays the 32 um unit. Figures from `signoff sim signoff/dsm.toml BENCH`, drawn leaves extracted, bias block schematic:
+The kept design changes only the bias block's first two outputs: ota1 gets 11.9 uA (xmo1 w = 38 um) and sre1 8.75 uA (xmo2 w = 28 um) at tt, where both were 10 uA. ota1 draws 264.9 uA at tt and sre1 12.3 uA (4.6%). The low-power mode halves both, because LP moves the gates of every output to the same diode at half the current density (xmq). Figures from `signoff sim signoff/dsm.toml BENCH`, drawn leaves extracted, bias block schematic:
 
 | Row | Corner | Figure | Limit |
 |---|---|---|---|
