@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power bench: the whole modulator on transistors for a short run in each mode, side by side."""
+"""Power bench: the whole modulator on transistors for a short run in each mode, one after the other."""
 
 import sys
 from pathlib import Path
@@ -17,14 +17,11 @@ NAMES = {modes.NORMAL: "normal", modes.LOW_POWER: "lp", modes.HIGH_RESOLUTION: "
 
 def main():
     header, netlist, folder, _, _ = characterise.environment()
-    runs = {}
+    power = {}
     for mode, name in NAMES.items():
         run_folder = folder / name
         deck = characterise.prepare(ROOT / "benches/chain.sp", run_folder, header, netlist, mode, RUN)
-        runs[name] = characterise.start_ngspice(deck, run_folder)
-    for process, _, _ in runs.values():
-        process.wait()
-    power = {name: characterise.printed(characterise.finish_ngspice(*run), "power_mw") for name, run in runs.items()}
+        power[name] = characterise.printed(characterise.ngspice(deck, run_folder), "power_mw")
 
     figures = {f"power_{name}_mw": value for name, value in power.items()}
     figures["lp_share_pct"] = 100 * power["lp"] / power["normal"]

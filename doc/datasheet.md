@@ -14,8 +14,10 @@ for a decimation filter with an oversampling ratio of 128, which gives a signal 
 | VINP, VINN | analog input | differential input, ±0.8 V full scale, sampled on 1.5 pF per side |
 | VREFP, VREFN | reference | 1.3 V and 0.5 V from the platform's reference, switched onto 2 pF per side each cycle |
 | VCM | reference | 0.9 V, common mode of the references, the outputs of both integrators and VCMI |
-| CLK | digital input | 2.048 MHz, 50% duty; high is the sampling phase p1, low the integrating phase p2 |
+| CLK | digital input | 2.048 MHz (1.024 MHz in low power, 4.096 MHz in high resolution), 50% duty; high is the sampling phase p1, low the integrating phase p2 |
 | RST_N | digital input | asynchronous reset, active low |
+| PD | digital input | power-down, a level in the VDD domain, active high |
+| LP | digital input | low power, a level in the VDD domain, active high |
 | DOUT | digital output | q registered at the falling edge of CLK; 1 means a positive input |
 
 ## Operating conditions
@@ -26,7 +28,7 @@ for a decimation filter with an oversampling ratio of 128, which gives a signal 
 | Temperature | -40 to 125 C |
 | Input common mode | VCM ± 0.1 V |
 | Reference | VREFP - VREFN = 0.8 V, centred on VCM = 0.9 V |
-| Clock | 2.048 MHz (T = 488.28 ns), edges of 1 ns or faster |
+| Clock | 2.048 MHz (T = 488.28 ns) in the normal mode, 1.024 MHz with LP high, 4.096 MHz in high resolution; edges of 1 ns or faster |
 
 The input common mode reaches the OTA inputs one for one (they sit at VCMI + VCM - VINcm), and
 the enhancer's complementary input pairs only fit between about 0.74 V and 0.80 V at the slow,

@@ -27,7 +27,7 @@ model steps by the cycle and reads the period only for its leakage term, which c
 mode's parameters.
 
 The whole circuit is run in three short benches. The power bench runs the chain deck for 58
-cycles in each mode side by side and averages the VDD current over cycles 24 to 56; its normal
+cycles in each mode, one after the other, and averages the VDD current over cycles 24 to 56; its normal
 figure agrees with the chain's 64-cycle figure to 0.1%. The powerdown bench holds PD high from the
 start, runs the clock for eight cycles and then stops it, and sums the mean currents of VDD, VCM,
 VREFP and VREFN over the last four cycles of each window. The wake bench converts from reset,
