@@ -250,11 +250,18 @@ exercises it. A row whose check does not exist yet says so.
        at VCM - 0.1 V. The tail is the CMFB node's recovery, which
        mismatch makes differential.
      - blocks the high-resolution mode
-     - Open. It comes with the modes: a high-resolution settling row
-       over 16 samples at ss_cold and ss_hot with the input common mode
-       at VCM +- 0.1 V, and a shorter CMFB tail or more drive in that
-       mode. The drive now scales by 4/3 with Cs1 (DR27).
-     - not built yet (the modes)
+     - Two causes were found on the worst samples. At VCM + 0.1 V the
+       enhancer's NMOS pair and ota1's tail have no headroom at
+       ss_cold, so the burst is one-sided and mostly common mode, and
+       the common mode's recovery sets the tail. At VCM - 0.1 V the
+       burst ends early and ota1 slews alone. Larger CMFB capacitors
+       were worse. The bias block now gives ota1 11.9 uA and sre1
+       8.75 uA (10 uA before), which costs ota1 5 dB of gain at ss_hot
+       (a listed miss) and the reduction's stretch. The merged
+       extraction now sizes each merged device's mismatch for all its
+       fingers (mult = N), where it had given one finger's.
+     - hr_settling, 16 samples at ss_cold and ss_hot, VCM +- 0.1 V, at
+       4.096 MHz; the attempts in the first-integrator notes
    * - DR20
      - Tying vn to VSS in power-down turns the start-up pull-up fully
        on: with st free it fights the clamp with hundreds of
@@ -352,8 +359,10 @@ exercises it. A row whose check does not exist yet says so.
        was worse in settling, reduction, gain and noise. Settling at
        ss_cold is 77.5 ns extracted. The enhancer sweep was rerun at tt
        and ss_cold on the 0.8 V step and keeps k = 30 with CB = 0.67 pF.
-       The worst mismatch sample at ss_cold (139 ns extracted) stays
-       far from the high-resolution mode's 100 ns (DR19).
+       The worst mismatch sample at ss_cold then read 139 ns, with each
+       merged device given one finger's mismatch; sized for all its
+       fingers it was 108 ns, and the bias currents of DR19 bring it
+       under 100 ns at 4.096 MHz.
      - settle at every corner with 16 samples, reduction, sre_static;
        the enhancer sweep record
    * - DR28
