@@ -52,16 +52,19 @@ sweep-sre:
 	$(PYTHON) benches/sweep_sre.py
 
 # model SNDR against level and DC transfer with the tt parameters of the model bench, recorded in
-# doc/model_sweep.md with its CSV and plots (needs matplotlib); too long for CI. The model bench
-# runs once for each mode's rows, so one simulation gives the three parameter sets. signoff sim
-# exits non-zero when a row is missed, so the sweep goes on when every set was written; the run
-# folder is emptied first, so they are this run's.
-MODEL_SETS := tt tt_lp_1_rate_0.5 tt_rate_2
+# doc/model_sweep.md with its CSV and plots (needs matplotlib); too long for CI. The modes'
+# configuration runs the model bench once for each other mode's rows. signoff sim exits non-zero
+# when a row is missed, so the sweep goes on when every set was written; the run folders are
+# emptied first, so they are this run's.
+MODES   := signoff/modes.toml
+MODE_SETS := tt_lp_1_rate_0.5 tt_rate_2
 
 sweep-model:
-	rm -rf build/sweep_model
+	rm -rf build/sweep_model build/sweep_model_modes
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sweep_model \
-		|| for set in $(MODEL_SETS); do test -s build/sweep_model/spec/model/$$set/params.svh || exit 1; done
+		|| test -s build/sweep_model/spec/model/tt/params.svh
+	$(SIGNOFF) sim $(MODES) model --corner tt --out build/sweep_model_modes \
+		|| for set in $(MODE_SETS); do test -s build/sweep_model_modes/spec/model/$$set/params.svh || exit 1; done
 	$(PYTHON) model/sweep.py build/sweep_model/spec/model/tt/params.svh
 	$(PYTHON) doc/plots_sweep.py doc/model_sweep.csv doc/plots
 

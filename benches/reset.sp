@@ -52,6 +52,10 @@ vlp lp 0 {lp*vdd}
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd lp dout dsm
 
+* Device bypass and KLU as in the chain testbench, which runs no .noise either
+.options bypass=1
+.options klu
+
 * Without .ic these nodes start wherever the operating point puts them, and in silicon a long
 * reset leaves them where leakage does. The reset must bring them back from either rail.
 .ic v(xdut.xint1.xint.cmfb)={rail*vdd} v(xdut.xint2.cmfb)={rail*vdd}

@@ -19,9 +19,9 @@ from measure import spectrum  # noqa: E402
 from model import modes, simulate  # noqa: E402
 
 TT_PARAMS = "build/sweep_model/spec/model/tt/params.svh"
-# the same run's parameter sets of the other modes (the rows of each mode name the model bench)
-MODE_PARAMS = {modes.LOW_POWER: "build/sweep_model/spec/model/tt_lp_1_rate_0.5/params.svh",
-               modes.HIGH_RESOLUTION: "build/sweep_model/spec/model/tt_rate_2/params.svh"}
+# parameter sets of the other modes, from the modes' configuration at tt
+MODE_PARAMS = {modes.LOW_POWER: "build/sweep_model_modes/spec/model/tt_lp_1_rate_0.5/params.svh",
+               modes.HIGH_RESOLUTION: "build/sweep_model_modes/spec/model/tt_rate_2/params.svh"}
 MODE_KEYS = {modes.LOW_POWER: "tt_low_power", modes.HIGH_RESOLUTION: "tt_high_resolution"}
 IDEAL_PARAMS = "model/ideal/params.svh"
 PRODUCER = "signoff sim signoff/dsm.toml model --corner tt"

@@ -67,7 +67,9 @@ module phase_gen (
 endmodule
 
 // Chain of kit delay gates ending in a buffer that drives the phase drivers.
-// dlygate4sd3_1 is used because its delay moves least over the corners (0.27 to 0.40 ns).
+// clkdlybuf4s50_1 has about the delay of dlygate4sd3_1 (0.3 to 0.4 ns a cell). dlygate4sd3_1 moves
+// less over the corners, but its 0.42 um by 0.5 um hvt pfets leak 0.9 uA a cell in the kit's ss
+// models at 125 C, 23 uA for the 26 cells in power-down.
 module delay_chain #(
   parameter int STAGES = 4
 ) (
@@ -79,7 +81,7 @@ module delay_chain #(
   assign tap[0] = in;
 
   for (genvar stage = 0; stage < STAGES; stage++) begin : g_stage
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(tap[stage]), .X(tap[stage + 1]));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay (.A(tap[stage]), .X(tap[stage + 1]));
   end
 
   (* keep *) sky130_fd_sc_hd__buf_4 u_drive (.A(tap[STAGES]), .X(out));
