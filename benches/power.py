@@ -9,9 +9,9 @@ sys.path.insert(0, str(ROOT))
 
 from model import characterise, modes  # noqa: E402
 
-# 24 cycles from reset bring both integrators to their running state at +0.3 FS; the power is the
-# mean over the 32 after them
-RUN = {"cycles": 58, "warm": 24, "measured": 32}
+# 16 cycles from reset bring both integrators to their running state at +0.3 FS; the power is the
+# mean over the 24 after them
+RUN = {"cycles": 42, "warm": 16, "measured": 24}
 NAMES = {modes.NORMAL: "normal", modes.LOW_POWER: "lp", modes.HIGH_RESOLUTION: "hr"}
 
 

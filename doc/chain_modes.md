@@ -16,4 +16,4 @@ The densities are over decisions 32 to 287 after reset, so one decision is 0.003
 the limits of the normal mode's function (0.02) and model agreement (0.015) rows. The bit
 sequences of model and transistors differ in 100 (low power) and 85 (high resolution) of the 256
 decisions, as a loop does once a numerical difference has parted the two. The power here is the
-mean over cycles 40 to 104; the power bench in CI takes cycles 24 to 56 of a shorter run.
+mean over cycles 40 to 104; the power bench in CI takes cycles 16 to 40 of a shorter run.

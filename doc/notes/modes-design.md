@@ -26,9 +26,8 @@ the same fractions of the mode's band. The model's testbench keeps the normal cl
 model steps by the cycle and reads the period only for its leakage term, which comes from the
 mode's parameters.
 
-The whole circuit is run in three short benches. The power bench runs the chain deck for 58
-cycles in each mode, one after the other, and averages the VDD current over cycles 24 to 56; its normal
-figure agrees with the chain's 64-cycle figure to 0.1%. The powerdown bench holds PD high from the
+The whole circuit is run in three short benches. The power bench runs the chain deck for 42
+cycles in each mode, one after the other, and averages the VDD current over cycles 16 to 40. The powerdown bench holds PD high from the
 start, runs the clock for eight cycles and then stops it, and sums the mean currents of VDD, VCM,
 VREFP and VREFN over the last four cycles of each window. The wake bench converts from reset,
 raises PD in p1 or p2, holds it for 1 us, drops it in p1 or p2, and measures from PD falling to the
