@@ -33,27 +33,10 @@ def column(rows, name):
     return np.array([float(row[name]) for row in rows])
 
 
-def sndr_level(data, out):
+def level_plot(data, curves, ylabel, title, path):
+    """SNDR against input level, one curve for each (parameters, label, style)."""
     figure, axis = plt.subplots(figsize=(6, 4))
-    for name, style in (("tt", "o-"), ("ideal", "s--")):
-        rows = data[("sine", name)]
-        axis.plot(column(rows, "input"), column(rows, "sndr_db"), style, markersize=3, label=LABELS[name])
-    axis.axhline(0, color="k", linewidth=0.5)
-    axis.set_xlim(-102, 2)
-    axis.set_xlabel("input level (dBFS)")
-    axis.set_ylabel("SNDR in 8 kHz (dB)")
-    axis.set_title("SNDR against level, model (tt from signoff sim model)", fontsize=10)
-    axis.legend()
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "sndr_level.png", dpi=100)
-    plt.close(figure)
-
-
-def sndr_level_modes(data, out):
-    figure, axis = plt.subplots(figsize=(6, 4))
-    for name, label, style in (("tt", "normal, 8 kHz", "o-"), ("tt_low_power", "low power, 4 kHz", "s-"),
-                               ("tt_high_resolution", "high resolution, 8 kHz", "^-")):
+    for name, label, style in curves:
         if ("sine", name) not in data:
             raise ValueError(f"no sine rows of the {name} parameters")
         rows = data[("sine", name)]
@@ -61,13 +44,25 @@ def sndr_level_modes(data, out):
     axis.axhline(0, color="k", linewidth=0.5)
     axis.set_xlim(-102, 2)
     axis.set_xlabel("input level (dBFS)")
-    axis.set_ylabel("SNDR in the mode's band (dB)")
-    axis.set_title("SNDR against level in each mode, model (tt from signoff sim model)", fontsize=10)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
     axis.legend()
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out / "sndr_level_modes.png", dpi=100)
+    figure.savefig(path, dpi=100)
     plt.close(figure)
+
+
+def sndr_level(data, out):
+    level_plot(data, [("tt", LABELS["tt"], "o-"), ("ideal", LABELS["ideal"], "s--")], "SNDR in 8 kHz (dB)",
+               "SNDR against level, model (tt from signoff sim model)", out / "sndr_level.png")
+
+
+def sndr_level_modes(data, out):
+    curves = [("tt", "normal, 8 kHz", "o-"), ("tt_low_power", "low power, 4 kHz", "s-"),
+              ("tt_high_resolution", "high resolution, 8 kHz", "^-")]
+    level_plot(data, curves, "SNDR in the mode's band (dB)",
+               "SNDR against level in each mode, model (tt from signoff sim model)", out / "sndr_level_modes.png")
 
 
 def dc_transfer(data, out):

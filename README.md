@@ -23,9 +23,15 @@ OTA's, and the enhancer cuts off fully once the output has settled. Everything e
          │ cmfb1         │    │ cmfb2          │                      │
          └──────▲────────┘    └───────▲────────┘                      │
       VREFP/VREFN by q (DAC1)    VREFP/VREFN by q (DAC2) ◄────────────┘
- CLK, RST_N ──► logic: non-overlap generator (kit cells), DAC selects, reset, DOUT register
- bias: constant-gm reference with start-up ──► ota1, sre1, ota2 currents and VCMI
+ CLK, RST_N, PD, LP ──► logic: non-overlap generator (kit cells), DAC selects, reset and wake-up count, DOUT register
+ PD, LP ──► bias: constant-gm reference with start-up, power-down clamps, half currents in LP ──► ota1, sre1, ota2 currents and VCMI
 ```
+
+Besides the normal mode (2.048 MHz, 8 kHz band) the modulator has a low-power mode (LP high, half
+the bias currents, 1.024 MHz, 4 kHz band), a high-resolution mode (the same circuit at 4.096 MHz,
+OSR 256 in the 8 kHz band) and power-down (PD high, the bias block off and the logic in reset, well
+under 1 uA at tt). The specification's rows are judged in the normal mode; each other mode has rows
+of its own in signoff/modes.toml.
 
 ## Results
 
@@ -39,67 +45,79 @@ corner in the same run. The worst corner is the worst of tt, ss_hot (1.7 V, 125 
 (1.7 V, -40 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 125 C), and of 16 mismatch samples where
 the row has them.
 
-The table sets two runs side by side. "Input on the DAC capacitor" is `bash .ci/run` in a fresh
-clone of commit a61b5ee with an empty HOME, where the input and the DAC shared Cs1 (1.5 pF a
-side). "Input at 3/4" is `bash .ci/run` in a fresh clone of commit 92605fa with an empty HOME
-(20.9 minutes on 8 cores), where Cs1 is four 0.5 pF units a side, the input is sampled on three
-of them and the first integrator's core is resized for the larger load. The SNDR is the lowest
-over five tones across the band in both.
+The table sets two runs side by side. "Before the modes" is `bash .ci/run` in a fresh clone of
+commit 92605fa with an empty HOME. "With the modes" is `bash .ci/run` in a fresh clone of commit
+b61bbc4 with an empty HOME (47.4 minutes on 8 cores), where the bias block gives ota1 11.9 uA and
+the enhancer 8.75 uA for the high-resolution mode's settling, the logic has PD, LP and the wake-up
+count, and the phase generator's delay cells are clkdlybuf4s50_1. Every row is in the normal mode.
 
-| Row | Specification | Input on the DAC capacitor: tt | worst | Input at 3/4: tt | worst | Status |
+| Row | Specification | Before the modes: tt | worst | With the modes: tt | worst | Status |
 |---|---|---|---|---|---|---|
-| SNDR at -3 dBFS in 8 kHz (model) | ≥ 80 dB (stretch 83) | 78.9 dB | 78.9 dB (tt) | 82.0 dB | 81.0 dB (ff_cold) | met, stretch missed |
-| SNDR at 0 dBFS in 8 kHz (model), project row | ≥ 74 dB | | | 77.1 dB | 77.1 dB (tt, ss_hot) | met |
-| Model against transistors, ones density at +0.3 FS | ≤ 0.015 | 0.0039 | 0.0039 (tt, ff_cold, ff_hot) | 0 | 0 | met |
-| First integrator settling to 100 ppm, 0.8 V step | ≤ 150 ns | 56.1 ns | 85.8 ns (ss_cold) | 55.7 ns | 77.9 ns (ss_hot) | met |
-| Settling over the input common mode, VCM ± 0.1 V | ≤ 150 ns | 58.5 ns | 95.4 ns (ss_cold) | 60.6 ns | 91.7 ns (ss_cold) | met |
-| Settling reduction by the enhancer | ≥ 35 % at tt (stretch 45 %) | 47.8 % | | 55.3 % | | met, stretch met |
-| Enhancer static current, share of ota1's | ≤ 10 % | 6.12 % | 6.19 % (ss_cold) | 6.23 % | 6.31 % (ff_cold) | met |
-| Residual enhancer current at the end of p2 | ≤ 200 nA | 0.050 nA | 13.2 nA (ff_hot) | 0.095 nA | 21.9 nA (ff_hot) | met |
-| First integrator phase margin, differential | ≥ 60° | 75.0° | 72.9° (ff_cold) | 73.5° | 71.8° (ff_cold) | met |
-| First integrator phase margin, common mode | ≥ 50° | 90.8° | 89.0° (ss_cold) | 89.7° | 86.3° (ss_cold) | met |
-| Second integrator phase margin, differential | ≥ 60° | 82.7° | 82.5° (ff_cold) | 77.6° | 77.0° (ff_hot) | met |
-| Second integrator phase margin, common mode | ≥ 50° | 87.2° | 86.6° (ss_cold) | 86.6° | 85.9° (ss_cold) | met |
-| Input-referred noise, 1 Hz to 8 kHz, 125 C (estimate) | ≤ 25 uV (budget 20) | 17.2 uV | | 18.2 uV | | met |
-| Supply power at 1.8 V | ≤ 0.8 mW | 0.512 mW | | 0.594 mW | | met |
-| Ones density error at +0.3 FS, whole circuit | ≤ 0.02 | 0.0023 | 0.0023 (tt, ff_cold, ff_hot) | 0.0008 | 0.0008 | met |
-| Bias start-up after a supply ramp | ≤ 10 us | 2.05 us | 2.19 us (ss_hot) | 2.05 us | 2.19 us (ss_hot) | met |
+| SNDR at -3 dBFS in 8 kHz (model) | ≥ 80 dB (stretch 83) | 82.0 dB | 81.0 dB (ff_cold) | 83.2 dB | 82.1 dB (ss_hot) | met, stretch missed at three corners |
+| SNDR at 0 dBFS in 8 kHz (model), project row | ≥ 74 dB | 77.1 dB | 77.1 dB (tt, ss_hot) | 78.5 dB | 77.1 dB (ff_hot) | met |
+| Model against transistors, ones density at +0.3 FS | ≤ 0.015 | 0 | 0 | 0 | 0.0039 (ff_hot) | met |
+| First integrator settling to 100 ppm, 0.8 V step | ≤ 150 ns | 55.7 ns | 77.9 ns (ss_hot) | 62.3 ns | 70.8 ns (ss_cold) | met |
+| Settling over the input common mode, VCM ± 0.1 V | ≤ 150 ns | 60.6 ns | 91.7 ns (ss_cold) | 62.5 ns | 80.4 ns (ss_cold) | met |
+| Settling reduction by the enhancer | ≥ 35 % at tt (stretch 45 %) | 55.3 % | | 41.6 % | | met, stretch missed |
+| Enhancer static current, share of ota1's | ≤ 10 % | 6.23 % | 6.31 % (ff_cold) | 4.63 % | 4.68 % (ff_hot) | met |
+| Residual enhancer current at the end of p2 | ≤ 200 nA | 0.095 nA | 21.9 nA (ff_hot) | 0.043 nA | 6.2 nA (ff_hot) | met |
+| First integrator phase margin, differential | ≥ 60° | 73.5° | 71.8° (ff_cold) | 73.2° | 71.5° (ff_cold) | met |
+| First integrator phase margin, common mode | ≥ 50° | 89.7° | 86.3° (ss_cold) | 89.8° | 86.0° (ss_cold) | met |
+| Second integrator phase margin, differential | ≥ 60° | 77.6° | 77.0° (ff_hot) | 77.6° | 77.0° (ff_hot) | met |
+| Second integrator phase margin, common mode | ≥ 50° | 86.6° | 85.9° (ss_cold) | 86.6° | 85.9° (ss_cold) | met |
+| Input-referred noise, 1 Hz to 8 kHz, 125 C (estimate) | ≤ 25 uV (budget 20) | 18.2 uV | | 18.1 uV | | met |
+| Supply power at 1.8 V | ≤ 0.8 mW | 0.594 mW | | 0.669 mW | | met |
+| Ones density error at +0.3 FS, whole circuit | ≤ 0.02 | 0.0008 | 0.0008 | 0.0008 | 0.0031 (ff_hot) | met |
+| Bias start-up after a supply ramp | ≤ 10 us | 2.05 us | 2.19 us (ss_hot) | 1.34 us | 2.24 us (ss_cold) | met |
 | Logic testbench, failures and unknown outputs | 0 | 0 | | 0 | | met |
 | Logic flow: route violations | 0 | 0 | | 0 | | met |
-| Logic flow: setup / hold slack, slow and fast, 5% derate | ≥ 0 ns | 20.05 / 0.42 ns | | 20.05 / 0.42 ns | | met |
+| Logic flow: setup / hold slack, slow and fast, 5% derate | ≥ 0 ns | 20.05 / 0.42 ns | | 19.51 / 0.14 ns (at 4.096 MHz) | | met |
 
-In the first run the input was sampled on the whole of Cs1. In the second every noise term is
-referred to the input through its three units of Cs1 (4/3 of its value at the DAC), with the
-sinks' flicker treated along with the pair's and the sources'. The ideal density at +0.3 FS is 0.65 in the
-first run and 0.6125 in the second.
+The modes' own rows, from the same run of b61bbc4 (signoff/modes.toml, SIGNOFF PASS, 28 of 28):
 
-With the input at three quarters of the DAC level the loop no longer runs into its own overload
-at -3 dBFS, so the tone at 2.47 kHz, which missed the SNDR row by 1.1 dB in the first run, is now
-the worst tone by a margin of 1.0 dB at ff_cold. The stretch row of 83 dB is missed at every
-corner, by 0.005 dB at ss_cold and by 2.0 dB at ff_cold. The model's SNDR against level at tt
-(`make sweep-model`, doc/model_sweep.md) peaks at 84.0 dB at -2 dBFS and gives 81.1 dB at 0 dBFS and 76.2 dB at +1 dBFS. The conversion
-gain is 0.375 of the density range per full scale, and the DC transfer stays within 0.01 of
-0.5 + 0.375 x up to ±1.35 FS and overloads at ±1.375 FS.
+| Row | Limit | tt | worst |
+|---|---|---|---|
+| Low power: supply power over the normal mode's | ≤ 55 % | 53.7 % (0.359 mW) | |
+| Low power: SNDR at -3 / 0 dBFS in 4 kHz (model) | ≥ 80 / ≥ 74 dB | 82.3 / 77.0 dB | 81.8 / 76.5 dB (ff_hot) |
+| Low power: settling of the 0.8 V step | ≤ 300 ns | 82.1 ns | 123.7 ns (ss_cold) |
+| Low power: int1 margins, differential / common mode | ≥ 60° / ≥ 50° | 74.1° / 89.5° | 72.7° (ff_cold) / 87.1° (ss_cold) |
+| Low power: int2 margins, differential / common mode | ≥ 60° / ≥ 50° | 78.3° / 86.9° | 78.3° (tt) / 86.4° (ss_cold) |
+| Low power: enhancer static share / residual, 16 samples | ≤ 10 % / ≤ 200 nA | 4.75 % / 0.054 nA | 4.78 % (ff_cold) / 11.4 nA (ff_hot) |
+| Low power: noise in 4 kHz at 125 C (estimate) | ≤ 25 uV | 18.2 uV | |
+| High resolution: settling at 4.096 MHz, 16 samples, VCM ± 0.1 V | ≤ 100 ns | | 98.6 ns (ss_cold), 85.9 ns (ss_hot) |
+| High resolution: SNDR at -3 / 0 dBFS in 8 kHz, OSR 256 (model) | ≥ 86 / ≥ 84 dB | 91.6 / 89.4 dB | 90.3 dB (ss_hot) / 89.4 dB (tt) |
+| High resolution: supply power | ≤ 0.8 mW | 0.678 mW | |
+| High resolution: dead time, lags, edges, decision | as the normal mode | 3.80, 1.91 / 1.94, 0.59, 1.70 ns | 2.95, 1.37 / 1.47 (ff_cold), 0.81, 2.21 ns (ss_cold) |
+| Power-down: current of VDD, VCM, VREFP and VREFN | ≤ 1 uA at tt, ≤ 20 uA | 0.325 uA | 1.37 uA (ff_hot) |
+| Wake-up from PD falling to the first decision, 2.048 / 4.096 MHz | ≤ 10 us | 6.09 / 3.04 us | 6.09 / 3.04 us (ss_hot) |
+
+The model's SNDR against level at tt (`make sweep-model`, doc/model_sweep.md) peaks at 84.0 dB at
+-1 dBFS in the normal mode, 83.9 dB in the low-power mode and 92.6 dB in the high-resolution mode.
+The whole circuit on transistors was run in the low-power and high-resolution modes at tt by
+`make chain-modes` (doc/chain_modes.md): density errors 0.0008 and 0.0031, model against
+transistors 0 and 0.0039. The conversion gain is 0.375 of the density range per full scale, and the
+DC transfer stays within 0.01 of 0.5 + 0.375 x up to ±1.35 FS and overloads at ±1.375 FS.
 
 The planted faults are run in the same CI run. In the modulator's configuration three unit
-capacitors in Cs2 take the model's SNDR below its row, and the started flip-flop clocked on the
-wrong edge gives failures in the logic testbench. In the drawn leaves' configuration the same Cs2
-fault takes a2 to 0.75, a Ci1 unit's top plate strapped to the output fails LVS of sc1, a finger
-of ota1's common-centroid pair wired to the wrong side fails LVS of ota1, and the enhancer's
-undersized shunt sources fail its residual row. Every fault was caught in the second run.
+capacitors in Cs2 take the model's SNDR below its row (66.0 dB), the started flip-flop clocked on
+the wrong edge gives 99 failures in the logic testbench, and the wake-up count left at six cycles
+gives 18. In the drawn leaves' configuration the same Cs2 fault takes a2 to 0.75, a Ci1 unit's top
+plate strapped to the output fails LVS of sc1, a finger of ota1's common-centroid pair wired to the
+wrong side fails LVS of ota1, and the enhancer's undersized shunt sources fail its residual row.
+Every fault was caught.
 
 The drawn leaves' own configuration judges Magic's extraction as it is, with DRC (KLayout and
-Magic) and LVS clean on all seven leaves (SIGNOFF PASS in the second run). Each leaf has its rows
-on that block alone at every corner, here from the second run:
+Magic) and LVS clean on all seven leaves (SIGNOFF PASS in the run of b61bbc4). Each leaf has its
+rows on that block alone at every corner:
 
 | Leaf | Area (um2) | Row | Limit | Extracted tt | Extracted worst |
 |---|---|---|---|---|---|
 | sc1 | 21029 | a1, charge ratio around an ideal amplifier | 1/4 ± 1% | 0.2500 | 0.2500 |
 | sc1 | | b1, the input units' charge ratio | 3/16 ± 1% | 0.18756 | 0.18753 (ss_cold) |
 | sc1 | | transfer error at the end of the phase | ≤ 100 ppm | 0 | 1.45 (ff_hot) |
-| ota1 | 12651 | pm_int1_dm | ≥ 60° | 73.5° | 71.8° (ff_cold) |
-| sre1 | 2389 | sre_residual, 16 samples | ≤ 200 nA | 0.044 nA | 9.6 nA (ff_hot) |
-| cmfb1 | 1626 | pm_int1_cm | ≥ 50° | 89.7° | 86.3° (ss_cold) |
+| ota1 | 12651 | pm_int1_dm | ≥ 60° | 73.2° | 71.5° (ff_cold) |
+| sre1 | 2389 | sre_residual, 16 samples | ≤ 200 nA | 0.040 nA | 7.3 nA (ff_hot) |
+| cmfb1 | 1626 | pm_int1_cm | ≥ 50° | 89.8° | 86.0° (ss_cold) |
 | sc2 | 5073 | a2 / b2, charge ratios around an ideal amplifier | 1/2, 1/4 ± 1% | 0.5010 / 0.2501 | 0.5014 (ff_hot) / 0.2501 |
 | sc2 | | transfer error at the end of the phase | ≤ 100 ppm | 0.004 | 25.6 (ff_hot) |
 | ota2 | 2000 | pm_int2_dm | ≥ 60° | 77.6° | 77.0° (ff_hot) |
@@ -108,22 +126,21 @@ on that block alone at every corner, here from the second run:
 
 The transfer error at 125 C is the summing nodes' leakage over the 2 us that stand for the
 settled value, not a settling error. ota1's DC gain over its ±0.35 V output range is held by a
-project row against the architecture's 66 dB. It is 70.3 dB at tt but 59.1 dB at ss_hot and 64.7
-dB at ff_hot, and four recorded attempts found no fix that keeps the hold-phase margin, so the row
-stays on the open list with its figure. The reset rows hold at every corner from either rail of
-the CMFB nodes: output common mode at release within 18.0 mV (int1) and 4.8 mV (int2) of VCM, q
-held at 0 through the first p2, and the first decision equal to the sign of v2. Each block's
-shortest bench was run at the crossings of the ranges with the resized core (`make crossings`,
-recorded in doc/crossings.md): every row held there but ota1's gain budget at ff, 1.7 V and 125 C
-(57.5 dB), and the worst settling was 98.2 ns (sf, -40 C, VCM + 0.1 V). The differential margin at
-ss cold with passives low is held by signoff/crossings.toml (71.3° in the second run), which also
-lists that crossing of ota1's gain.
+project row against the architecture's 66 dB. It is 69.9 dB at tt but 53.9 dB at ss_hot and 60.6
+dB at ff_hot with ota1 at 11.9 uA (59.1 and 64.7 dB at 10 uA), and four recorded attempts found no
+fix that keeps the hold-phase margin, so the row stays on the open list with its figure. The reset
+rows hold at every corner from either rail of the CMFB nodes: output common mode at release within
+19.9 mV (int1) and 4.8 mV (int2) of VCM, q held at 0 through the first p2, and the first decision
+equal to the sign of v2. Each block's shortest bench was run at the crossings of the ranges
+(`make crossings`, recorded in doc/crossings.md): every row held there but ota1's gain budget at
+ff, 1.7 V and 125 C (52.9 dB). The differential margin at ss cold with passives low is held by
+signoff/crossings.toml (70.6° in the run of b61bbc4), which also lists that crossing of ota1's gain.
 
 The noise figure is an estimate from .noise plus kT/C and folding (ngspice has no periodic noise
-analysis). CI took 20.9 minutes on 8 cores (130.9 minutes of CPU) and 43.4 minutes on 2 cores
-(81.4 minutes of CPU) for commit 92605fa, and 20.2 minutes (126.0) and 53.9 minutes (101.9) for
-commit 873775c, which gave the same figures, each in a fresh clone with an empty HOME (CI time
-notes).
+analysis). CI took 47.4 minutes on 8 cores (306.5 minutes of CPU) for commit b61bbc4, over the
+30 minutes it aims at; the logic of the modes and the merged extraction's mult make every
+whole-circuit run about twice as long (CI time notes). The 2-core run was not made: at that CPU
+total it would take over 150 minutes.
 
 ## Tools and commands
 
@@ -143,7 +160,8 @@ on the list of open items in `signoff/pending`, which the test command prints.
 | `make layout` | draws sc1, ota1, sre1, cmfb1, sc2, ota2 and cmfb2 with Magic into `build/gds/` (GDS is never committed) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges into `doc/crossings.md` (about 7 minutes on 5 cores) |
 | `make sweep-sre` | sweeps the enhancer's k and CB at tt and ss_cold into `doc/sweep_sre.md` |
-| `make sweep-model` | sweeps the model's SNDR against input level and its DC transfer at tt into `doc/model_sweep.md` |
+| `make sweep-model` | sweeps the model's SNDR against input level and its DC transfer at tt into `doc/model_sweep.md`, with the SNDR of the low-power and high-resolution modes |
+| `make chain-modes` | simulates the whole modulator in the low-power and high-resolution modes at tt, with the model beside it (recorded in `doc/chain_modes.md`) |
 | `make plots` | redraws the plots in `doc/plots/` from the last whole sign-off run (needs matplotlib) |
 | `python3 doc/plot_layout.py` | redraws `doc/plots/integrators.png`, both drawn integrators, from the built GDS (KLayout's Python module) |
 
@@ -161,7 +179,7 @@ on the list of open items in `signoff/pending`, which the test command prints.
 | `benches/` | ngspice testbenches, one per figure group, and the command benches of the chain, the model and the logic |
 | `measure/` | Python measurements that the benches call (settling, loop gain, density, noise, spectrum) |
 | `tests/` | unit tests of the measurements, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (modulator, drawn leaves, crossings), their shared cells and benches in `signoff/parts/`, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (modulator, modes, drawn leaves, crossings), their shared cells and benches in `signoff/parts/`, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes per block and failure notes |
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md), and the block notes are in `doc/notes/`.

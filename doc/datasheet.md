@@ -33,7 +33,7 @@ for a decimation filter with an oversampling ratio of 128, which gives a signal 
 The input common mode reaches the OTA inputs one for one (they sit at VCMI + VCM - VINcm), and
 the enhancer's complementary input pairs only fit between about 0.74 V and 0.80 V at the slow,
 cold corner. VCMI is made on chip as 6/7 of VCM, so it follows the VCM pin. Within VCM ± 0.1 V the
-first integrator settles within 92 ns at every corner (91.7 ns at ss_cold and VCM + 0.1 V, both
+first integrator settles within 81 ns at every corner (80.4 ns at ss_cold and VCM - 0.1 V, both
 integrators extracted, settle bench with incm, in the run named under Performance).
 
 ## Reset
@@ -47,106 +47,168 @@ The quantizer's own reset is held until that p1 has ended, so q stays 0 through 
 the first decision sees v2 = -b2·y = +0.2 V (q = 1). In the chain testbench RST_N rises at 2.25
 clock periods, reset is released at 3.5 periods and the first decision is registered in DOUT at
 4.5 periods. From either rail of both CMFB nodes, the output common mode at release is within
-18.0 mV (int1) and 4.8 mV (int2) of VCM at every corner (reset bench, both integrators
-extracted, in the run named under Performance).
+19.9 mV (int1) and 4.8 mV (int2) of VCM at every corner (reset bench, both integrators
+extracted, in the run named under Performance). PD high resets the modulator as RST_N low does,
+and an LP change passes through the same reset (Modes).
+
+## Modes
+
+The converting modes share one circuit. LP high halves every current the bias block gives (ota1,
+the enhancer and ota2) and leaves VCMI and the reference as they are, and the clock sets the rate.
+PD high turns the bias block off, clamps every current line and bias node to its off rail, opens
+the VCMI divider and cuts the start-up leg, and the logic holds reset with the phase generator
+stopped in p1 and DOUT cleared. After PD falls, and after every change of LP, the logic keeps reset
+for twelve clock cycles (2.9 us at 4.096 MHz) while the bias restarts, then releases as after
+RST_N. PD and LP are levels in the VDD domain and may change at any time.
+
+| Mode | PD | LP | CLK | Band | OSR |
+|---|---|---|---|---|---|
+| normal | 0 | 0 | 2.048 MHz | 8 kHz | 128 |
+| low power | 0 | 1 | 1.024 MHz | 4 kHz | 128 |
+| high resolution | 0 | 0 | 4.096 MHz | 8 kHz | 256 |
+| power-down | 1 | either | running or stopped | | |
+
+Figures from the modes' configuration (`signoff run signoff/modes.toml`) in the CI run named under
+Performance, with the same netlists (both integrators' leaves extracted and merged, quantizer, bias
+block and logic schematic). Each mode's rows run at tt and at the corners that bind them, and the
+SNDR and power-down rows at every corner. The settling rows take the first integrator alone, with
+the settle bench's own phases at the mode's clock.
+
+| Figure | Limit | Low power: tt | worst | High resolution: tt | worst |
+|---|---|---|---|---|---|
+| Supply power at 1.8 V (mW), short whole-circuit run | LP ≤ 55% of normal; HR ≤ 0.8 | 0.359 (53.7%) | | 0.678 | |
+| SNDR at -3 dBFS, lowest of five tones (dB), model | LP ≥ 80; HR ≥ 86 | 82.31 | 81.83 (ff_hot) | 91.58 | 90.27 (ss_hot) |
+| SNDR at 0 dBFS, lowest of five tones (dB), model | LP ≥ 74; HR ≥ 84 | 77.04 | 76.54 (ff_hot) | 89.37 | 89.37 (tt) |
+| Settling of the 0.8 V step (ns) | LP ≤ 300; HR ≤ 100, 16 samples, VCM ± 0.1 V | 82.1 | 123.7 (ss_cold) | | 98.6 (ss_cold, VCM - 0.1 V, sample 13) |
+| Phase margin int1, differential / common mode (deg) | ≥ 60 / ≥ 50 | 74.1 / 89.5 | 72.7 (ff_cold) / 87.1 (ss_cold) | as normal | |
+| Phase margin int2, differential / common mode (deg) | ≥ 60 / ≥ 50 | 78.3 / 86.9 | 78.3 (tt) / 86.4 (ss_cold) | as normal | |
+| Enhancer static share (%) | ≤ 10 | 4.75 | 4.78 (ff_cold) | as normal | |
+| Residual enhancer current, 16 samples (nA) | ≤ 200 | 0.054 | 11.4 (ff_hot) | | |
+| Noise at 125 C in the mode's band (uV), estimate | LP ≤ 25 | 18.2 | | 12.4 (model bench) | |
+| Dead time / lags p1, p2 / slowest edge (ns) | ≥ 2 / ≥ 1 / ≤ 1 | as normal | | 3.80 / 1.91, 1.94 / 0.59 | 2.95 (ff_cold) / 1.37, 1.47 (ff_cold) / 0.81 (ss_cold) |
+| Comparator decision for 1 mV (ns) | ≤ 20 | as normal | | 1.70 | 2.21 (ss_cold) |
+
+The power of each mode comes from a 42-cycle run of the whole modulator at +0.3 FS, averaged over
+cycles 16 to 40, in which the normal mode took 0.669 mW. In high resolution the worst of the 64
+settling runs at ss_cold is 98.6 ns, and 85.9 ns at ss_hot. The high-resolution noise is the
+model bench's estimate for OSR 256 (kT/C and folding halve, the flicker band stays), not a row.
+
+Power-down current, summed over the mean currents of VDD, VCM, VREFP and VREFN, the larger of the
+clock running and stopped (powerdown bench, limit 20 uA at every corner and 1 uA at tt):
+
+| | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Power-down current (uA) | 0.325 | 0.353 | 0.283 | 0.354 | 1.37 |
+
+With the clock running nearly all of it is VDD current of the logic's input gates, and with the
+clock stopped 4 nA remain at tt. From PD falling to the first decision, with PD asserted about five
+cycles into a conversion and held for 1 us, the wake-up takes 6.09 us at 2.048 MHz and 3.04 us at
+4.096 MHz at tt, and 6.09 us and 3.04 us at ss_hot (limit 10 us). The first decision equals the
+sign of v2 and both output common modes are within 34 mV of VCM there, and at tt with PD asserted
+and released in either phase at 4.096 MHz.
+
+The SNDR against level in each mode (model, tt parameters, `make sweep-model`, doc/model_sweep.md):
+
+![SNDR against input level in each mode, model](plots/sndr_level_modes.png)
 
 ## Performance
 
-Figures from `signoff run signoff/dsm.toml` in `bash .ci/run` on a fresh clone of commit 92605fa
-with an empty HOME (20.9 minutes on 8 cores). Both integrators are simulated from the extraction of
-their drawn leaves (sc1, ota1, sre1, cmfb1, sc2, ota2, cmfb2, with parallel fingers merged); the
-quantizer, the bias block, the switch drivers of the logic and the benches' own loads are
-schematics, and every bench instantiates the bias block. The SNDR and model rows come from the
-real-number model, whose parameters are block simulations at the same corner in the same run. The
-limits are the specification's; rows marked "budget" are the architecture's figures that the
-specification's rows rest on, held by rows of the project's own configuration.
+Figures from `signoff run signoff/dsm.toml` in `bash .ci/run` on a fresh clone of commit b61bbc4
+with an empty HOME (47.4 minutes on 8 cores, see the CI time notes). Both integrators are simulated
+from the extraction of their drawn leaves (sc1, ota1, sre1, cmfb1, sc2, ota2, cmfb2, with parallel
+fingers merged); the quantizer, the bias block, the switch drivers of the logic and the benches'
+own loads are schematics, and every bench instantiates the bias block. The SNDR and model rows come
+from the real-number model, whose parameters are block simulations at the same corner in the same
+run. The limits are the specification's; rows marked "budget" are the architecture's figures that
+the specification's rows rest on, held by rows of the project's own configuration. All rows here
+are in the normal mode (PD and LP low, 2.048 MHz); the other modes follow under Modes.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| SNDR at -3 dBFS in 8 kHz, lowest of five tones (dB), model | ≥ 80 (stretch 83) | 82.01 | 81.66 | 83.00 | 80.98 | 81.86 |
-| SNDR at 0 dBFS in 8 kHz, lowest of five tones (dB), model, budget | ≥ 74 | 77.13 | 77.13 | 78.41 | 77.75 | 77.50 |
-| Model against transistors, ones density difference | ≤ 0.015 | 0 | 0 | 0 | 0 | 0 |
-| Ones density error at +0.3 FS (ideal 0.6125) | ≤ 0.02 | 0.0008 | 0.0008 | 0.0008 | 0.0008 | 0.0008 |
-| Supply power (mW) | ≤ 0.8 at tt | 0.594 | | | | |
-| Settling, first integrator, 0.8 V step (ns) | ≤ 150 | 55.7 | 77.9 | 77.5 | 64.9 | 60.0 |
-| Settling at input common mode VCM - 0.1 V / + 0.1 V (ns) | ≤ 150 | 53.7 / 60.6 | 78.5 / 80.2 | 86.9 / 91.7 | 65.3 / 66.9 | 56.7 / 66.5 |
-| Enhancer static share (%) | ≤ 10 | 6.23 | 6.12 | 6.00 | 6.31 | 6.29 |
-| Residual enhancer current, worst of 16 samples (nA) | ≤ 200 | 0.095 | 2.2 | 0.50 | 0.032 | 21.9 |
-| Phase margin int1, differential / common mode (deg) | ≥ 60 / ≥ 50 | 73.5 / 89.7 | 75.7 / 89.0 | 74.3 / 86.3 | 71.8 / 89.9 | 73.2 / 90.4 |
+| SNDR at -3 dBFS in 8 kHz, lowest of five tones (dB), model | ≥ 80 (stretch 83) | 83.21 | 82.11 | 83.08 | 82.60 | 82.25 |
+| SNDR at 0 dBFS in 8 kHz, lowest of five tones (dB), model, budget | ≥ 74 | 78.54 | 78.46 | 78.05 | 77.81 | 77.11 |
+| Model against transistors, ones density difference | ≤ 0.015 | 0 | 0 | 0 | 0 | 0.0039 |
+| Ones density error at +0.3 FS (ideal 0.6125) | ≤ 0.02 | 0.0008 | 0.0008 | 0.0008 | 0.0008 | 0.0031 |
+| Supply power (mW) | ≤ 0.8 at tt | 0.669 | | | | |
+| Settling, first integrator, 0.8 V step (ns) | ≤ 150 | 62.3 | 70.4 | 70.8 | 58.8 | 55.7 |
+| Settling at input common mode VCM - 0.1 V / + 0.1 V (ns) | ≤ 150 | 62.5 / 53.1 | 71.3 / 72.0 | 80.4 / 79.7 | 59.5 / 58.3 | 54.1 / 59.3 |
+| Enhancer static share (%) | ≤ 10 | 4.63 | 4.57 | 4.47 | 4.67 | 4.68 |
+| Residual enhancer current, worst of 16 samples (nA) | ≤ 200 | 0.043 | 0.49 | 0.085 | 0.030 | 6.2 |
+| Phase margin int1, differential / common mode (deg) | ≥ 60 / ≥ 50 | 73.2 / 89.8 | 75.4 / 88.9 | 73.8 / 86.0 | 71.5 / 90.0 | 72.8 / 90.4 |
 | Phase margin int2, differential / common mode (deg) | ≥ 60 / ≥ 50 | 77.6 / 86.6 | 77.7 / 86.3 | 79.7 / 85.9 | 78.1 / 86.7 | 77.0 / 86.7 |
-| Bias start-up (us), schematic | ≤ 10 | 2.05 | 2.19 | 1.95 | 1.86 | 1.93 |
-| ota1 DC gain over ±0.35 V per output (dB), budget | ≥ 66 | 70.3 | 59.1 | 70.7 | 71.4 | 64.7 |
-| Output common mode at release, int1 / int2 (mV), budget | within ±50 | -0.98 / 0.21 | -2.19 / 0.44 | -18.0 / 4.8 | -0.22 / 0.08 | -0.34 / 0.12 |
-| Non-overlap dead time (ns), budget, schematic | ≥ 2 | 3.79 | 3.82 | 3.46 | 2.78 | 2.99 |
-| Bottom-plate lag p1 / p2 (ns), budget, schematic | ≥ 1 | 2.38 / 2.36 | 2.37 / 2.41 | 2.14 / 2.24 | 1.62 / 1.62 | 1.88 / 1.89 |
-| Slowest phase edge (ns), budget, schematic | ≤ 1 | 0.61 | 0.84 | 0.82 | 0.53 | 0.55 |
+| Bias start-up (us), schematic | ≤ 10 | 1.34 | 1.80 | 2.24 | 1.41 | 1.82 |
+| ota1 DC gain over ±0.35 V per output (dB), budget | ≥ 66 | 69.9 | 53.9 | 70.5 | 71.6 | 60.6 |
+| Output common mode at release, int1 / int2 (mV), budget | within ±50 | -1.10 / 0.21 | -2.43 / 0.43 | -19.9 / 4.8 | -0.26 / 0.08 | -0.36 / 0.12 |
+| Non-overlap dead time (ns), budget, schematic | ≥ 2 | 3.80 | 5.35 | 5.75 | 2.95 | 3.16 |
+| Bottom-plate lag p1 / p2 (ns), budget, schematic | ≥ 1 | 1.90 / 1.94 | 2.71 / 2.71 | 2.71 / 2.69 | 1.38 / 1.47 | 1.62 / 1.63 |
+| Slowest phase edge (ns), budget, schematic | ≤ 1 | 0.60 | 0.85 | 0.81 | 0.53 | 0.52 |
 | Comparator decision for 1 mV (ns), budget, schematic | ≤ 20 | 1.70 | 2.20 | 2.25 | 1.31 | 1.34 |
 
-The same rows with the input sharing the DAC capacitor (`bash .ci/run` on a fresh clone of commit
-a61b5ee with an empty HOME, where the input was sampled on the whole 1.5 pF Cs1 and the first
-integrator's core was sized for it) and with the input at three quarters of the DAC (the run
-above), at tt and at the worst corner. Both runs have both integrators drawn and extracted.
+The same rows before the modes (`bash .ci/run` on a fresh clone of commit 92605fa, input at three
+quarters of the DAC, both integrators drawn) and with them (the run above), at tt and at the worst
+corner:
 
-| Figure | Limit | Input on the DAC capacitor: tt | worst | Input at 3/4: tt | worst |
+| Figure | Limit | Before the modes: tt | worst | With the modes: tt | worst |
 |---|---|---|---|---|---|
-| SNDR at -3 dBFS (dB), model | ≥ 80 | 78.88 | 78.88 (tt) | 82.01 | 80.98 (ff_cold) |
-| SNDR at 0 dBFS (dB), model | ≥ 74 | | | 77.13 | 77.13 (tt, ss_hot) |
-| Model against transistors | ≤ 0.015 | 0.0039 | 0.0039 (tt, ff_cold, ff_hot) | 0 | 0 |
-| Ones density error at +0.3 FS | ≤ 0.02 | 0.0023 | 0.0023 | 0.0008 | 0.0008 |
-| Supply power at 1.8 V (mW) | ≤ 0.8 | 0.512 | | 0.594 | |
-| Settling (ns) | ≤ 150 | 56.1 | 85.8 (ss_cold) | 55.7 | 77.9 (ss_hot) |
-| Settling over the input common mode (ns) | ≤ 150 | 58.5 | 95.4 (ss_cold) | 60.6 | 91.7 (ss_cold) |
-| Settling reduction at tt (%) | ≥ 35 (stretch 45) | 47.8 | | 55.3 | |
-| Enhancer static share (%) | ≤ 10 | 6.12 | 6.19 (ss_cold) | 6.23 | 6.31 (ff_cold) |
-| Residual enhancer current (nA) | ≤ 200 | 0.050 | 13.2 (ff_hot) | 0.095 | 21.9 (ff_hot) |
-| Phase margin int1, differential (deg) | ≥ 60 | 75.0 | 72.9 (ff_cold) | 73.5 | 71.8 (ff_cold) |
-| Phase margin int1, common mode (deg) | ≥ 50 | 90.8 | 89.0 (ss_cold) | 89.7 | 86.3 (ss_cold) |
-| Phase margin int2, differential (deg) | ≥ 60 | 82.7 | 82.5 (ff_cold) | 77.6 | 77.0 (ff_hot) |
-| Phase margin int2, common mode (deg) | ≥ 50 | 87.2 | 86.6 (ss_cold) | 86.6 | 85.9 (ss_cold) |
-| Noise at 125 C (uV), estimate | ≤ 25 (budget 20) | 17.2 | | 18.2 | |
-| Bias start-up (us) | ≤ 10 | 2.05 | 2.19 (ss_hot) | 2.05 | 2.19 (ss_hot) |
-| ota1 DC gain (dB), budget | ≥ 66 | 67.0 | 57.8 (ss_hot) | 70.3 | 59.1 (ss_hot) |
-| Reset common mode, int1 / int2 (mV), budget | within ±50 | -0.15 / 1.6 | -11.0 / 21.7 (ss_cold) | -0.98 / 0.21 | -18.0 / 4.8 (ss_cold) |
+| SNDR at -3 dBFS (dB), model | ≥ 80 | 82.01 | 80.98 (ff_cold) | 83.21 | 82.11 (ss_hot) |
+| SNDR at 0 dBFS (dB), model | ≥ 74 | 77.13 | 77.13 (tt, ss_hot) | 78.54 | 77.11 (ff_hot) |
+| Model against transistors | ≤ 0.015 | 0 | 0 | 0 | 0.0039 (ff_hot) |
+| Ones density error at +0.3 FS | ≤ 0.02 | 0.0008 | 0.0008 | 0.0008 | 0.0031 (ff_hot) |
+| Supply power at 1.8 V (mW) | ≤ 0.8 | 0.594 | | 0.669 | |
+| Settling (ns) | ≤ 150 | 55.7 | 77.9 (ss_hot) | 62.3 | 70.8 (ss_cold) |
+| Settling over the input common mode (ns) | ≤ 150 | 60.6 | 91.7 (ss_cold) | 62.5 | 80.4 (ss_cold) |
+| Settling reduction at tt (%) | ≥ 35 (stretch 45) | 55.3 | | 41.6 | |
+| Enhancer static share (%) | ≤ 10 | 6.23 | 6.31 (ff_cold) | 4.63 | 4.68 (ff_hot) |
+| Residual enhancer current (nA) | ≤ 200 | 0.095 | 21.9 (ff_hot) | 0.043 | 6.2 (ff_hot) |
+| Phase margin int1, differential (deg) | ≥ 60 | 73.5 | 71.8 (ff_cold) | 73.2 | 71.5 (ff_cold) |
+| Phase margin int1, common mode (deg) | ≥ 50 | 89.7 | 86.3 (ss_cold) | 89.8 | 86.0 (ss_cold) |
+| Phase margin int2, differential (deg) | ≥ 60 | 77.6 | 77.0 (ff_hot) | 77.6 | 77.0 (ff_hot) |
+| Phase margin int2, common mode (deg) | ≥ 50 | 86.6 | 85.9 (ss_cold) | 86.6 | 85.9 (ss_cold) |
+| Noise at 125 C (uV), estimate | ≤ 25 (budget 20) | 18.2 | | 18.1 | |
+| Bias start-up (us) | ≤ 10 | 2.05 | 2.19 (ss_hot) | 1.34 | 2.24 (ss_cold) |
+| ota1 DC gain (dB), budget | ≥ 66 | 70.3 | 59.1 (ss_hot) | 69.9 | 53.9 (ss_hot) |
+| Reset common mode, int1 / int2 (mV), budget | within ±50 | -0.98 / 0.21 | -18.0 / 4.8 (ss_cold) | -1.10 / 0.21 | -19.9 / 4.8 (ss_cold) |
 
-Cs1 is now 2 pF a side, so the 0.8 V step moves 6.4 pC instead of 4.8 pC, and ota1, sre1 and
-cmfb1 were resized for it: the tail, the enhancer's currents and CB by 4/3, the sources to 48
-fingers and the sinks to 16 fingers of 3 by 3 um for their flicker noise. Settling at the slow
-corners is about 8 ns faster than before, and the power rose by 82 uW. ota2 is now drawn with its
-bias devices in the fingers they set, which lowered its margin by 5 degrees and raised its gain
-at ss_hot from 37.4 dB to 56.6 dB (drawn leaves below). The SNDR row is met at every tone and
-corner. The lowest tone at either level is 2.47 kHz at every corner:
+The high-resolution mode needs the first integrator's worst mismatch sample to settle within
+100 ns at 4.096 MHz, so the bias block now gives ota1 11.9 uA and the enhancer 8.75 uA, where both
+had 10 uA (the first integrator's notes have the attempts). Settling at the slow corners is about
+7 ns faster and at tt 6.6 ns slower, where a slow common-mode part now ends just above the band,
+and the power rose by 75 uW. The price is ota1's gain at ss_hot, 5.2 dB lower,
+and the settling reduction, which falls below its 45% stretch. The merged extraction now gives each
+merged device the mismatch of all its fingers (mult = N beside m = N), where it had given one
+finger's, which is why the residual of the worst sample fell. The SNDR row is met at every tone and
+corner, and the lowest full-scale tone is 2.47 kHz at every corner:
 
 | Tone (kHz, bin) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0.97 (31), -3 / 0 dBFS | 83.01 / 83.80 | 82.19 / 83.92 | 83.72 / 84.17 | 83.41 / 83.32 | 83.16 / 84.65 |
-| 2.47 (79), -3 / 0 dBFS | 82.01 / 77.13 | 81.66 / 77.13 | 83.00 / 78.41 | 80.98 / 77.75 | 81.86 / 77.50 |
-| 3.97 (127), -3 / 0 dBFS | 82.24 / 84.46 | 84.20 / 85.72 | 84.17 / 84.46 | 84.87 / 84.38 | 82.47 / 84.24 |
-| 5.47 (175), -3 / 0 dBFS | 84.05 / 84.80 | 82.74 / 84.75 | 84.09 / 84.52 | 82.99 / 84.12 | 82.58 / 83.36 |
-| 6.97 (223), -3 / 0 dBFS | 83.42 / 84.58 | 83.27 / 85.36 | 83.67 / 85.24 | 85.34 / 84.70 | 83.90 / 83.91 |
+| 0.97 (31), -3 / 0 dBFS | 83.21 / 81.86 | 82.11 / 84.57 | 83.67 / 83.58 | 82.60 / 83.78 | 82.86 / 83.51 |
+| 2.47 (79), -3 / 0 dBFS | 83.32 / 78.54 | 82.50 / 78.46 | 83.08 / 78.05 | 83.35 / 77.81 | 82.25 / 77.11 |
+| 3.97 (127), -3 / 0 dBFS | 83.66 / 83.30 | 82.58 / 84.89 | 83.87 / 84.55 | 84.63 / 84.97 | 83.16 / 85.15 |
+| 5.47 (175), -3 / 0 dBFS | 83.81 / 85.38 | 83.16 / 84.33 | 83.74 / 84.34 | 83.99 / 86.41 | 83.42 / 84.58 |
+| 6.97 (223), -3 / 0 dBFS | 84.03 / 85.30 | 83.61 / 85.12 | 84.60 / 86.14 | 84.48 / 85.22 | 84.33 / 85.07 |
 
 At 2.47 kHz the loop's own third harmonic lands near the top of the band, and at full scale it
-sets the figure. The stretch SNDR of 83 dB is missed at every corner, by 0.005 dB at ss_cold and
-by 2.0 dB at ff_cold.
+sets the figure. The stretch SNDR of 83 dB is met at tt and ss_cold and missed at ss_hot, ff_cold
+and ff_hot, by 0.9 dB at most.
 
 Supply power is a row at tt and 1.8 V only. The ota1 gain row is open at ss_hot and ff_hot (four
 recorded attempts, see the first integrator's notes). At every corner and from either CMFB rail,
 q stays 0 through the first p2 after reset and the first decision equals the sign of v2; p2 is the
 first phase after reset and the quantizer's reset falls between the end of p1 and the next p1.
-The residual figures are from the merged extraction, whose parallel fingers share one mismatch
-draw; the figures of record for mismatch come from Magic's own extraction in the drawn leaves'
-configuration (below).
+The residual figures are from the merged extraction; the figures of record for mismatch come from
+Magic's own extraction in the drawn leaves' configuration (below).
 
-The input-referred noise at 125 C and tt is 18.15 uV (estimate, not a transient noise
+The input-referred noise at 125 C and tt is 18.07 uV (estimate, not a transient noise
 simulation), each term referred to the input through the input's three units of Cs1:
 
 | Term | uV |
 |---|---|
 | kT/C of Cs1's four units, both phases | 12.36 |
-| ota1's white floor folded at the p2 crossover (11.2 nV/rtHz, 29.2 MHz) | 8.91 |
-| .noise band, 1 Hz to 8 kHz | 9.87 |
-| of which input pair / PMOS sources / NMOS sinks | 5.63 / 5.78 / 5.68 |
-| of which cascodes / tail and bias / enhancer | 0.37 / 0.06 / 0.006 |
-| total | 18.15 |
+| ota1's white floor folded at the p2 crossover (10.3 nV/rtHz, 34.4 MHz) | 8.91 |
+| .noise band, 1 Hz to 8 kHz | 9.72 |
+| of which input pair / PMOS sources / NMOS sinks | 5.70 / 5.61 / 5.52 |
+| of which cascodes / tail and bias / enhancer | 0.35 / 0.05 / 0.005 |
+| total | 18.07 |
 
 ## Model
 
@@ -204,16 +266,21 @@ given level depends on the tone by a few dB, the ideal parameter set included.
 The control logic is checked in Icarus by a self-checking testbench with the model (benches/logic_tb.sv,
 kit cells with typical Liberty delays): phase order, non-overlap of p1, p2 and their delayed
 copies, DAC selects against q, the DOUT register, and the reset sequence, with any unknown output
-counted as a failure. It reported 0 failures in the run above, over 612 cycles and four reset
-pulses. The logic also goes through the stock OpenROAD flow on sky130hd (flow/, described in
-doc/flow.md), timed at a slow (ss, 100 C, 1.6 V) and a fast (ff, -40 C, 1.95 V) Liberty corner with
+counted as a failure. It also asserts and releases PD in p1, in p2 and in each dead time, changes
+LP both ways, checks the twelve-cycle wake-up count and that nothing toggles while PD is high, at
+1.024, 2.048 and 4.096 MHz. It reported 0 failures in the run above (123 power-down and 54 low-power checks among them). The logic
+also goes through the stock OpenROAD flow on sky130hd (flow/, described in doc/flow.md), closed at
+4.096 MHz and timed at a slow (ss, 100 C, 1.6 V) and a fast (ff, -40 C, 1.95 V) Liberty corner with
 a 5% derate:
 
 | Figure | Limit | slow | fast |
 |---|---|---|---|
 | Route violations | 0 | 0 | |
-| Setup slack (ns) | ≥ 0 | 20.39 | 20.05 |
-| Hold slack (ns) | ≥ 0 | 1.47 | 0.42 |
+| Setup slack (ns) | ≥ 0 | 19.51 | 19.74 |
+| Hold slack (ns) | ≥ 0 | 0.71 | 0.14 |
+
+The planted fault of the modes (the wake-up count left at six cycles) gives 18 failures of the
+logic testbench, and the flip-flop clocked on the wrong edge 99, both in the run above.
 
 The flow's own `make lvs` fails as installed, so the routed netlist is compared with the
 synthesized one instead (0 differing nets); doc/flow.md says what that check does not show.
@@ -251,7 +318,7 @@ summing nodes' leakage over the 2 us that stand for the settled value. The plant
 
 ## Plots
 
-The plots of the run above are made by `make plots` (doc/plots.py); the two sweep plots by
+The plots of the run above are made by `make plots` (doc/plots.py); the three sweep plots by
 `make sweep-model` (doc/plots_sweep.py).
 
 ![Spectrum of a -3 dBFS sine in the model at tt](plots/spectrum.png)

@@ -262,3 +262,18 @@ at tt with the sparse solver through `signoff sim`, and its deck run alone with 
 took 84 s with every figure the same to four digits (dead time 3.786 ns, lags 2.383 and 2.362 ns,
 edge 0.6055 ns, supply current 10.24 uA). It now runs with KLU. Device bypass moved the dead time
 by 0.08 ns and the p2 lag by 0.13 ns, so we left it out there.
+
+## The logic of the modes
+
+The power-down and low-power logic has 96 kit cells against 64 before, and 15 registers against 4,
+most of them clocked at every edge (the LP synchroniser, the mode and its change detector, the
+wake-up counter). The transistor run of the chain testbench pays for it at every clock edge. A
+40-cycle chain deck at tt (`ngspice -b` on one core each, the deck that signoff prepared, with
+8 cycles of warm-up and 24 measured) took 240 s of CPU with the logic of the modes and 158 s
+with the logic before them in its place (pd and lp left open), with the supply power within 0.2%
+(0.6685 and 0.6674 mW). The same deck with dlygate4sd3_1 in place of clkdlybuf4s50_1 in the delay
+chains took 240 s, so the cell change of the phase generator costs nothing. The reset testbench got
+device bypass and KLU as the chain has, which took its runs at tt and ss_cold from about 2 minutes
+each to 218 s of CPU for the four (CMFB nodes from either rail), with the common modes at release
+within 0.05 mV of the CI run of 7c66016, which had neither these options nor the new delay cells
+(-1.097 and -19.88 mV for int1, 0.211 and 4.78 mV for int2, rail 0, at tt and ss_cold).

@@ -71,3 +71,31 @@ reports (39 of the modulator's, 41 of the drawn leaves' and 4 of the crossings')
 figures; the modulator's spec check took 2912 s of its wall time. The runs were not timed item by
 item and the cause was not found; this machine was started after the runs of 92605fa were made. The
 2-core run still leaves 56 minutes of the 110 for the modes and the macro.
+
+## With the modes
+
+Two runs on 8 cores, as CI runs them, each in a fresh clone beside the project with an empty HOME,
+under `/usr/bin/time -v`, with both locks compared and passed:
+
+| Commit | Cores | Wall | CPU (user + system) | rc | Verdicts |
+|---|---|---|---|---|---|
+| 7c66016 | 8 | 36.6 min | 227.6 min (13477 s + 182 s) | 2 | dsm FAIL (pd_current 23.7 uA at ss_hot), core PASS, crossings OPEN |
+| b61bbc4 | 8 | 47.4 min | 306.5 min (18146 s + 245 s) | 0 | dsm OPEN (ota1_gain), modes PASS, core PASS, crossings OPEN |
+
+In 7c66016 the modes' rows were part of the modulator's configuration. b61bbc4 has them in a
+configuration of their own, which runs beside the others at a lower priority on 8 cores, the phase
+generator on clkdlybuf4s50_1, the reset bench with bypass and KLU, and the power bench one
+simulation at a time on 42 cycles. Both runs are over the 30 minutes that CI aims at on 8 cores.
+The 2-core run was not made; at 306 minutes of CPU it would take over 150 minutes on 2 cores, over
+the 110 minutes that leave room within CI's 120.
+
+The modulator's spec check took 2637 s in b61bbc4, and its five whole-circuit runs set it: each
+took about 30 minutes of CPU (34 minutes of wall time), against 10 to 16 minutes before the modes.
+A 40-cycle chain deck at tt (the whole-circuit testbench section of the chain-time notes) puts the
+growth in three parts, each measured by putting back the part as it was at 873775c on its own:
+the logic of the modes (240 s against 158 s with the earlier logic), the merged extraction's
+mult = N (190 s without it, run while CI loaded the machine, so the saving is at least that), and
+the bias block's mode switches (216 s with the earlier bias block, also under load). The phases
+testbench now takes about 5 minutes a run against 84 s. These are what the CPU must come back
+from: a logic whose registers are not clocked at every edge once awake, and a merged netlist whose
+mismatch scaling costs no time in the nominal runs.

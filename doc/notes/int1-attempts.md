@@ -103,4 +103,4 @@ The kept design changes only the bias block's first two outputs: ota1 gets 11.9 
 | lp_pm_int1_dm, lp_pm_int1_cm | tt, ss_cold, ff_cold | 72.6 and 87.1 degrees at worst | 60 and 50 degrees |
 | lp_sre_residual | tt, ff_hot, 16 samples | 11.3 nA at worst (ff_hot) | 200 nA |
 
-The cost is ota1's gain at ss_hot, which falls from 59.1 dB to 53.9 dB (the row is a listed miss against 66 dB, and the crossings give 68.6 dB at sf_cold, 67.4 dB at ff hot with passives high and 52.9 dB at ff, 1.7 V, 125 C), and the reduction, which falls from 55.3% to 41.6%, below the 45% stretch. The gain falls because the PMOS stack of the high output runs at a higher overdrive, with the headroom already short at ss_hot. Supply power rises by about 40 uA at 1.8 V, 0.07 mW, to about 0.67 mW at tt (estimated from the OTA currents, the chain was not run). A mend in the cells would attack the causes directly: headroom for the enhancer's NMOS pair and ota1's tail at VCM + 0.1 V, so that the burst stays differential, and more slewing current from the enhancer once CB is spent. It was not tried here.
+The cost is ota1's gain at ss_hot, which falls from 59.1 dB to 53.9 dB (the row is a listed miss against 66 dB, and the crossings give 68.6 dB at sf_cold, 67.4 dB at ff hot with passives high and 52.9 dB at ff, 1.7 V, 125 C), and the reduction, which falls from 55.3% to 41.6%, below the 45% stretch. The gain falls because the PMOS stack of the high output runs at a higher overdrive, with the headroom already short at ss_hot. Supply power rises by about 40 uA at 1.8 V, 0.07 mW, to about 0.67 mW at tt, estimated from the OTA currents; the chain in the CI run of b61bbc4 then gave 0.669 mW. A mend in the cells would attack the causes directly: headroom for the enhancer's NMOS pair and ota1's tail at VCM + 0.1 V, so that the burst stays differential, and more slewing current from the enhancer once CB is spent. It was not tried here.
