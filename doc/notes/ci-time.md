@@ -91,11 +91,14 @@ the 110 minutes that leave room within CI's 120.
 
 The modulator's spec check took 2637 s in b61bbc4, and its five whole-circuit runs set it: each
 took about 30 minutes of CPU (34 minutes of wall time), against 10 to 16 minutes before the modes.
-A 40-cycle chain deck at tt (the whole-circuit testbench section of the chain-time notes) puts the
-growth in three parts, each measured by putting back the part as it was at 873775c on its own:
-the logic of the modes (240 s against 158 s with the earlier logic), the merged extraction's
-mult = N (190 s without it, run while CI loaded the machine, so the saving is at least that), and
-the bias block's mode switches (216 s with the earlier bias block, also under load). The phases
-testbench now takes about 5 minutes a run against 84 s. These are what the CPU must come back
-from: a logic whose registers are not clocked at every edge once awake, and a merged netlist whose
-mismatch scaling costs no time in the nominal runs.
+A 40-cycle chain deck at tt (8 cycles of warm-up, 24 measured, the deck that signoff prepared, each
+run with `ngspice -b` under `/usr/bin/time`) shows where it comes from. Run side by side on an
+otherwise idle machine, the deck as committed took 182 s of CPU and the same deck with the logic of
+873775c in place of the logic of the modes (pd and lp left open) 91 s, with the supply power within
+0.2%. Three runs side by side, the deck as committed, the deck without the merged extraction's
+mult = N, and the deck with the bias block of 873775c (at the new output widths), took 166, 185
+and 187 s, so neither of those costs time. CPU times taken while CI loaded the machine read up to
+1.5 times higher and are not used here. The logic of the modes has 15 registers against 4, most of
+them clocked at every edge, and doubles the whole-circuit runs; that and the extra parallel load of
+the modes' rows, under which every run's CPU time grows, are what CI's time must come back from,
+for example with registers that are not clocked once the logic is awake.
