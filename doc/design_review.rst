@@ -304,8 +304,11 @@ exercises it. A row whose check does not exist yet says so.
      - CI is measured on 8 and on 2 cores (taskset) in a clean clone with
        an empty HOME, and both wall times and the CPU total are recorded
        with each change of the benches. The drawn leaves are merged by
-       parallel finger in the whole-circuit runs.
-     - CI wall time on 8 and 2 cores with the CPU total (CI time notes)
+       parallel finger in the whole-circuit runs. Open again with the
+       modes: their logic doubles each whole-circuit run, and CI took
+       47.4 minutes on 8 cores; the 2-core run was not made.
+     - CI wall time on 8 and 2 cores with the CPU total (CI time notes);
+       ci_time on the open list
    * - DR24
      - With the input and the DAC sharing Cs1, a -3 dBFS tone sits at
        0.707 of the DAC level, where the loop's own third harmonic
