@@ -138,8 +138,8 @@ signoff/crossings.toml (70.6° in the run of b61bbc4), which also lists that cro
 
 The noise figure is an estimate from .noise plus kT/C and folding (ngspice has no periodic noise
 analysis). CI took 47.4 minutes on 8 cores (306.5 minutes of CPU) for commit b61bbc4, over the
-30 minutes it aims at; the logic of the modes, with 15 registers clocked at every edge against 4,
-makes every whole-circuit run about twice as long (CI time notes). The 2-core run was not made: at that CPU
+30 minutes it aims at; the logic of the modes makes every whole-circuit run about twice as long,
+for a cause not yet found (CI time notes). The 2-core run was not made: at that CPU
 total it would take over 150 minutes.
 
 ## Tools and commands

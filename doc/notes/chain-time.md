@@ -267,13 +267,14 @@ by 0.08 ns and the p2 lag by 0.13 ns, so we left it out there.
 
 The power-down and low-power logic has 96 kit cells against 64 before, and 15 registers against 4,
 most of them clocked at every edge (the LP synchroniser, the mode and its change detector, the
-wake-up counter). The transistor run of the chain testbench pays for it at every clock edge. A
+wake-up counter). A
 40-cycle chain deck at tt (`ngspice -b` on the deck that signoff prepared, 8 cycles of warm-up and
 24 measured), run side by side with the same deck holding the logic of 873775c in place of the
 logic of the modes (pd and lp left open), took 182 s against 91 s of CPU, with the supply power
 within 0.2% (0.6685 and 0.6674 mW). The same deck with dlygate4sd3_1 in place of clkdlybuf4s50_1
 in the delay chains took the same time as the deck as committed, so the cell change of the phase
-generator costs nothing. The reset testbench got device bypass and KLU as the chain has, which took
+generator costs nothing, and tying off the clocks of the ten registers that hold still once the
+logic is awake saved nothing either (CI time notes). The reset testbench got device bypass and KLU as the chain has, which took
 its runs at tt and ss_cold from about 2 minutes each to 218 s of CPU for the four (CMFB nodes from
 either rail), with the common modes at release within 0.05 mV of the CI run of 7c66016, which had
 neither these options nor the new delay cells (-1.097 and -19.88 mV for int1, 0.211 and 4.78 mV

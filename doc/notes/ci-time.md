@@ -98,7 +98,11 @@ otherwise idle machine, the deck as committed took 182 s of CPU and the same dec
 0.2%. Three runs side by side, the deck as committed, the deck without the merged extraction's
 mult = N, and the deck with the bias block of 873775c (at the new output widths), took 166, 185
 and 187 s, so neither of those costs time. CPU times taken while CI loaded the machine read up to
-1.5 times higher and are not used here. The logic of the modes has 15 registers against 4, most of
-them clocked at every edge, and doubles the whole-circuit runs; that and the extra parallel load of
-the modes' rows, under which every run's CPU time grows, are what CI's time must come back from,
-for example with registers that are not clocked once the logic is awake.
+1.5 times higher and are not used here. The logic of the modes doubles the whole-circuit runs. Its ten registers that
+hold still once the logic is awake (the LP synchroniser, the mode and its change detector, the
+wake-up counter and its flag) are not the cause: with their clock pins tied off in a copy of the
+deck, which leaves its bits as they are with PD and LP low, the run took 174 s against 160 s for
+the deck as committed, side by side. What else in the logic of the modes costs the time (the
+self-holding o31a on the generator's hold, the reset gates, the register that rstb now clears)
+was not found. That and the extra parallel load of the modes' rows, under which every run's CPU
+time grows, are what CI's time must come back from.
