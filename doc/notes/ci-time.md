@@ -102,7 +102,10 @@ and 187 s, so neither of those costs time. CPU times taken while CI loaded the m
 hold still once the logic is awake (the LP synchroniser, the mode and its change detector, the
 wake-up counter and its flag) are not the cause: with their clock pins tied off in a copy of the
 deck, which leaves its bits as they are with PD and LP low, the run took 174 s against 160 s for
-the deck as committed, side by side. What else in the logic of the modes costs the time (the
-self-holding o31a on the generator's hold, the reset gates, the register that rstb now clears)
-was not found. That and the extra parallel load of the modes' rows, under which every run's CPU
+the deck as committed, side by side. Nor is the self-holding o31a on the generator's hold
+(173 s with hold wired straight to the NOR gates, against 162 s). The run with the logic of the
+modes takes only 7.5% more time points than with the earlier logic (10475 against 9739), so the
+time goes into each point, where the logic now has half as many transistors again as before and
+most of the modulator's devices; which of them keep the Newton iterations or the bypass from
+settling was not found. That and the extra parallel load of the modes' rows, under which every run's CPU
 time grows, are what CI's time must come back from.
