@@ -106,6 +106,8 @@ the deck as committed, side by side. Nor is the self-holding o31a on the generat
 (173 s with hold wired straight to the NOR gates, against 162 s). The run with the logic of the
 modes takes only 7.5% more time points than with the earlier logic (10475 against 9739), so the
 time goes into each point, where the logic now has half as many transistors again as before and
-most of the modulator's devices; which of them keep the Newton iterations or the bypass from
-settling was not found. That and the extra parallel load of the modes' rows, under which every run's CPU
+most of the modulator's devices. Without device bypass the two decks took 279 s and 168 s, so the
+logic of the modes costs 1.66 times the time even where every device is evaluated at every point,
+and it also gains less from the bypass (35% against 46%). Which of its cells keep the Newton
+iterations or the bypass busy was not found. That and the extra parallel load of the modes' rows, under which every run's CPU
 time grows, are what CI's time must come back from.
