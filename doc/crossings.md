@@ -3,7 +3,7 @@
 Each block's shortest testbench, run once at the crossings of the specification's supply,
 temperature and process ranges, with the netlists of the sign-off configuration (both
 integrators' leaves extracted from their layouts, the quantizer, bias and logic schematic) and
-its rows that hold at every corner. Misses are kept. Made by `python3 benches/crossings.py -j 3`.
+its rows that hold at every corner. Misses are kept. Made by `python3 benches/crossings.py -j 6`.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -57,11 +57,11 @@ its rows that hold at every corner. Misses are kept. Made by `python3 benches/cr
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | quant_decision: met on the schematic: 1.846 ns (at most 20) at sf_cold<br>hr_quant_decision: met on the schematic: 1.847 ns (at most 20) at sf_cold rate=2 | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 5.147e-07, qh9 = 1.7, ql11 = 5.148e-07, qr1 = -8.06e-06, qr2 = 6.715e-06, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.000241, trip_down = -0.0002421, t_decide_ns = 1.846, q_high = 1.7, q_low = 5.148e-07, q_rst = 6.715e-06, qb_rst = 1.7, iq_ua = 0.162, kick_dm_mv = 3.748, kick_cm_mv = 29.81, trip_up_mv = 0.241, trip_down_mv = -0.2421, offset_mv = -0.000512, hysteresis_mv = 0.4831<br>rate_2: tc4 = 9.821e-07, tc6 = 1.47e-06, tc8 = 1.959e-06, tc10 = 2.447e-06, tq4 = 9.839e-07, tq6 = 1.472e-06, tq8 = 1.96e-06, tq10 = 2.449e-06, qh5 = 1.7, ql7 = 1.046e-06, qh9 = 1.7, ql11 = 1.046e-06, qr1 = -1.185e-05, qr2 = 2.419e-05, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 8.797e-06, tdown = 2.1e-05, trip_up = 0.000234, trip_down = -0.0002325, t_decide_ns = 1.847, q_high = 1.7, q_low = 1.046e-06, q_rst = 2.419e-05, qb_rst = 1.7, iq_ua = 0.3224, kick_dm_mv = 3.489, kick_cm_mv = 29.2, trip_up_mv = 0.234, trip_down_mv = -0.2325, offset_mv = 0.0007685, hysteresis_mv = 0.4665 |
-| fs_cold | quant_decision: met on the schematic: 2.04 ns (at most 20) at fs_cold<br>hr_quant_decision: met on the schematic: 2.026 ns (at most 20) at fs_cold rate=2 | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.966e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 5.98e-07, qh9 = 1.7, ql11 = 5.982e-07, qr1 = -6.111e-06, qr2 = 1.89e-05, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002402, trip_down = -0.0002415, t_decide_ns = 2.04, q_high = 1.7, q_low = 5.982e-07, q_rst = 1.89e-05, qb_rst = 1.7, iq_ua = 0.1644, kick_dm_mv = 4.937, kick_cm_mv = 22.72, trip_up_mv = 0.2402, trip_down_mv = -0.2415, offset_mv = -0.0006473, hysteresis_mv = 0.4818<br>rate_2: tc4 = 9.821e-07, tc6 = 1.47e-06, tc8 = 1.959e-06, tc10 = 2.447e-06, tq4 = 9.84e-07, tq6 = 1.472e-06, tq8 = 1.961e-06, tq10 = 2.449e-06, qh5 = 1.7, ql7 = 1.206e-06, qh9 = 1.7, ql11 = 1.207e-06, qr1 = -4.519e-08, qr2 = 1.24e-05, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 8.797e-06, tdown = 2.1e-05, trip_up = 0.0002358, trip_down = -0.0002371, t_decide_ns = 2.026, q_high = 1.7, q_low = 1.207e-06, q_rst = 1.24e-05, qb_rst = 1.7, iq_ua = 0.3271, kick_dm_mv = 5.293, kick_cm_mv = 26.04, trip_up_mv = 0.2358, trip_down_mv = -0.2371, offset_mv = -0.0006524, hysteresis_mv = 0.4728 |
-| ff_hot_lv | quant_decision: met on the schematic: 1.557 ns (at most 20) at ff_hot_lv<br>hr_quant_decision: met on the schematic: 1.553 ns (at most 20) at ff_hot_lv rate=2 | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.918e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 9.77e-05, qh9 = 1.7, ql11 = 9.77e-05, qr1 = 0.0002465, qr2 = 0.0002218, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002389, trip_down = -0.0002402, t_decide_ns = 1.557, q_high = 1.7, q_low = 9.77e-05, q_rst = 0.0002465, qb_rst = 1.7, iq_ua = 0.2804, kick_dm_mv = 6.58, kick_cm_mv = 31.1, trip_up_mv = 0.2389, trip_down_mv = -0.2402, offset_mv = -0.0006465, hysteresis_mv = 0.4791<br>rate_2: tc4 = 9.821e-07, tc6 = 1.47e-06, tc8 = 1.959e-06, tc10 = 2.447e-06, tq4 = 9.835e-07, tq6 = 1.472e-06, tq8 = 1.96e-06, tq10 = 2.448e-06, qh5 = 1.7, ql7 = 9.779e-05, qh9 = 1.7, ql11 = 9.779e-05, qr1 = 0.0002386, qr2 = 0.0002006, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 8.796e-06, tdown = 2.1e-05, trip_up = 0.0002327, trip_down = -0.0002342, t_decide_ns = 1.553, q_high = 1.7, q_low = 9.779e-05, q_rst = 0.0002386, qb_rst = 1.7, iq_ua = 0.4672, kick_dm_mv = 6.155, kick_cm_mv = 31.87, trip_up_mv = 0.2327, trip_down_mv = -0.2342, offset_mv = -0.0007805, hysteresis_mv = 0.4669 |
-| ss_cold_rclow | quant_decision: met on the schematic: 2.246 ns (at most 20) at ss_cold_rclow<br>hr_quant_decision: met on the schematic: 2.205 ns (at most 20) at ss_cold_rclow rate=2 | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.966e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.896e-06, qh5 = 1.7, ql7 = 6.918e-07, qh9 = 1.7, ql11 = 6.92e-07, qr1 = 8.263e-06, qr2 = 1.892e-06, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.201e-05, trip_up = 0.0002399, trip_down = -0.0002419, t_decide_ns = 2.246, q_high = 1.7, q_low = 6.92e-07, q_rst = 8.263e-06, qb_rst = 1.7, iq_ua = 0.1642, kick_dm_mv = 4.168, kick_cm_mv = 24.33, trip_up_mv = 0.2399, trip_down_mv = -0.2419, offset_mv = -0.00102, hysteresis_mv = 0.4818<br>rate_2: tc4 = 9.821e-07, tc6 = 1.47e-06, tc8 = 1.959e-06, tc10 = 2.447e-06, tq4 = 9.842e-07, tq6 = 1.473e-06, tq8 = 1.961e-06, tq10 = 2.449e-06, qh5 = 1.7, ql7 = 1.408e-06, qh9 = 1.7, ql11 = 1.408e-06, qr1 = 8.918e-06, qr2 = 4.34e-06, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 8.797e-06, tdown = 2.1e-05, trip_up = 0.000235, trip_down = -0.0002359, t_decide_ns = 2.205, q_high = 1.7, q_low = 1.408e-06, q_rst = 8.918e-06, qb_rst = 1.7, iq_ua = 0.3271, kick_dm_mv = 4.625, kick_cm_mv = 26.01, trip_up_mv = 0.235, trip_down_mv = -0.2359, offset_mv = -0.0004575, hysteresis_mv = 0.471 |
-| ff_hot_rchigh | quant_decision: met on the schematic: 1.342 ns (at most 20) at ff_hot_rchigh<br>hr_quant_decision: met on the schematic: 1.338 ns (at most 20) at ff_hot_rchigh rate=2 | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.918e-06, tq10 = 4.895e-06, qh5 = 1.9, ql7 = 0.000105, qh9 = 1.9, ql11 = 0.000105, qr1 = 0.0002796, qr2 = 0.0003016, qbr1 = 1.9, qbr2 = 1.9, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002384, trip_down = -0.0002394, t_decide_ns = 1.342, q_high = 1.9, q_low = 0.000105, q_rst = 0.0003016, qb_rst = 1.9, iq_ua = 0.3259, kick_dm_mv = 11.59, kick_cm_mv = 33.12, trip_up_mv = 0.2384, trip_down_mv = -0.2394, offset_mv = -0.000508, hysteresis_mv = 0.4778<br>rate_2: tc4 = 9.821e-07, tc6 = 1.47e-06, tc8 = 1.959e-06, tc10 = 2.447e-06, tq4 = 9.833e-07, tq6 = 1.472e-06, tq8 = 1.96e-06, tq10 = 2.448e-06, qh5 = 1.9, ql7 = 0.0001051, qh9 = 1.9, ql11 = 0.0001051, qr1 = 0.0002729, qr2 = 0.0003163, qbr1 = 1.9, qbr2 = 1.9, dm_before = 0.001, cm_before = 0.9, tup = 8.796e-06, tdown = 2.1e-05, trip_up = 0.000232, trip_down = -0.0002333, t_decide_ns = 1.338, q_high = 1.9, q_low = 0.0001051, q_rst = 0.0003163, qb_rst = 1.9, iq_ua = 0.5336, kick_dm_mv = 13.13, kick_cm_mv = 34.45, trip_up_mv = 0.232, trip_down_mv = -0.2333, offset_mv = -0.0006618, hysteresis_mv = 0.4652 |
+| sf_cold | quant_decision: met on the schematic: 1.846 ns (at most 20) at sf_cold | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 5.147e-07, qh9 = 1.7, ql11 = 5.148e-07, qr1 = -8.06e-06, qr2 = 6.715e-06, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.000241, trip_down = -0.0002421, t_decide_ns = 1.846, q_high = 1.7, q_low = 5.148e-07, q_rst = 6.715e-06, qb_rst = 1.7, iq_ua = 0.162, kick_dm_mv = 3.748, kick_cm_mv = 29.81, trip_up_mv = 0.241, trip_down_mv = -0.2421, offset_mv = -0.000512, hysteresis_mv = 0.4831 |
+| fs_cold | quant_decision: met on the schematic: 2.04 ns (at most 20) at fs_cold | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.966e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 5.98e-07, qh9 = 1.7, ql11 = 5.982e-07, qr1 = -6.111e-06, qr2 = 1.89e-05, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002402, trip_down = -0.0002415, t_decide_ns = 2.04, q_high = 1.7, q_low = 5.982e-07, q_rst = 1.89e-05, qb_rst = 1.7, iq_ua = 0.1644, kick_dm_mv = 4.937, kick_cm_mv = 22.72, trip_up_mv = 0.2402, trip_down_mv = -0.2415, offset_mv = -0.0006473, hysteresis_mv = 0.4818 |
+| ff_hot_lv | quant_decision: met on the schematic: 1.557 ns (at most 20) at ff_hot_lv | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.918e-06, tq10 = 4.895e-06, qh5 = 1.7, ql7 = 9.77e-05, qh9 = 1.7, ql11 = 9.77e-05, qr1 = 0.0002465, qr2 = 0.0002218, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002389, trip_down = -0.0002402, t_decide_ns = 1.557, q_high = 1.7, q_low = 9.77e-05, q_rst = 0.0002465, qb_rst = 1.7, iq_ua = 0.2804, kick_dm_mv = 6.58, kick_cm_mv = 31.1, trip_up_mv = 0.2389, trip_down_mv = -0.2402, offset_mv = -0.0006465, hysteresis_mv = 0.4791 |
+| ss_cold_rclow | quant_decision: met on the schematic: 2.246 ns (at most 20) at ss_cold_rclow | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.966e-06, tq6 = 2.942e-06, tq8 = 3.919e-06, tq10 = 4.896e-06, qh5 = 1.7, ql7 = 6.918e-07, qh9 = 1.7, ql11 = 6.92e-07, qr1 = 8.263e-06, qr2 = 1.892e-06, qbr1 = 1.7, qbr2 = 1.7, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.201e-05, trip_up = 0.0002399, trip_down = -0.0002419, t_decide_ns = 2.246, q_high = 1.7, q_low = 6.92e-07, q_rst = 8.263e-06, qb_rst = 1.7, iq_ua = 0.1642, kick_dm_mv = 4.168, kick_cm_mv = 24.33, trip_up_mv = 0.2399, trip_down_mv = -0.2419, offset_mv = -0.00102, hysteresis_mv = 0.4818 |
+| ff_hot_rchigh | quant_decision: met on the schematic: 1.342 ns (at most 20) at ff_hot_rchigh | tc4 = 1.964e-06, tc6 = 2.94e-06, tc8 = 3.917e-06, tc10 = 4.893e-06, tq4 = 1.965e-06, tq6 = 2.942e-06, tq8 = 3.918e-06, tq10 = 4.895e-06, qh5 = 1.9, ql7 = 0.000105, qh9 = 1.9, ql11 = 0.000105, qr1 = 0.0002796, qr2 = 0.0003016, qbr1 = 1.9, qbr2 = 1.9, dm_before = 0.001, cm_before = 0.9, tup = 1.759e-05, tdown = 4.2e-05, trip_up = 0.0002384, trip_down = -0.0002394, t_decide_ns = 1.342, q_high = 1.9, q_low = 0.000105, q_rst = 0.0003016, qb_rst = 1.9, iq_ua = 0.3259, kick_dm_mv = 11.59, kick_cm_mv = 33.12, trip_up_mv = 0.2384, trip_down_mv = -0.2394, offset_mv = -0.000508, hysteresis_mv = 0.4778 |
 
 ## startup (bias)
 
@@ -77,8 +77,8 @@ its rows that hold at every corner. Misses are kept. Made by `python3 benches/cr
 
 | Corner | Rows | Figures |
 |---|---|---|
-| sf_cold | dead_time: met on the schematic: 4.931 ns (at least 2) at sf_cold<br>lag_p1: met on the schematic: 2.854 ns (at least 1) at sf_cold<br>lag_p2: met on the schematic: 2.935 ns (at least 1) at sf_cold<br>phase_edges: met on the schematic: 0.8405975 ns (at most 1) at sf_cold<br>reset_release: met on the schematic: 1 (at least 1) at sf_cold<br>quant_release: met on the schematic: 1 (at least 1) at sf_cold | off1 = 2.705e-06, off1b = 2.705e-06, on2 = 2.71e-06, on2b = 2.71e-06, off2 = 2.948e-06, off2b = 2.949e-06, offrn = 2.949e-06, offrnb = 2.949e-06, on1 = 2.954e-06, on1b = 2.954e-06, off2c = 3.437e-06, off2bc = 3.437e-06, offrp = 3.437e-06, offrpb = 3.437e-06, on1c = 3.442e-06, on1bc = 3.442e-06, fall1 = 2.702e-06, fall1b = 2.702e-06, fall2 = 2.945e-06, fall2b = 2.946e-06, fall2d = 2.948e-06, fall2db = 2.949e-06, rel1 = 1.721e-06, rel2 = 5.139e-06, first2_1 = 1.734e-06, first1_1 = 1.977e-06, first2_2 = 5.152e-06, first1_2 = 5.395e-06, p1_end_1 = 1.725e-06, rstq_rel_1 = 1.726e-06, p1_end_2 = 5.144e-06, rstq_rel_2 = 5.144e-06, assert_at = 3.76e-06, rst_at = 3.762e-06, dout5 = -4.759e-06, dout6 = 1.7, dead_p1_p2_ns = 5.347, dead_p2_p1_ns = 4.931, dead_ns = 4.931, lag_p1_ns = 2.854, lag_p2_ns = 2.935, edge_ns = 0.8406, skew_ns = 0.251, first_p2 = 1, quant_release = 1, rst_assert_ns = 1.287, hold_ok = 1, dout_ok = 1, idd_ua = 9.666 |
-| fs_cold | dead_time: met on the schematic: 4.212 ns (at least 2) at fs_cold<br>lag_p1: met on the schematic: 2.213 ns (at least 1) at fs_cold<br>lag_p2: met on the schematic: 2.221 ns (at least 1) at fs_cold<br>phase_edges: met on the schematic: 0.6345668 ns (at most 1) at fs_cold<br>reset_release: met on the schematic: 1 (at least 1) at fs_cold<br>quant_release: met on the schematic: 1 (at least 1) at fs_cold | off1 = 2.703e-06, off1b = 2.703e-06, on2 = 2.707e-06, on2b = 2.707e-06, off2 = 2.947e-06, off2b = 2.947e-06, offrn = 2.947e-06, offrnb = 2.947e-06, on1 = 2.951e-06, on1b = 2.951e-06, off2c = 3.435e-06, off2bc = 3.435e-06, offrp = 3.435e-06, offrpb = 3.435e-06, on1c = 3.44e-06, on1bc = 3.44e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.945e-06, fall2b = 2.945e-06, fall2d = 2.947e-06, fall2db = 2.947e-06, rel1 = 1.721e-06, rel2 = 5.139e-06, first2_1 = 1.731e-06, first1_1 = 1.975e-06, first2_2 = 5.149e-06, first1_2 = 5.392e-06, p1_end_1 = 1.725e-06, rstq_rel_1 = 1.725e-06, p1_end_2 = 5.143e-06, rstq_rel_2 = 5.143e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = -1.455e-06, dout6 = 1.7, dead_p1_p2_ns = 4.343, dead_p2_p1_ns = 4.212, dead_ns = 4.212, lag_p1_ns = 2.213, lag_p2_ns = 2.221, edge_ns = 0.6346, skew_ns = 0.105, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.946, hold_ok = 1, dout_ok = 1, idd_ua = 9.769 |
-| ff_hot_lv | dead_time: met on the schematic: 3.738 ns (at least 2) at ff_hot_lv<br>lag_p1: met on the schematic: 2.305 ns (at least 1) at ff_hot_lv<br>lag_p2: met on the schematic: 2.4 ns (at least 1) at ff_hot_lv<br>phase_edges: met on the schematic: 0.5970247 ns (at most 1) at ff_hot_lv<br>reset_release: met on the schematic: 1 (at least 1) at ff_hot_lv<br>quant_release: met on the schematic: 1 (at least 1) at ff_hot_lv | off1 = 2.702e-06, off1b = 2.702e-06, on2 = 2.706e-06, on2b = 2.706e-06, off2 = 2.947e-06, off2b = 2.947e-06, offrn = 2.947e-06, offrnb = 2.947e-06, on1 = 2.95e-06, on1b = 2.95e-06, off2c = 3.435e-06, off2bc = 3.435e-06, offrp = 3.435e-06, offrpb = 3.435e-06, on1c = 3.439e-06, on1bc = 3.439e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.947e-06, fall2db = 2.947e-06, rel1 = 1.72e-06, rel2 = 5.138e-06, first2_1 = 1.73e-06, first1_1 = 1.974e-06, first2_2 = 5.148e-06, first1_2 = 5.392e-06, p1_end_1 = 1.724e-06, rstq_rel_1 = 1.724e-06, p1_end_2 = 5.142e-06, rstq_rel_2 = 5.142e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = 9.457e-07, dout6 = 1.7, dead_p1_p2_ns = 3.875, dead_p2_p1_ns = 3.738, dead_ns = 3.738, lag_p1_ns = 2.305, lag_p2_ns = 2.4, edge_ns = 0.597, skew_ns = 0.041, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.849, hold_ok = 1, dout_ok = 1, idd_ua = 10.48 |
-| ss_cold_rclow | dead_time: met on the schematic: 3.401 ns (at least 2) at ss_cold_rclow<br>lag_p1: met on the schematic: 2.07 ns (at least 1) at ss_cold_rclow<br>lag_p2: met on the schematic: 2.243 ns (at least 1) at ss_cold_rclow<br>phase_edges: met on the schematic: 0.8248441 ns (at most 1) at ss_cold_rclow<br>reset_release: met on the schematic: 1 (at least 1) at ss_cold_rclow<br>quant_release: met on the schematic: 1 (at least 1) at ss_cold_rclow | off1 = 2.702e-06, off1b = 2.702e-06, on2 = 2.706e-06, on2b = 2.706e-06, off2 = 2.946e-06, off2b = 2.946e-06, offrn = 2.946e-06, offrnb = 2.947e-06, on1 = 2.95e-06, on1b = 2.95e-06, off2c = 3.434e-06, off2bc = 3.434e-06, offrp = 3.434e-06, offrpb = 3.435e-06, on1c = 3.438e-06, on1bc = 3.438e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.946e-06, fall2db = 2.946e-06, rel1 = 1.721e-06, rel2 = 5.139e-06, first2_1 = 1.731e-06, first1_1 = 1.973e-06, first2_2 = 5.148e-06, first1_2 = 5.391e-06, p1_end_1 = 1.724e-06, rstq_rel_1 = 1.725e-06, p1_end_2 = 5.142e-06, rstq_rel_2 = 5.143e-06, assert_at = 3.76e-06, rst_at = 3.762e-06, dout5 = 2.499e-06, dout6 = 1.7, dead_p1_p2_ns = 4.007, dead_p2_p1_ns = 3.401, dead_ns = 3.401, lag_p1_ns = 2.07, lag_p2_ns = 2.243, edge_ns = 0.8248, skew_ns = 0.147, first_p2 = 1, quant_release = 1, rst_assert_ns = 1.317, hold_ok = 1, dout_ok = 1, idd_ua = 10.9 |
-| ff_hot_rchigh | dead_time: met on the schematic: 2.961 ns (at least 2) at ff_hot_rchigh<br>lag_p1: met on the schematic: 1.888 ns (at least 1) at ff_hot_rchigh<br>lag_p2: met on the schematic: 1.887 ns (at least 1) at ff_hot_rchigh<br>phase_edges: met on the schematic: 0.535397 ns (at most 1) at ff_hot_rchigh<br>reset_release: met on the schematic: 1 (at least 1) at ff_hot_rchigh<br>quant_release: met on the schematic: 1 (at least 1) at ff_hot_rchigh | off1 = 2.701e-06, off1b = 2.701e-06, on2 = 2.704e-06, on2b = 2.704e-06, off2 = 2.945e-06, off2b = 2.945e-06, offrn = 2.946e-06, offrnb = 2.946e-06, on1 = 2.949e-06, on1b = 2.949e-06, off2c = 3.434e-06, off2bc = 3.434e-06, offrp = 3.434e-06, offrpb = 3.434e-06, on1c = 3.437e-06, on1bc = 3.437e-06, fall1 = 2.699e-06, fall1b = 2.699e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.945e-06, fall2db = 2.945e-06, rel1 = 1.72e-06, rel2 = 5.138e-06, first2_1 = 1.728e-06, first1_1 = 1.972e-06, first2_2 = 5.146e-06, first1_2 = 5.39e-06, p1_end_1 = 1.723e-06, rstq_rel_1 = 1.724e-06, p1_end_2 = 5.141e-06, rstq_rel_2 = 5.142e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = 1.181e-06, dout6 = 1.9, dead_p1_p2_ns = 3.174, dead_p2_p1_ns = 2.961, dead_ns = 2.961, lag_p1_ns = 1.888, lag_p2_ns = 1.887, edge_ns = 0.5354, skew_ns = 0.049, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.738, hold_ok = 1, dout_ok = 1, idd_ua = 12.03 |
+| sf_cold | dead_time: met on the schematic: 5.071 ns (at least 2) at sf_cold<br>lag_p1: met on the schematic: 2.119 ns (at least 1) at sf_cold<br>lag_p2: met on the schematic: 2.118 ns (at least 1) at sf_cold<br>phase_edges: met on the schematic: 0.8375321 ns (at most 1) at sf_cold<br>reset_release: met on the schematic: 1 (at least 1) at sf_cold<br>quant_release: met on the schematic: 1 (at least 1) at sf_cold | off1 = 2.702e-06, off1b = 2.703e-06, on2 = 2.708e-06, on2b = 2.708e-06, off2 = 2.946e-06, off2b = 2.947e-06, offrn = 2.946e-06, offrnb = 2.947e-06, on1 = 2.952e-06, on1b = 2.952e-06, off2c = 3.435e-06, off2bc = 3.435e-06, offrp = 3.435e-06, offrpb = 3.435e-06, on1c = 3.44e-06, on1bc = 3.44e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.946e-06, fall2db = 2.947e-06, rel1 = 1.721e-06, rel2 = 5.139e-06, first2_1 = 1.732e-06, first1_1 = 1.975e-06, first2_2 = 5.15e-06, first1_2 = 5.393e-06, p1_end_1 = 1.724e-06, rstq_rel_1 = 1.725e-06, p1_end_2 = 5.142e-06, rstq_rel_2 = 5.143e-06, assert_at = 3.76e-06, rst_at = 3.762e-06, dout5 = -9.155e-07, dout6 = 1.7, dead_p1_p2_ns = 5.278, dead_p2_p1_ns = 5.071, dead_ns = 5.071, lag_p1_ns = 2.119, lag_p2_ns = 2.118, edge_ns = 0.8375, skew_ns = 0.233, first_p2 = 1, quant_release = 1, rst_assert_ns = 1.287, hold_ok = 1, dout_ok = 1, idd_ua = 10.07 |
+| fs_cold | dead_time: met on the schematic: 4.34 ns (at least 2) at fs_cold<br>lag_p1: met on the schematic: 2.044 ns (at least 1) at fs_cold<br>lag_p2: met on the schematic: 2.028 ns (at least 1) at fs_cold<br>phase_edges: met on the schematic: 0.6496452 ns (at most 1) at fs_cold<br>reset_release: met on the schematic: 1 (at least 1) at fs_cold<br>quant_release: met on the schematic: 1 (at least 1) at fs_cold | off1 = 2.702e-06, off1b = 2.702e-06, on2 = 2.707e-06, on2b = 2.707e-06, off2 = 2.946e-06, off2b = 2.946e-06, offrn = 2.946e-06, offrnb = 2.946e-06, on1 = 2.951e-06, on1b = 2.951e-06, off2c = 3.434e-06, off2bc = 3.434e-06, offrp = 3.434e-06, offrpb = 3.434e-06, on1c = 3.439e-06, on1bc = 3.439e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.946e-06, fall2db = 2.946e-06, rel1 = 1.721e-06, rel2 = 5.139e-06, first2_1 = 1.731e-06, first1_1 = 1.974e-06, first2_2 = 5.149e-06, first1_2 = 5.392e-06, p1_end_1 = 1.724e-06, rstq_rel_1 = 1.724e-06, p1_end_2 = 5.142e-06, rstq_rel_2 = 5.143e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = -1.823e-06, dout6 = 1.7, dead_p1_p2_ns = 4.396, dead_p2_p1_ns = 4.34, dead_ns = 4.34, lag_p1_ns = 2.044, lag_p2_ns = 2.028, edge_ns = 0.6496, skew_ns = 0.105, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.946, hold_ok = 1, dout_ok = 1, idd_ua = 10.16 |
+| ff_hot_lv | dead_time: met on the schematic: 3.637 ns (at least 2) at ff_hot_lv<br>lag_p1: met on the schematic: 2.005 ns (at least 1) at ff_hot_lv<br>lag_p2: met on the schematic: 2.011 ns (at least 1) at ff_hot_lv<br>phase_edges: met on the schematic: 0.592483 ns (at most 1) at ff_hot_lv<br>reset_release: met on the schematic: 1 (at least 1) at ff_hot_lv<br>quant_release: met on the schematic: 1 (at least 1) at ff_hot_lv | off1 = 2.702e-06, off1b = 2.702e-06, on2 = 2.706e-06, on2b = 2.706e-06, off2 = 2.946e-06, off2b = 2.946e-06, offrn = 2.946e-06, offrnb = 2.946e-06, on1 = 2.95e-06, on1b = 2.95e-06, off2c = 3.434e-06, off2bc = 3.434e-06, offrp = 3.434e-06, offrpb = 3.434e-06, on1c = 3.438e-06, on1bc = 3.438e-06, fall1 = 2.7e-06, fall1b = 2.7e-06, fall2 = 2.944e-06, fall2b = 2.944e-06, fall2d = 2.946e-06, fall2db = 2.946e-06, rel1 = 1.72e-06, rel2 = 5.138e-06, first2_1 = 1.73e-06, first1_1 = 1.973e-06, first2_2 = 5.148e-06, first1_2 = 5.391e-06, p1_end_1 = 1.724e-06, rstq_rel_1 = 1.724e-06, p1_end_2 = 5.142e-06, rstq_rel_2 = 5.142e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = 1.209e-06, dout6 = 1.7, dead_p1_p2_ns = 3.99, dead_p2_p1_ns = 3.637, dead_ns = 3.637, lag_p1_ns = 2.005, lag_p2_ns = 2.011, edge_ns = 0.5925, skew_ns = 0.063, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.849, hold_ok = 1, dout_ok = 1, idd_ua = 10.94 |
+| ss_cold_rclow | dead_time: met on the schematic: 5.75 ns (at least 2) at ss_cold_rclow<br>lag_p1: met on the schematic: 2.713 ns (at least 1) at ss_cold_rclow<br>lag_p2: met on the schematic: 2.693 ns (at least 1) at ss_cold_rclow<br>phase_edges: met on the schematic: 0.8103894 ns (at most 1) at ss_cold_rclow<br>reset_release: met on the schematic: 1 (at least 1) at ss_cold_rclow<br>quant_release: met on the schematic: 1 (at least 1) at ss_cold_rclow | off1 = 2.704e-06, off1b = 2.704e-06, on2 = 2.71e-06, on2b = 2.71e-06, off2 = 2.947e-06, off2b = 2.947e-06, offrn = 2.948e-06, offrnb = 2.948e-06, on1 = 2.954e-06, on1b = 2.953e-06, off2c = 3.436e-06, off2bc = 3.436e-06, offrp = 3.436e-06, offrpb = 3.436e-06, on1c = 3.442e-06, on1bc = 3.442e-06, fall1 = 2.701e-06, fall1b = 2.701e-06, fall2 = 2.945e-06, fall2b = 2.945e-06, fall2d = 2.947e-06, fall2db = 2.947e-06, rel1 = 1.721e-06, rel2 = 5.139e-06, first2_1 = 1.734e-06, first1_1 = 1.977e-06, first2_2 = 5.152e-06, first1_2 = 5.395e-06, p1_end_1 = 1.725e-06, rstq_rel_1 = 1.726e-06, p1_end_2 = 5.143e-06, rstq_rel_2 = 5.144e-06, assert_at = 3.76e-06, rst_at = 3.762e-06, dout5 = -4.122e-06, dout6 = 1.7, dead_p1_p2_ns = 6.021, dead_p2_p1_ns = 5.75, dead_ns = 5.75, lag_p1_ns = 2.713, lag_p2_ns = 2.693, edge_ns = 0.8104, skew_ns = 0.142, first_p2 = 1, quant_release = 1, rst_assert_ns = 1.317, hold_ok = 1, dout_ok = 1, idd_ua = 10.06 |
+| ff_hot_rchigh | dead_time: met on the schematic: 3.159 ns (at least 2) at ff_hot_rchigh<br>lag_p1: met on the schematic: 1.62 ns (at least 1) at ff_hot_rchigh<br>lag_p2: met on the schematic: 1.634 ns (at least 1) at ff_hot_rchigh<br>phase_edges: met on the schematic: 0.5240791 ns (at most 1) at ff_hot_rchigh<br>reset_release: met on the schematic: 1 (at least 1) at ff_hot_rchigh<br>quant_release: met on the schematic: 1 (at least 1) at ff_hot_rchigh | off1 = 2.701e-06, off1b = 2.701e-06, on2 = 2.704e-06, on2b = 2.704e-06, off2 = 2.945e-06, off2b = 2.945e-06, offrn = 2.945e-06, offrnb = 2.945e-06, on1 = 2.948e-06, on1b = 2.948e-06, off2c = 3.433e-06, off2bc = 3.433e-06, offrp = 3.433e-06, offrpb = 3.433e-06, on1c = 3.436e-06, on1bc = 3.436e-06, fall1 = 2.699e-06, fall1b = 2.699e-06, fall2 = 2.943e-06, fall2b = 2.943e-06, fall2d = 2.945e-06, fall2db = 2.945e-06, rel1 = 1.72e-06, rel2 = 5.138e-06, first2_1 = 1.728e-06, first1_1 = 1.972e-06, first2_2 = 5.146e-06, first1_2 = 5.39e-06, p1_end_1 = 1.723e-06, rstq_rel_1 = 1.723e-06, p1_end_2 = 5.141e-06, rstq_rel_2 = 5.141e-06, assert_at = 3.76e-06, rst_at = 3.761e-06, dout5 = 1.282e-06, dout6 = 1.9, dead_p1_p2_ns = 3.334, dead_p2_p1_ns = 3.159, dead_ns = 3.159, lag_p1_ns = 1.62, lag_p2_ns = 1.634, edge_ns = 0.5241, skew_ns = 0.053, first_p2 = 1, quant_release = 1, rst_assert_ns = 0.738, hold_ok = 1, dout_ok = 1, idd_ua = 12.49 |
