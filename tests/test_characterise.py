@@ -1,9 +1,10 @@
 import math
+import tomllib
 
 import numpy as np
 import pytest
 
-from model import characterise
+from model import characterise, modes
 
 
 # tail time constant
@@ -178,3 +179,25 @@ def test_prepare_leaves_out_listed_cells(tmp_path):
     assert ".subckt int1_core" in text and ".subckt sre1" in text
     settings = (tmp_path / ".spiceinit").read_text().splitlines()
     assert "set num_threads=1" in settings and "set ng_nomodcheck" in settings
+
+
+# settle windows: the model's block run and the sign-off posts measure the same instants
+
+@pytest.mark.parametrize("bench, mode", [("settle", modes.NORMAL), ("settle_hr", modes.HIGH_RESOLUTION),
+                                         ("settle_lp", modes.LOW_POWER)])
+def test_settle_window_matches_the_bench_list(bench, mode):
+    entries = tomllib.loads((characterise.ROOT / "signoff/parts/benches.toml").read_text())["bench"]
+    post = next(entry["post"] for entry in entries if entry["name"] == bench)
+    words = post.split()
+    start = float(words[words.index("--start") + 1])
+    end = float(words[words.index("--end") + 1])
+    window_start, window_end, _ = characterise.settle_window(mode)
+    assert start == pytest.approx(window_start, abs=0.01e-9)
+    assert end == pytest.approx(window_end, abs=0.01e-9)
+
+
+def test_settle_window_is_not_the_other_modes():
+    normal = characterise.settle_window(modes.NORMAL)
+    high = characterise.settle_window(modes.HIGH_RESOLUTION)
+    assert normal[0] - high[0] == pytest.approx(3 * 122.07e-9, abs=0.01e-9)
+    assert normal[2] == pytest.approx(240e-9, abs=0.01e-9)
