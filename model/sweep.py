@@ -25,6 +25,7 @@ MODE_PARAMS = {modes.LOW_POWER: "build/sweep_model_modes/spec/model/tt_lp_1_rate
 MODE_KEYS = {modes.LOW_POWER: "tt_low_power", modes.HIGH_RESOLUTION: "tt_high_resolution"}
 IDEAL_PARAMS = "model/ideal/params.svh"
 PRODUCER = "signoff sim signoff/dsm.toml model --corner tt"
+MODES_PRODUCER = "signoff sim signoff/modes.toml model --corner tt"
 
 # sine record and the tone of the level sweep (one tone; the model bench takes the lowest of five)
 RECORD = 65536
@@ -336,7 +337,7 @@ def write_record(path, command, params_path, mode_paths, values, sine, dc, figur
         "",
         "## Other modes",
         "",
-        "The same run of the model bench gives a tt parameter set for each mode, from block runs in that",
+        f"`{MODES_PRODUCER}` gives a tt parameter set for each other mode, from block runs in that",
         "mode's bias and clock: low power (LP high, half the bias currents, 1.024 MHz) and high resolution",
         "(4.096 MHz). Each curve is the level sweep of the first section at a tone of a quarter of the mode's",
         "band, analysed over that band: 4 kHz at OSR 128 in the low-power mode, 8 kHz at OSR 256 in the",
@@ -397,7 +398,7 @@ def main(argv=None):
     mode_paths = {modes.LOW_POWER: Path(args.low_power), modes.HIGH_RESOLUTION: Path(args.high_resolution)}
     for mode, path in mode_paths.items():
         if not path.is_file():
-            sys.exit(f"{path}: no parameters of the {mode.name} mode, run `{PRODUCER} --out build/sweep_model` first")
+            sys.exit(f"{path}: no parameters of the {mode.name} mode, run `{MODES_PRODUCER} --out build/sweep_model_modes` first")
         texts[MODE_KEYS[mode]] = path.read_text()
     texts["tt_unclipped"] = unclipped(texts["tt"])
     values = {name: parameter_values(text) for name, text in texts.items()}
@@ -415,10 +416,9 @@ def main(argv=None):
     def run(job):
         name, kind, value = job
         folder, executable = builds[name]
-        if kind == "sine" and name in mode_of:
-            return sine_run(folder, executable, value, mode_tone(mode_of[name]), mode_of[name])
         if kind == "sine":
-            return sine_run(folder, executable, value, tone)
+            mode = mode_of.get(name, modes.NORMAL)
+            return sine_run(folder, executable, value, mode_tone(mode), mode)
         return dc_run(folder, executable, value)
 
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:

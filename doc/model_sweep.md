@@ -10,7 +10,7 @@ of the whole modulator was made for this record.
 
 Made by `make sweep-model`, which runs that simulation and then `python3 model/sweep.py
 build/sweep_model/spec/model/tt/params.svh` and `python3 doc/plots_sweep.py`. The data are in
-model_sweep.csv beside this document. The sweep itself took 5.5 minutes on 2 processes.
+model_sweep.csv beside this document. The sweep itself took 6.0 minutes on 2 processes.
 
 ## Parameters
 
@@ -147,16 +147,16 @@ rest (-1.500, -1.475, -1.450, -1.425, -1.400, -1.375, -1.350, +1.350, +1.375, +1
 
 ## Other modes
 
-The same run of the model bench gives a tt parameter set for each mode, from block runs in that
-mode's bias and clock: low power (LP high, half the bias currents, 1.024 MHz) and high resolution
-(4.096 MHz). Each curve is the level sweep of the first section at a tone of a quarter of the mode's
-band, analysed over that band: 4 kHz at OSR 128 in the low-power mode, 8 kHz at OSR 256 in the
-high-resolution mode. Neither set was checked for clipping.
+`signoff sim signoff/modes.toml model --corner tt` gives a tt parameter set for each other mode,
+from block runs in that mode's bias and clock: low power (LP high, half the bias currents, 1.024
+MHz) and high resolution (4.096 MHz). Each curve is the level sweep of the first section at a tone
+of a quarter of the mode's band, analysed over that band: 4 kHz at OSR 128 in the low-power mode, 8
+kHz at OSR 256 in the high-resolution mode. Neither set was checked for clipping.
 
-In the low power mode (from build/sweep_model/spec/model/tt_lp_1_rate_0.5/params.svh, tone of bin
-63) the peak SNDR is 83.85 dB at -1 dBFS, 82.83 dB at -3 dBFS and 81.14 dB at 0 dBFS. In the high
-resolution mode (from build/sweep_model/spec/model/tt_rate_2/params.svh, tone of bin 31) the peak
-SNDR is 92.64 dB at -1 dBFS, 92.04 dB at -3 dBFS and 91.46 dB at 0 dBFS.
+In the low power mode (from build/sweep_model_modes/spec/model/tt_lp_1_rate_0.5/params.svh, tone of
+bin 63) the peak SNDR is 83.85 dB at -1 dBFS, 82.83 dB at -3 dBFS and 81.14 dB at 0 dBFS. In the
+high resolution mode (from build/sweep_model_modes/spec/model/tt_rate_2/params.svh, tone of bin 31)
+the peak SNDR is 92.64 dB at -1 dBFS, 92.04 dB at -3 dBFS and 91.46 dB at 0 dBFS.
 
 | Level (dBFS) | SNDR normal, 8 kHz (dB) | SNDR low power, 4 kHz (dB) | SNDR high resolution, 8 kHz (dB) |
 |---|---|---|---|
