@@ -111,3 +111,11 @@ logic of the modes costs 1.66 times the time even where every device is evaluate
 and it also gains less from the bypass (35% against 46%). Which of its cells keep the Newton
 iterations or the bypass busy was not found. That and the extra parallel load of the modes' rows, under which every run's CPU
 time grows, are what CI's time must come back from.
+
+A 2-core run of 98ebab3 (`taskset -c 0,1`, fresh clone beside the project, empty HOME, under
+`/usr/bin/time -v`) was started and stopped by hand after 38 minutes, because it could not end
+within the session. By then the drawn leaves' configuration had passed (SIGNOFF PASS) and the
+crossings had ended OPEN as in the 8-core run, and the modulator had started two of its five
+whole-circuit runs (tt and ss_hot, 12 and 11 minutes of CPU each, neither finished), while the
+modes' configuration was in its power bench. It gives no wall time; at the CPU total of the 8-core
+run it would need more than 150 minutes.
